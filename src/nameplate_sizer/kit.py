@@ -1,0 +1,125 @@
+"""Facts read from the process kit: paths, model bins and mismatch parameters."""
+
+import math
+import os
+import re
+from functools import lru_cache
+from pathlib import Path
+
+KITS = {"sky130": "sky130A", "sky130A": "sky130A"}
+DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8", "nfet_03v3_nvt")
+
+
+class KitError(ValueError):
+    pass
+
+
+def kit_dir(kit="sky130A"):
+    if kit not in KITS:
+        raise KitError(f"unknown kit '{kit}': this tool knows {sorted(set(KITS.values()))}")
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    path = root / KITS[kit]
+    if not path.is_dir():
+        raise KitError(f"kit '{kit}' not found at {path} (is PDK_ROOT set?)")
+    return path
+
+
+def library_file(kit="sky130A"):
+    return kit_dir(kit) / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def model_file(kit="sky130A"):
+    return library_file(kit).parent / "continuous" / "models_fet.spice"
+
+
+def global_file(kit="sky130A"):
+    return library_file(kit).parent / "continuous" / "models_global.spice"
+
+
+def _device(device):
+    if device not in DEVICES:
+        raise KitError(f"unknown device '{device}': expected one of {', '.join(DEVICES)}")
+    return device
+
+
+def _number(text):
+    return float(text.replace("E", "e"))
+
+
+@lru_cache(maxsize=None)
+def model_bins(device, kit="sky130A"):
+    """(lmin, lmax, wmin, wmax) in um for every model bin of a device, from the model file."""
+    _device(device)
+    text = model_file(kit).read_text()
+    start = re.search(rf"^\.subckt\s+sky130_fd_pr__{device}\s", text, re.M)
+    if not start:
+        raise KitError(f"{device}: no subcircuit in {model_file(kit)}")
+    end = text.index(f".ends sky130_fd_pr__{device}", start.end())
+    body = text[start.end():end]
+    instance = re.search(rf"^M\S*\s+d\s+g\s+s\s+b\s+(\S+)", body, re.M)
+    if not instance:
+        raise KitError(f"{device}: no transistor line in its subcircuit")
+    base = re.escape(instance.group(1))
+    bins = []
+    for card in re.finditer(rf"^\.model\s+{base}\.\d+\s+[np]mos(.*?)(?=^\.model|\Z)", body, re.M | re.S):
+        values = dict(re.findall(r"\b([lw]m(?:in|ax))\s*=\s*([0-9.eE+-]+)", card.group(1)[:600]))
+        if len(values) != 4:
+            raise KitError(f"{device}: model bin without lmin, lmax, wmin and wmax")
+        bins.append(tuple(_number(values[k]) * 1e6 for k in ("lmin", "lmax", "wmin", "wmax")))
+    if not bins:
+        raise KitError(f"{device}: no model bins for {instance.group(1)}")
+    return tuple(sorted(set(bins)))
+
+
+def check_size(device, w, l, kit="sky130A"):
+    """Refuse a finger width or length that is not a number, not positive, or outside every bin."""
+    _device(device)
+    for name, value in (("W", w), ("L", l)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise KitError(f"{device}: {name} = {value!r} is not a number")
+        if value <= 0:
+            raise KitError(f"{device}: {name} = {value} um is not positive")
+    # The bin edges are written with a margin of about 1e-5 um.
+    for lmin, lmax, wmin, wmax in model_bins(device, kit):
+        if lmin - 1e-6 <= l < lmax and wmin - 1e-6 <= w < wmax:
+            return
+    bins = model_bins(device, kit)
+    lo_l, hi_l = min(b[0] for b in bins), max(b[1] for b in bins)
+    lo_w, hi_w = min(b[2] for b in bins), max(b[3] for b in bins)
+    raise KitError(
+        f"{device}: W = {w} um, L = {l} um has no model bin "
+        f"(L {lo_l:.3f} to {hi_l:.3f} um, W {lo_w:.3f} to {hi_w:.3f} um, not every pair)"
+    )
+
+
+@lru_cache(maxsize=None)
+def mismatch_avt(device, kit="sky130A"):
+    """The kit's threshold mismatch for a device, in mV um (sigma of VT times sqrt(W L))."""
+    _device(device)
+    text = global_file(kit).read_text()
+    found = re.search(rf"^\+?\s*sw_mm_vth0_sky130_fd_pr__{device}\s*=\s*([0-9.eE+-]+)", text, re.M)
+    if not found:
+        raise KitError(f"{device}: no sw_mm_vth0 parameter in {global_file(kit)}")
+    # The model divides this value by sqrt(l w mult) with l and w in um, so it is V um.
+    return _number(found.group(1)) * 1e3
+
+
+@lru_cache(maxsize=None)
+def bin_parameter(device, name, w, l, kit="sky130A"):
+    """One parameter of the model card that holds a device of W and L (um)."""
+    check_size(device, w, l, kit)
+    text = model_file(kit).read_text()
+    start = re.search(rf"^\.subckt\s+sky130_fd_pr__{device}\s", text, re.M)
+    end = text.index(f".ends sky130_fd_pr__{device}", start.end())
+    body = text[start.end():end]
+    for card in re.split(r"^(?=\.model\s)", body, flags=re.M):
+        values = dict(re.findall(r"\b([lw]m(?:in|ax))\s*=\s*([0-9.eE+-]+)", card[:600]))
+        if len(values) != 4:
+            continue
+        lmin, lmax, wmin, wmax = (_number(values[k]) * 1e6 for k in ("lmin", "lmax", "wmin", "wmax"))
+        if lmin - 1e-6 <= l < lmax and wmin - 1e-6 <= w < wmax:
+            found = re.search(rf"[\s+]{name}\s*=\s*([0-9.eE+-]+)", card)
+            if not found:
+                raise KitError(f"{device}: no {name} in the bin for W = {w}, L = {l}")
+            return _number(found.group(1))
+    raise KitError(f"{device}: no bin for W = {w}, L = {l}")

@@ -1,0 +1,1 @@
+"""Layout: device primitives, placement and routing, one generator for each cell."""

@@ -1,0 +1,1 @@
+"""jinja2 templates: ngspice decks, topology netlists and Verilog-A."""

@@ -1,0 +1,30 @@
+# nameplate-sizer
+
+nameplate-sizer turns an analog block's specification rows into a sized SKY130 cell with its layout, views and datasheet. It sizes from gm/ID tables and mismatch fits that it measures itself in ngspice, draws every device with its own gdstk primitives, and hands the result to `signoff`, which runs the kit's DRC, Magic extraction, netgen LVS and our benches on the extracted netlist.
+
+Block 1 is the adaptive-biased fully differential OTA (1.2 V, 3 uA). So far its central cell, `adaptive_ota_pair` (the input pair as a common-centroid array with its tail), is drawn and passes DRC, LVS and extraction. Everything that is not built or not met stands in `signoff/pending`.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds the default block as far as it exists (now the GDS of `adaptive_ota_pair` in `build/gds/`) |
+| `make check` | runs the unit tests and `signoff run signoff/adaptive_ota.toml` on what was just built |
+
+On a fresh machine each command first installs the Python packages from `pyproject.toml`, so nothing else has to be typed first. `.ci/run` does the same, calls `make check`, and prints `signoff/pending` and its own wall time.
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+## Tools and packages
+
+| what | from | used for |
+|---|---|---|
+| numpy, scipy, sympy, jinja2, gdstk, pyyaml, pytest | PyPI | the package and its tests |
+| signoff | installed on the machine | the project's sign-off: DRC, LVS, extraction, benches, lock |
+| ngspice, Magic, netgen, KLayout | installed on the machine | simulation, extraction and DRC (signoff calls the last three) |
+| sky130A process kit | `$PDK_ROOT` | models, model bins, mismatch parameters, DRC decks |
+| make, rsync | Debian | the Makefile and the copy of the locked limits |
+
+Every package named here is served by its registry under that name.
+
+The locked limits under `signoff/` are copied from the shared lock with `rsync -rl --exclude pending` and are never edited here. `signoff lock` compares them.
