@@ -8,9 +8,12 @@ BUILD := build
 DEPS := $(BUILD)/.deps
 SOURCES := $(shell find src -name '*.py') pyproject.toml
 
-.PHONY: all gds test signoff check clean
+TABLES := $(BUILD)/tables/.done
+PELGROM := $(BUILD)/pelgrom/.done
 
-all: gds
+.PHONY: all gds tables pelgrom test unit signoff check clean
+
+all: gds tables pelgrom
 
 # Python packages, once per machine and again after pyproject.toml changes
 $(DEPS): pyproject.toml
@@ -23,7 +26,24 @@ gds: $(BUILD)/gds/adaptive_ota_pair.gds
 $(BUILD)/gds/adaptive_ota_pair.gds: $(DEPS) $(SOURCES)
 	$(PYTHON) -m nameplate_sizer.cli gds --out $(BUILD)/gds
 
-test: $(DEPS)
+tables: $(TABLES)
+
+$(TABLES): $(DEPS) src/nameplate_sizer/tables.py src/nameplate_sizer/decks.py src/nameplate_sizer/templates/table_sweep.spice.j2
+	$(PYTHON) -m nameplate_sizer.cli tables --out $(BUILD)/tables --work $(BUILD)/runs/tables
+	touch $@
+
+pelgrom: $(PELGROM)
+
+$(PELGROM): $(DEPS) src/nameplate_sizer/pelgrom.py src/nameplate_sizer/decks.py src/nameplate_sizer/templates/mismatch.spice.j2
+	$(PYTHON) -m nameplate_sizer.cli pelgrom --out $(BUILD)/pelgrom --work $(BUILD)/runs/pelgrom
+	touch $@
+
+# unit tests only, in seconds
+unit: $(DEPS)
+	$(PYTHON) -m pytest -q tests --ignore=tests/flow
+
+# unit tests and the flow tests, which read the tables and the fit and run ngspice
+test: $(DEPS) $(TABLES) $(PELGROM)
 	$(PYTHON) -m pytest -q tests
 
 signoff: gds

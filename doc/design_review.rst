@@ -65,15 +65,15 @@ The table holds the findings of the design review of the first plan (1 to 15) an
      - The LVT PMOS mismatch in the kit is 10.89 mV um, twice that of the LVT NMOS. A PMOS unit small enough for 60 deg at the differential crossover (about 2.7 um2) leaves about 6 mV of offset sigma, and the 34 um2 needed for 1.5 mV puts the mirror pole near 0.8 MHz.
      - serious
      - The NMOS mirrors may use the standard-threshold nfet_01v8 (3.36 mV um). The PMOS loads stay LVT, because the standard-threshold PMOS needs 1.0 to 1.25 V of source-gate voltage at 0.2 uA, and they are pushed towards strong inversion within the headroom. Copies come off the load nodes where possible, and the sizer must show a feasible worst-corner point before layout.
-     - Feasibility report of the sizer, and the offset_sigma and phase_margin rows.
-     - not built yet
+     - Feasibility report of the sizer, and the offset_sigma and phase_margin rows. The factor of two itself is held by ``tests/flow/test_second_sources.py::test_pmos_matches_twice_as_badly_as_nmos`` on our own mismatch fit.
+     - * exists and has run (the fit's factor of two)
+       * not built yet (feasibility report, rows)
    * - 10
      - Faults run side by side with max(1, cores / faults) cores each. At the plan's 3.5 s a run, the two mismatch faults and the gates' own 600 mismatch runs brought CI to about 45 minutes on 8 cores and 109 on 2, against a limit of 60. The 3.5 s turned out to be the cost of loading the kit through ``.lib``, and including the section files costs 0.23 s of CPU a run.
      - serious in the plan as written
      - The two circuit faults use the nominal idd and offset_systematic rows (15 runs each), and the offset gate reads the per-point values that signoff writes. Our own decks include the section files as signoff does, and CI prints its own wall time.
-     - CI wall time printed on every run, and a unit test that the deck loader emits the section's files and no ``.lib`` line.
-     - * exists and has run (CI wall time)
-       * not built yet (deck-loader test)
+     - CI wall time printed on every run, and ``tests/test_decks.py::test_header_includes_the_section_files_and_no_lib_line``.
+     - exists and has run (both)
    * - 11
      - Half width on one input device shifts the mean offset by n UT ln 2 (20 to 25 mV) but raises sigma only 1.22 times, so the offset_sigma row may well pass.
      - serious
@@ -96,9 +96,8 @@ The table holds the findings of the design review of the first plan (1 to 15) an
      - The native device nfet_03v3_nvt has models only for L from 0.5 to 0.908 um, and the LVT devices stop at 20.2 um. A size or a table lookup outside these ranges returns nothing useful.
      - minor
      - Sizes are bounded by the bins read from the model file, and a lookup past the edge of a table is an error.
-     - Unit tests of the device primitives with an out-of-bin size and with the kit name nokit, and a table-lookup test past the edge.
-     - * exists and has run (primitives)
-       * not built yet (table lookup)
+     - Unit tests of the device primitives with an out-of-bin size and with the kit name nokit, and ``tests/test_lookup.py`` (a lookup just past each edge of a table, and an out-of-bin size).
+     - exists and has run (both)
    * - 15
      - The budget lines of the plan summed to 2.15 uA, not the 2.3 uA it stated.
      - minor

@@ -123,3 +123,61 @@ def bin_parameter(device, name, w, l, kit="sky130A"):
                 raise KitError(f"{device}: no {name} in the bin for W = {w}, L = {l}")
             return _number(found.group(1))
     raise KitError(f"{device}: no bin for W = {w}, L = {l}")
+
+
+def _subckt_body(device, kit_name):
+    text = model_file(kit_name).read_text()
+    start = re.search(rf"^\.subckt\s+sky130_fd_pr__{device}\s", text, re.M)
+    if not start:
+        raise KitError(f"{device}: no subcircuit in {model_file(kit_name)}")
+    return text[start.end():text.index(f".ends sky130_fd_pr__{device}", start.end())]
+
+
+@lru_cache(maxsize=None)
+def mismatch_parameter(device, kit="sky130A"):
+    """Name and value (mV um) of the sw_mm_vth0 parameter that a device's model uses."""
+    _device(device)
+    body = _subckt_body(device, kit)
+    names = sorted(set(re.findall(r"sw_mm_vth0_sky130_fd_pr__(\w+?)\*", body)))
+    if len(names) != 1:
+        raise KitError(f"{device}: expected one sw_mm_vth0 parameter in the model, found {names}")
+    return names[0], mismatch_avt(names[0], kit) if names[0] in DEVICES else _global_mm(names[0], kit)
+
+
+def _global_mm(name, kit_name):
+    text = global_file(kit_name).read_text()
+    found = re.search(rf"^\+?\s*sw_mm_vth0_sky130_fd_pr__{name}\s*=\s*([0-9.eE+-]+)", text, re.M)
+    if not found:
+        raise KitError(f"no sw_mm_vth0 parameter for {name} in {global_file(kit_name)}")
+    return _number(found.group(1)) * 1e3
+
+
+@lru_cache(maxsize=None)
+def kit_sigma_vt_mv(device, w, l, kit="sky130A"):
+    """sigma(VT) of one device of W and L (um) that the model's own delvto expression gives."""
+    import sympy
+
+    check_size(device, w, l, kit)
+    body = _subckt_body(device, kit)
+    expressions = dict(re.findall(r"^\+\s*(\w+)\s*=\s*\{(.*)\}\s*$", body, re.M))
+    if "delvto" not in expressions:
+        raise KitError(f"{device}: no delvto expression in the model")
+    draw = sympy.Symbol("draw")
+
+    def parse(text):
+        text = re.sub(r"AGAUSS\([^)]*\)", "draw", text)
+        return sympy.sympify(text, locals={"draw": draw})
+
+    delvto = parse(expressions["delvto"])
+    for name in ("swx_vth",):
+        if name in expressions:
+            delvto = delvto.subs(sympy.Symbol(name), parse(expressions[name]))
+    name, value = mismatch_parameter(device, kit)
+    slope = sympy.diff(delvto, draw)
+    values = {sympy.Symbol("l"): l, sympy.Symbol("w"): w, sympy.Symbol("mult"): 1,
+              sympy.Symbol("mismatch_factor"): 1, sympy.Symbol("MC_MM_SWITCH"): 1,
+              sympy.Symbol(f"sw_mm_vth0_sky130_fd_pr__{name}"): value * 1e-3}
+    slope = slope.subs(values)
+    # Corner offsets only add to delvto, so any left in the slope are set to zero.
+    slope = slope.subs({symbol: 0 for symbol in slope.free_symbols})
+    return float(slope) * 1e3

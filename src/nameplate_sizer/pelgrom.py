@@ -1,0 +1,202 @@
+"""Pelgrom coefficients from our own mismatch runs, and the fit against 1/sqrt(W L)."""
+
+import json
+import math
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from . import decks, kit
+
+SAMPLES = 300
+WEAK_PER_SQUARE = 0.5e-9     # A per W/L: deep weak inversion for every device here
+VDS = 0.9
+SERVO_GAIN = 1e10            # V/A on the gate servo
+SERVO_START = 0.3            # V, where the servo starts
+MIN_GEOMETRIES = 5
+FIT_CORNERS = ("tt", "ss", "ff")
+FIT_TEMP = 27
+# A_beta is reported as zero when the threshold shift it is worth in strong inversion,
+# A_beta (ID/gm), is under this share of A_VT
+NEAR_ZERO_SHARE = 0.05
+
+GEOMETRIES = {
+    "nfet_01v8_lvt": ((0.5, 0.5), (1.0, 1.0), (2.0, 1.0), (2.0, 2.0), (4.0, 4.0), (8.0, 4.0)),
+    "pfet_01v8_lvt": ((0.5, 0.5), (1.0, 1.0), (2.0, 1.0), (2.0, 2.0), (4.0, 4.0), (8.0, 4.0)),
+    "nfet_01v8": ((0.5, 0.5), (1.0, 1.0), (2.0, 1.0), (2.0, 2.0), (4.0, 4.0), (8.0, 4.0)),
+    "nfet_03v3_nvt": ((0.5, 0.5), (1.0, 0.5), (2.0, 0.6), (4.0, 0.6), (8.0, 0.8), (16.0, 0.8)),
+}
+POLARITY = {"nfet_01v8_lvt": 1, "pfet_01v8_lvt": -1, "nfet_01v8": 1, "nfet_03v3_nvt": 1}
+# gate-source magnitude of the strong-inversion point, some 0.4 V or more above threshold
+STRONG_VGS = {"nfet_01v8_lvt": 0.9, "pfet_01v8_lvt": 1.0, "nfet_01v8": 1.0, "nfet_03v3_nvt": 0.6}
+
+
+class FitError(ValueError):
+    pass
+
+
+def fit_avt(inverse_root_area, sigma):
+    """Slope through the origin of sigma against 1/sqrt(W L), each point weighted by 1/sigma^2.
+
+    The spread of a sigma estimate grows with sigma itself, so the weights give every geometry
+    the same say. Returns the slope, its standard error and the rms relative residual.
+    """
+    x = np.asarray(inverse_root_area, dtype=float)
+    y = np.asarray(sigma, dtype=float)
+    if x.shape != y.shape or x.ndim != 1:
+        raise FitError("the fit needs one sigma for each geometry")
+    if x.size < MIN_GEOMETRIES:
+        raise FitError(f"the fit needs at least {MIN_GEOMETRIES} geometries, got {x.size}")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))) or np.any(x <= 0) or np.any(y <= 0):
+        raise FitError("the fit got a geometry or sigma that is not a positive number")
+    if np.unique(np.round(x, 9)).size < 2:
+        raise FitError("the fit needs at least two different areas")
+    ratio = x / y
+    slope = float(np.sum(ratio) / np.sum(ratio * ratio))
+    relative = (y - slope * x) / y
+    error = float(math.sqrt(np.sum(relative ** 2) / (x.size - 1) / np.sum(ratio * ratio)))
+    return slope, error, float(math.sqrt(np.mean(relative ** 2)))
+
+
+def instances(device, samples=SAMPLES):
+    rows = []
+    for gi, (w, l) in enumerate(GEOMETRIES[device]):
+        kit.check_size(device, w, l)
+        for k in range(samples):
+            rows.append({"name": f"g{gi}s{k}", "w": w, "l": l, "scale": f"{w / l:.6g}", "geometry": gi})
+    return rows
+
+
+def make_run(device, corner, temp, folder, seed, samples=SAMPLES, rows=None):
+    environment = jinja2.Environment(loader=jinja2.PackageLoader("nameplate_sizer", "templates"),
+                                     undefined=jinja2.StrictUndefined)
+    deck = environment.get_template("mismatch.spice.j2").render(
+        device=device, corner=corner, temp=temp, polarity=POLARITY[device],
+        header=decks.kit_header(corner, temp, mismatch=True),
+        instances=rows if rows is not None else instances(device, samples),
+        i_weak=WEAK_PER_SQUARE, vgs_strong=STRONG_VGS[device], vds=VDS,
+        servo_gain=SERVO_GAIN, vgs_start=SERVO_START,
+    )
+    return decks.Run(name=f"mm_{device}_{corner}_{temp}", deck=deck, folder=folder,
+                     outputs=("weak.raw", "strong.raw"), seed=seed,
+                     about=f"mismatch {device} {corner} {temp} C")
+
+
+def read_samples(run, device, rows):
+    """Gate voltage of each instance at the weak-inversion current, and its current and gm/ID at
+    the common strong-inversion VGS (magnitudes)."""
+    values = {}
+    for level in ("weak", "strong"):
+        plot = decks.read_raw(run.folder / f"{level}.raw")[0]
+        gate, current, ratio = [], [], []
+        for row in rows:
+            base = f"@m.x{row['name']}.msky130_fd_pr__{device}"
+            node = plot.get(f"v(g{row['name']})")
+            gm = plot.get(f"{base}[gm]")
+            drain = plot.get(f"{base}[id]", plot.get(f"i({base}[id])"))
+            if node is None or gm is None or drain is None:
+                raise decks.RunError(f"{run.about}: instance {row['name']} missing from {level}.raw "
+                                     f"(log {run.log})")
+            gate.append(abs(float(node[0])))
+            current.append(abs(float(drain[0])))
+            ratio.append(float(gm[0]) / abs(float(drain[0])))
+        values[level] = {"vgs": np.array(gate), "id": np.array(current), "gm_id": np.array(ratio)}
+    return values
+
+
+def analyse(device, corner, temp, rows, values):
+    """sigma(VT) and sigma(beta)/beta for each geometry, and both fits.
+
+    sigma(VT) is the spread of the gate voltage at the weak-inversion current. At the strong-
+    inversion VGS the log of each current is regressed on that instance's weak-inversion shift.
+    The slope holds every effect of the threshold (including its pull on the mobility), and the
+    spread left over is the beta mismatch that does not follow the threshold.
+    """
+    weak, strong = values["weak"], values["strong"]
+    geometries = []
+    for gi, (w, l) in enumerate(GEOMETRIES[device]):
+        pick = np.array([row["geometry"] == gi for row in rows])
+        shift = weak["vgs"][pick] - weak["vgs"][pick].mean()
+        log_current = np.log(strong["id"][pick])
+        log_current -= log_current.mean()
+        slope = float(np.sum(log_current * shift) / np.sum(shift * shift))
+        rest = log_current - slope * shift
+        geometries.append({
+            "w_um": w, "l_um": l, "samples": int(pick.sum()),
+            "sigma_vt_mv": float(np.std(shift, ddof=1) * 1e3),
+            "sigma_beta_pct": float(np.std(rest, ddof=2) * 100),
+            "current_slope_per_v": round(slope, 3),
+            "gm_id_strong_per_v": round(float(strong["gm_id"][pick].mean()), 3),
+            "kit_sigma_vt_mv": kit.kit_sigma_vt_mv(device, w, l),
+        })
+    x = [1 / math.sqrt(g["w_um"] * g["l_um"]) for g in geometries]
+    a_vt, a_vt_error, residual = fit_avt(x, [g["sigma_vt_mv"] for g in geometries])
+    kit_avt, _, _ = fit_avt(x, [g["kit_sigma_vt_mv"] for g in geometries])
+    beta = [g["sigma_beta_pct"] for g in geometries]
+    a_beta = fit_avt(x, beta)[0] if min(beta) > 0 else 0.0
+    # the threshold shift that this beta mismatch is worth in strong inversion
+    over = float(np.mean(1 / strong["gm_id"]))
+    beta_as_vt = a_beta / 100 * over * 1e3
+    near_zero = beta_as_vt < NEAR_ZERO_SHARE * a_vt
+    name, parameter = kit.mismatch_parameter(device)
+    return {
+        "device": device, "corner": corner, "temp": temp,
+        "a_vt_mv_um": round(a_vt, 4),
+        "a_vt_error_mv_um": round(a_vt_error, 4),
+        "a_beta_pct_um": 0.0 if near_zero else round(a_beta, 4),
+        "a_beta_fitted_pct_um": round(a_beta, 5),
+        "a_beta_near_zero": bool(near_zero),
+        "a_beta_as_vt_mv_um": round(beta_as_vt, 4),
+        "residual": round(residual, 4),
+        "geometries": geometries,
+        "kit_a_vt_mv_um": round(kit_avt, 4),
+        "kit_parameter": f"sw_mm_vth0_sky130_fd_pr__{name}",
+        "kit_parameter_mv_um": round(parameter, 4),
+        "note": ("the kit's mismatch moves the threshold only; the beta mismatch left after the "
+                 f"threshold's own effect is worth under {NEAR_ZERO_SHARE:.0%} of A_VT, so A_beta "
+                 "is reported as zero") if near_zero else "",
+    }
+
+
+def build(root, work, devices=tuple(GEOMETRIES), corners=FIT_CORNERS, temp=FIT_TEMP, workers=None):
+    root, work = Path(root), Path(work)
+    plan = []
+    for seed, (device, corner) in enumerate((d, c) for d in devices for c in corners):
+        rows = instances(device)
+        plan.append((device, corner, rows,
+                     make_run(device, corner, temp, work / f"{device}_{corner}", 1000 + seed, rows=rows)))
+    print(f"pelgrom: {len(plan)} ngspice runs, {SAMPLES} samples of each geometry")
+    decks.run_all([p[3] for p in plan], workers=workers)
+    results = {}
+    for device, corner, rows, run in plan:
+        results.setdefault(device, {})[corner] = analyse(device, corner, temp, rows,
+                                                         read_samples(run, device, rows))
+        for raw in run.folder.glob("*.raw"):
+            raw.unlink()
+    root.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for device, by_corner in results.items():
+        report = dict(by_corner["tt"] if "tt" in by_corner else next(iter(by_corner.values())))
+        report["corners"] = {corner: {"a_vt_mv_um": r["a_vt_mv_um"], "a_beta_pct_um": r["a_beta_pct_um"],
+                                      "residual": r["residual"]} for corner, r in by_corner.items()}
+        path = root / f"{device}.json"
+        path.write_text(json.dumps(report, indent=1) + "\n")
+        paths.append(path)
+        print(f"  {device}: A_VT {report['a_vt_mv_um']:.3f} mV um (kit {report['kit_a_vt_mv_um']:.3f}), "
+              f"A_beta {report['a_beta_pct_um']} % um")
+    return paths
+
+
+def load(device, root="build/pelgrom"):
+    path = Path(root) / f"{device}.json"
+    if not path.is_file():
+        raise FitError(f"no mismatch fit at {path} (run `make pelgrom`)")
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise FitError(f"{path}: not readable ({error})") from error
+    for key in ("a_vt_mv_um", "a_beta_pct_um", "geometries", "residual"):
+        if key not in report:
+            raise FitError(f"{path}: missing {key}")
+    return report
