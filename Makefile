@@ -11,7 +11,7 @@ SOURCES := $(shell find src -name '*.py') pyproject.toml
 TABLES := $(BUILD)/tables/.done
 PELGROM := $(BUILD)/pelgrom/.done
 
-.PHONY: all gds tables pelgrom test unit signoff check clean
+.PHONY: all gds tables pelgrom plots test unit signoff check clean
 
 all: gds tables pelgrom
 
@@ -37,6 +37,11 @@ pelgrom: $(PELGROM)
 $(PELGROM): $(DEPS) src/nameplate_sizer/pelgrom.py src/nameplate_sizer/decks.py src/nameplate_sizer/templates/mismatch.spice.j2
 	$(PYTHON) -m nameplate_sizer.cli pelgrom --out $(BUILD)/pelgrom --work $(BUILD)/runs/pelgrom
 	touch $@
+
+# the committed plots in doc/plots; not part of check
+plots: $(TABLES)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -e '.[test,plot]'
+	$(PYTHON) -m nameplate_sizer.cli plots --tables $(BUILD)/tables --out doc/plots
 
 # unit tests only, in seconds
 unit: $(DEPS)

@@ -1,20 +1,9 @@
 """Listed misses: a failing test named under tests: in signoff/pending is reported but does not
 fail the run. An unlisted failure fails it, and so does a listed test that now passes."""
 
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-
-
-def listed_misses(path=ROOT / "signoff" / "pending"):
-    rows = {}
-    for line in path.read_text().splitlines():
-        if line.startswith("tests:"):
-            key, _, reason = line.partition(" ")
-            rows["tests/" + key[len("tests:"):]] = reason.strip()
-    return rows
+from listed import judge, listed_misses
 
 
 def pytest_configure(config):
@@ -46,25 +35,12 @@ def pytest_sessionstart(session):
 def pytest_sessionfinish(session, exitstatus):
     config = session.config
     failed, collected = config.stash[FAILED], config.stash[COLLECTED]
-    if not collected:
+    if not collected or exitstatus not in (pytest.ExitCode.OK, pytest.ExitCode.TESTS_FAILED):
         return
-    listed = listed_misses()
-    ran_files = {nodeid.split("::")[0] for nodeid in collected}
-    unlisted = sorted(failed - set(listed))
-    mended = sorted(k for k in listed if k in collected and k not in failed)
-    lost = sorted(k for k in listed if k.split("::")[0] in ran_files and k not in collected)
+    passes, lines = judge(failed, collected, listed_misses())
     reporter = config.pluginmanager.get_plugin("terminalreporter")
-    write = reporter.write_line if reporter else print
-    misses = sorted(failed & set(listed))
-    if misses:
-        write(f"listed misses ({len(misses)}), each in signoff/pending:")
-        for nodeid in misses:
-            write(f"  {nodeid}: {listed[nodeid]}")
-    if mended:
-        write("listed in signoff/pending but passing now (remove the row): " + ", ".join(mended))
-    if lost:
-        write("listed in signoff/pending but not collected: " + ", ".join(lost))
-    if exitstatus == pytest.ExitCode.TESTS_FAILED and not unlisted and not mended and not lost:
-        session.exitstatus = pytest.ExitCode.OK
-    elif exitstatus == pytest.ExitCode.OK and (mended or lost):
-        session.exitstatus = pytest.ExitCode.TESTS_FAILED
+    if lines and reporter:
+        reporter.write_sep("-", "listed misses (signoff/pending)")
+        for line in lines:
+            reporter.write_line(line)
+    session.exitstatus = pytest.ExitCode.OK if passes else pytest.ExitCode.TESTS_FAILED

@@ -8,17 +8,19 @@ from . import decks, lookup
 
 L_UM = {"nfet_01v8_lvt": 1.0, "pfet_01v8_lvt": 1.0, "nfet_01v8": 1.0, "nfet_03v3_nvt": 0.74}
 VDS = 0.6
+W_UM = 4.0
 SOURCE = "made by `nameplate-sizer plots` from build/tables"
 
 
 def curves(table, l):
+    wi = int(np.argmin(abs(table.widths - W_UM)))
     li = int(np.argmin(abs(table.lengths - l)))
     di = int(np.argmin(abs(table.vds - VDS)))
-    current = table.data["id"][0, li, 0, di]
-    gm = table.data["gm"][0, li, 0, di]
-    gds = table.data["gds"][0, li, 0, di]
+    current = table.data["id"][wi, li, 0, di]
+    gm = table.data["gm"][wi, li, 0, di]
+    gds = table.data["gds"][wi, li, 0, di]
     usable = current > 1e-13
-    return (table.vgs[usable], gm[usable] / current[usable], current[usable] / table.widths[0],
+    return (table.vgs[usable], gm[usable] / current[usable], current[usable] / table.widths[wi],
             gm[usable] / gds[usable], table.lengths[li])
 
 
@@ -43,7 +45,8 @@ def make(root, out):
         axes[1].set(xlabel="gm/ID (1/V)", ylabel="ID/W (A/um)")
         axes[2].set(xlabel="gm/ID (1/V)", ylabel="gm/gds")
         axes[0].legend(fontsize=7)
-        figure.suptitle(f"{device}, L = {length:g} um, |VDS| = {VDS} V, VSB = 0, 27 C", fontsize=9)
+        figure.suptitle(f"{device}, W = {W_UM:g} um, L = {length:g} um, |VDS| = {VDS} V, VSB = 0, 27 C",
+                        fontsize=9)
         figure.tight_layout()
         path = out / f"{device}_gmid.png"
         figure.savefig(path, metadata={"Description": SOURCE})

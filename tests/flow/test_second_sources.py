@@ -10,8 +10,8 @@ DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "nfet_03v3_nvt")
 LENGTH = {"nfet_01v8_lvt": 1.0, "pfet_01v8_lvt": 1.0, "nfet_01v8": 1.0, "nfet_03v3_nvt": 0.9}
 
 
-def point_of(device, root):
-    return lookup.lookup(device, "tt", 27, l=LENGTH[device], vds=0.6, gm_id=15.0, root=root)
+def point_of(device, root, w=3.7):
+    return lookup.lookup(device, "tt", 27, l=LENGTH[device], vds=0.6, gm_id=15.0, w=w, root=root)
 
 
 @pytest.mark.parametrize("device", DEVICES)
