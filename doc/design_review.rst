@@ -134,3 +134,43 @@ The table holds the findings of the design review of the first plan (1 to 15) an
      - After each slew edge, idd must return within 10 % of its operating-point value and the differential output within 5 mV of its final value, or the run is void. A startup case begins with the outputs at opposite rails.
      - Slew bench with the idd-return and settling void, and the startup case from opposite rails.
      - not built yet
+
+Changes found while building
+----------------------------
+
+These cases came up while the tables and the mismatch fit were built, each shown by a run. They change the plan, so they get the same kind of row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 25 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - B1
+     - Tables at one width of 5 um scaled by W/5 give the current of a 3.7 um LVT NMOS 6 % high and of a 3.7 um LVT PMOS 10 % low, because the models change with W and have a bin edge at 3 um. Any figure that the sizer reads for a finger away from 5 um would carry that error.
+     - serious
+     - The tables sweep five finger widths (0.42, 1, 2, 4 and 8 um) and a lookup interpolates per um of width in log W.
+     - ``tests/flow/test_second_sources.py::test_lookup_against_a_fresh_operating_point`` (within 3 % for all four devices). The doubling test of W from 2 to 4 um fails for three devices and stays as a listed miss, because the kit itself is not linear there.
+     - exists and has run
+   * - B2
+     - A diode-connected device at a fixed current moves its own VDS with each mismatch draw, and drain-induced barrier lowering then shrinks the spread of its gate voltage (by 11 % for the LVT PMOS at W = L = 1 um). A_VT of the LVT PMOS came out 13 % under the kit's figure that way.
+     - serious
+     - Each device is held at its current by a servo on its gate with the drain at a fixed VDS. Beta mismatch is taken from the current spread at one strong-inversion VGS after the threshold's own effect is regressed out.
+     - ``tests/flow/test_second_sources.py::test_fitted_avt_against_the_kit`` and the 40-seed pair test.
+     - exists and has run
+   * - B3
+     - ``set rndseed`` in ``.spiceinit`` does not reach ngspice's ``agauss`` draws, so runs with "fixed" seeds gave a new sample each time, and the 40-seed pair test passed or failed from one run to the next.
+     - serious
+     - Every deck carries ``.option seed=N``.
+     - ``tests/test_decks.py::test_a_seed_repeats_its_draw_and_another_seed_differs``.
+     - exists and has run
+   * - B4
+     - nfet_01v8 at W = 0.42 um and L = 20.19 um returns 4.8e5 A at ss and 85 C, and the sweep then stalls in ngspice's convergence aids.
+     - minor
+     - The longest table length is 16 um, and the sweeps start at VDS = 0.05 V. A lookup past 16 um is an error.
+     - ``make tables`` over all 60 runs.
+     - exists and has run

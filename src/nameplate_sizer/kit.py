@@ -46,29 +46,44 @@ def _number(text):
     return float(text.replace("E", "e"))
 
 
-@lru_cache(maxsize=None)
-def model_bins(device, kit="sky130A"):
-    """(lmin, lmax, wmin, wmax) in um for every model bin of a device, from the model file."""
-    _device(device)
-    text = model_file(kit).read_text()
+def _subckt_body(device, kit_name):
+    text = model_file(kit_name).read_text()
     start = re.search(rf"^\.subckt\s+sky130_fd_pr__{device}\s", text, re.M)
     if not start:
-        raise KitError(f"{device}: no subcircuit in {model_file(kit)}")
-    end = text.index(f".ends sky130_fd_pr__{device}", start.end())
-    body = text[start.end():end]
-    instance = re.search(rf"^M\S*\s+d\s+g\s+s\s+b\s+(\S+)", body, re.M)
+        raise KitError(f"{device}: no subcircuit in {model_file(kit_name)}")
+    return text[start.end():text.index(f".ends sky130_fd_pr__{device}", start.end())]
+
+
+@lru_cache(maxsize=None)
+def _cards(device, kit_name):
+    """(lmin, lmax, wmin, wmax) in um and the text of every model card of a device."""
+    _device(device)
+    body = _subckt_body(device, kit_name)
+    instance = re.search(r"^M\S*\s+d\s+g\s+s\s+b\s+(\S+)", body, re.M)
     if not instance:
         raise KitError(f"{device}: no transistor line in its subcircuit")
     base = re.escape(instance.group(1))
-    bins = []
+    cards = []
     for card in re.finditer(rf"^\.model\s+{base}\.\d+\s+[np]mos(.*?)(?=^\.model|\Z)", body, re.M | re.S):
         values = dict(re.findall(r"\b([lw]m(?:in|ax))\s*=\s*([0-9.eE+-]+)", card.group(1)[:600]))
         if len(values) != 4:
             raise KitError(f"{device}: model bin without lmin, lmax, wmin and wmax")
-        bins.append(tuple(_number(values[k]) * 1e6 for k in ("lmin", "lmax", "wmin", "wmax")))
-    if not bins:
+        edges = tuple(_number(values[k]) * 1e6 for k in ("lmin", "lmax", "wmin", "wmax"))
+        cards.append((edges, card.group(1)))
+    if not cards:
         raise KitError(f"{device}: no model bins for {instance.group(1)}")
-    return tuple(sorted(set(bins)))
+    return tuple(cards)
+
+
+def model_bins(device, kit="sky130A"):
+    """(lmin, lmax, wmin, wmax) in um for every model bin of a device, from the model file."""
+    return tuple(sorted({edges for edges, _ in _cards(device, kit)}))
+
+
+def _holds(edges, w, l):
+    lmin, lmax, wmin, wmax = edges
+    # The bin edges are written with a margin of about 1e-5 um.
+    return lmin - 1e-6 <= l < lmax and wmin - 1e-6 <= w < wmax
 
 
 def check_size(device, w, l, kit="sky130A"):
@@ -79,10 +94,8 @@ def check_size(device, w, l, kit="sky130A"):
             raise KitError(f"{device}: {name} = {value!r} is not a number")
         if value <= 0:
             raise KitError(f"{device}: {name} = {value} um is not positive")
-    # The bin edges are written with a margin of about 1e-5 um.
-    for lmin, lmax, wmin, wmax in model_bins(device, kit):
-        if lmin - 1e-6 <= l < lmax and wmin - 1e-6 <= w < wmax:
-            return
+    if any(_holds(edges, w, l) for edges in model_bins(device, kit)):
+        return
     bins = model_bins(device, kit)
     lo_l, hi_l = min(b[0] for b in bins), max(b[1] for b in bins)
     lo_w, hi_w = min(b[2] for b in bins), max(b[3] for b in bins)
@@ -92,32 +105,29 @@ def check_size(device, w, l, kit="sky130A"):
     )
 
 
-@lru_cache(maxsize=None)
-def mismatch_avt(device, kit="sky130A"):
-    """The kit's threshold mismatch for a device, in mV um (sigma of VT times sqrt(W L))."""
-    _device(device)
-    text = global_file(kit).read_text()
-    found = re.search(rf"^\+?\s*sw_mm_vth0_sky130_fd_pr__{device}\s*=\s*([0-9.eE+-]+)", text, re.M)
+def _global_mm(name, kit_name):
+    text = global_file(kit_name).read_text()
+    found = re.search(rf"^\+?\s*sw_mm_vth0_sky130_fd_pr__{name}\s*=\s*([0-9.eE+-]+)", text, re.M)
     if not found:
-        raise KitError(f"{device}: no sw_mm_vth0 parameter in {global_file(kit)}")
+        raise KitError(f"{name}: no sw_mm_vth0 parameter in {global_file(kit_name)}")
     # The model divides this value by sqrt(l w mult) with l and w in um, so it is V um.
     return _number(found.group(1)) * 1e3
+
+
+@lru_cache(maxsize=None)
+def mismatch_avt(device, kit="sky130A"):
+    """The kit's threshold mismatch parameter named after a device, in mV um."""
+    _device(device)
+    kit_dir(kit)
+    return _global_mm(device, kit)
 
 
 @lru_cache(maxsize=None)
 def bin_parameter(device, name, w, l, kit="sky130A"):
     """One parameter of the model card that holds a device of W and L (um)."""
     check_size(device, w, l, kit)
-    text = model_file(kit).read_text()
-    start = re.search(rf"^\.subckt\s+sky130_fd_pr__{device}\s", text, re.M)
-    end = text.index(f".ends sky130_fd_pr__{device}", start.end())
-    body = text[start.end():end]
-    for card in re.split(r"^(?=\.model\s)", body, flags=re.M):
-        values = dict(re.findall(r"\b([lw]m(?:in|ax))\s*=\s*([0-9.eE+-]+)", card[:600]))
-        if len(values) != 4:
-            continue
-        lmin, lmax, wmin, wmax = (_number(values[k]) * 1e6 for k in ("lmin", "lmax", "wmin", "wmax"))
-        if lmin - 1e-6 <= l < lmax and wmin - 1e-6 <= w < wmax:
+    for edges, card in _cards(device, kit):
+        if _holds(edges, w, l):
             found = re.search(rf"[\s+]{name}\s*=\s*([0-9.eE+-]+)", card)
             if not found:
                 raise KitError(f"{device}: no {name} in the bin for W = {w}, L = {l}")
@@ -125,31 +135,14 @@ def bin_parameter(device, name, w, l, kit="sky130A"):
     raise KitError(f"{device}: no bin for W = {w}, L = {l}")
 
 
-def _subckt_body(device, kit_name):
-    text = model_file(kit_name).read_text()
-    start = re.search(rf"^\.subckt\s+sky130_fd_pr__{device}\s", text, re.M)
-    if not start:
-        raise KitError(f"{device}: no subcircuit in {model_file(kit_name)}")
-    return text[start.end():text.index(f".ends sky130_fd_pr__{device}", start.end())]
-
-
 @lru_cache(maxsize=None)
 def mismatch_parameter(device, kit="sky130A"):
     """Name and value (mV um) of the sw_mm_vth0 parameter that a device's model uses."""
     _device(device)
-    body = _subckt_body(device, kit)
-    names = sorted(set(re.findall(r"sw_mm_vth0_sky130_fd_pr__(\w+?)\*", body)))
+    names = sorted(set(re.findall(r"sw_mm_vth0_sky130_fd_pr__(\w+?)\*", _subckt_body(device, kit))))
     if len(names) != 1:
         raise KitError(f"{device}: expected one sw_mm_vth0 parameter in the model, found {names}")
-    return names[0], mismatch_avt(names[0], kit) if names[0] in DEVICES else _global_mm(names[0], kit)
-
-
-def _global_mm(name, kit_name):
-    text = global_file(kit_name).read_text()
-    found = re.search(rf"^\+?\s*sw_mm_vth0_sky130_fd_pr__{name}\s*=\s*([0-9.eE+-]+)", text, re.M)
-    if not found:
-        raise KitError(f"no sw_mm_vth0 parameter for {name} in {global_file(kit_name)}")
-    return _number(found.group(1)) * 1e3
+    return names[0], _global_mm(names[0], kit)
 
 
 @lru_cache(maxsize=None)

@@ -2,14 +2,16 @@
 
 nameplate-sizer turns an analog block's specification rows into a sized SKY130 cell with its layout, views and datasheet. It sizes from gm/ID tables and mismatch fits that it measures itself in ngspice, draws every device with its own gdstk primitives, and hands the result to `signoff`, which runs the kit's DRC, Magic extraction, netgen LVS and our benches on the extracted netlist.
 
-Block 1 is the adaptive-biased fully differential OTA (1.2 V, 3 uA). So far its central cell, `adaptive_ota_pair` (the input pair as a common-centroid array with its tail), is drawn and passes DRC, LVS and extraction. Everything that is not built or not met stands in `signoff/pending`.
+Block 1 is the adaptive-biased fully differential OTA (1.2 V, 3 uA). So far its central cell, `adaptive_ota_pair` (the input pair as a common-centroid array with its tail), is drawn and passes DRC, LVS and extraction, and the gm/ID tables and mismatch fits that the sizer will use are built from our own ngspice runs (see `doc/device_tables.md`). Everything that is not built or not met stands in `signoff/pending`.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | builds the default block as far as it exists (now the GDS of `adaptive_ota_pair` in `build/gds/`) |
-| `make check` | runs the unit tests and `signoff run signoff/adaptive_ota.toml` on what was just built |
+| `make` | builds the default block as far as it exists: the GDS of `adaptive_ota_pair` in `build/gds/`, the gm/ID tables in `build/tables/` and the mismatch fits in `build/pelgrom/` |
+| `make check` | builds the same, runs the unit and flow tests and `signoff run signoff/adaptive_ota.toml` on what was just built |
+
+`make tables`, `make pelgrom`, `make gds` and `make unit` (the unit tests alone, in seconds) run single steps, and `make plots` redraws the committed plots in `doc/plots/`. A failing test that is listed under `tests:` in `signoff/pending` is printed as a listed miss and does not fail the run; any other failure does.
 
 On a fresh machine each command first installs the Python packages from `pyproject.toml`, so nothing else has to be typed first. `.ci/run` does the same, calls `make check`, and prints `signoff/pending` and its own wall time.
 
@@ -20,6 +22,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | what | from | used for |
 |---|---|---|
 | numpy, scipy, sympy, jinja2, gdstk, pyyaml, pytest | PyPI | the package and its tests |
+| matplotlib | PyPI | `make plots` only |
 | signoff | installed on the machine | the project's sign-off: DRC, LVS, extraction, benches, lock |
 | ngspice, Magic, netgen, KLayout | installed on the machine | simulation, extraction and DRC (signoff calls the last three) |
 | sky130A process kit | `$PDK_ROOT` | models, model bins, mismatch parameters, DRC decks |
