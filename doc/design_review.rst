@@ -171,6 +171,6 @@ These cases came up while the tables and the mismatch fit were built, each shown
    * - B4
      - nfet_01v8 at W = 0.42 um and L = 20.19 um returns 4.8e5 A at ss and 85 C, and the sweep then stalls in ngspice's convergence aids.
      - minor
-     - The longest table length is 16 um, and the sweeps start at VDS = 0.05 V. A lookup past 16 um is an error.
+     - The longest table length is 16 um, and the sweeps start at VDS = 0.1 V. A lookup past 16 um is an error.
      - ``make tables`` over all 60 runs.
      - exists and has run

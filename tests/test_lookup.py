@@ -65,7 +65,7 @@ def test_width_past_the_grid_fails(root):
     (dict(l=0.49, vds=0.6, vgs=0.5), "0.49"),
     (dict(l=4.01, vds=0.6, vgs=0.5), "4.01"),
     (dict(l=1.0, vds=1.81, vgs=0.5), "1.81"),
-    (dict(l=1.0, vds=0.04, vgs=0.5), "0.04"),
+    (dict(l=1.0, vds=0.09, vgs=0.5), "0.09"),
     (dict(l=1.0, vds=0.6, vsb=0.61, vgs=0.5), "0.61"),
     (dict(l=1.0, vds=0.6, vgs=1.81), "1.81"),
     (dict(l=1.0, vds=0.6, gm_id=29.9), "29.9"),
@@ -78,7 +78,7 @@ def test_lookup_just_past_each_edge_fails(root, args, value):
 
 
 @pytest.mark.parametrize("args", [
-    dict(l=0.5, vds=0.6, vgs=0.5), dict(l=4.0, vds=1.8, vgs=1.8), dict(l=1.0, vds=0.05, vsb=0.6, vgs=0.0),
+    dict(l=0.5, vds=0.6, vgs=0.5), dict(l=4.0, vds=1.8, vgs=1.8), dict(l=1.0, vds=0.1, vsb=0.6, vgs=0.0),
     dict(l=1.0, vds=0.6, gm_id=29.0),
 ])
 def test_lookup_on_each_edge_passes(root, args):

@@ -8,12 +8,14 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import jinja2
 import numpy as np
 
 from . import kit
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPS = (-40, 27, 85)
+POLARITY = {"nfet_01v8_lvt": 1, "pfet_01v8_lvt": -1, "nfet_01v8": 1, "nfet_03v3_nvt": 1}
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
 set num_threads=1
@@ -25,6 +27,15 @@ ERROR_PATTERN = re.compile(r"^(error|.*\berror\b\s*:|.*could not find a valid mo
 
 class RunError(RuntimeError):
     pass
+
+
+_TEMPLATES = jinja2.Environment(loader=jinja2.PackageLoader("nameplate_sizer", "templates"),
+                                undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+def render(template, **values):
+    """One of the package's deck templates, filled in."""
+    return _TEMPLATES.get_template(template).render(**values)
 
 
 def section(corner, kit_name="sky130A"):
@@ -198,7 +209,6 @@ def read_raw(path):
 
 
 
-POLARITY = {"nfet_01v8_lvt": 1, "pfet_01v8_lvt": -1, "nfet_01v8": 1, "nfet_03v3_nvt": 1}
 OP_QUANTITIES = ("id", "gm", "gds", "cgg")
 
 

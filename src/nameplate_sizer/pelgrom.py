@@ -4,7 +4,6 @@ import json
 import math
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
 from . import decks, kit
@@ -17,8 +16,7 @@ SERVO_START = 0.3            # V, where the servo starts
 MIN_GEOMETRIES = 5
 FIT_CORNERS = ("tt", "ss", "ff")
 FIT_TEMP = 27
-# A_beta is reported as zero when the threshold shift it is worth in strong inversion,
-# A_beta (ID/gm), is under this share of A_VT
+# A_beta is reported as zero when A_beta (ID/gm) in strong inversion is under this share of A_VT
 NEAR_ZERO_SHARE = 0.05
 
 GEOMETRIES = {
@@ -27,7 +25,6 @@ GEOMETRIES = {
     "nfet_01v8": ((0.5, 0.5), (1.0, 1.0), (2.0, 1.0), (2.0, 2.0), (4.0, 4.0), (8.0, 4.0)),
     "nfet_03v3_nvt": ((0.5, 0.5), (1.0, 0.5), (2.0, 0.6), (4.0, 0.6), (8.0, 0.8), (16.0, 0.8)),
 }
-POLARITY = {"nfet_01v8_lvt": 1, "pfet_01v8_lvt": -1, "nfet_01v8": 1, "nfet_03v3_nvt": 1}
 # gate-source magnitude of the strong-inversion point, some 0.4 V or more above threshold
 STRONG_VGS = {"nfet_01v8_lvt": 0.9, "pfet_01v8_lvt": 1.0, "nfet_01v8": 1.0, "nfet_03v3_nvt": 0.6}
 
@@ -69,10 +66,9 @@ def instances(device, samples=SAMPLES):
 
 
 def make_run(device, corner, temp, folder, seed, samples=SAMPLES, rows=None):
-    environment = jinja2.Environment(loader=jinja2.PackageLoader("nameplate_sizer", "templates"),
-                                     undefined=jinja2.StrictUndefined)
-    deck = environment.get_template("mismatch.spice.j2").render(
-        device=device, corner=corner, temp=temp, polarity=POLARITY[device],
+    deck = decks.render(
+        "mismatch.spice.j2",
+        device=device, corner=corner, temp=temp, polarity=decks.POLARITY[device],
         header=decks.kit_header(corner, temp, mismatch=True),
         instances=rows if rows is not None else instances(device, samples),
         i_weak=WEAK_PER_SQUARE, vgs_strong=STRONG_VGS[device], vds=VDS,

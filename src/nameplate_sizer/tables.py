@@ -4,7 +4,6 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
 from . import decks, kit
@@ -20,20 +19,19 @@ NOISE_HIGH_HZ = 1e8
 
 @dataclass(frozen=True)
 class Sweep:
-    polarity: int
     vgs: tuple      # start, stop, step of the gate-source magnitude
     vds: tuple
     noise_vds: float = 0.6
-    noise_step: float = 0.05
+    noise_step: float = 0.1
     # the kit's noise model gives negative thermal noise (nan) for a native device deep in triode
     noise_stop: float = None
 
 
 SWEEPS = {
-    "nfet_01v8_lvt": Sweep(+1, (0.0, 1.8, 0.02), (0.05, 1.8, 0.05)),
-    "pfet_01v8_lvt": Sweep(-1, (0.0, 1.8, 0.02), (0.05, 1.8, 0.05)),
-    "nfet_01v8": Sweep(+1, (0.0, 1.8, 0.02), (0.05, 1.8, 0.05)),
-    "nfet_03v3_nvt": Sweep(+1, (-0.4, 3.3, 0.025), (0.1, 3.3, 0.1), noise_stop=1.8),
+    "nfet_01v8_lvt": Sweep((0.0, 1.8, 0.02), (0.1, 1.8, 0.1)),
+    "pfet_01v8_lvt": Sweep((0.0, 1.8, 0.02), (0.1, 1.8, 0.1)),
+    "nfet_01v8": Sweep((0.0, 1.8, 0.02), (0.1, 1.8, 0.1)),
+    "nfet_03v3_nvt": Sweep((-0.4, 3.3, 0.025), (0.1, 3.3, 0.2), noise_stop=1.8),
 }
 DEVICES = tuple(SWEEPS)
 
@@ -79,13 +77,10 @@ def table_path(root, device, corner, temp):
 
 def make_run(device, corner, temp, folder, seed=1):
     sweep = SWEEPS[device]
-    sign = sweep.polarity
-    environment = jinja2.Environment(loader=jinja2.PackageLoader("nameplate_sizer", "templates"),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    template = environment.get_template("table_sweep.spice.j2")
+    sign = decks.POLARITY[device]
     noise_vgs = grid(sweep.vgs[0], sweep.noise_stop or sweep.vgs[1], sweep.noise_step)
-    deck = template.render(
-        device=device, corner=corner, temp=temp,
+    deck = decks.render(
+        "table_sweep.spice.j2", device=device, corner=corner, temp=temp,
         header=decks.kit_header(corner, temp),
         instances=instances(device), quantities=QUANTITIES,
         vsb_values=[-sign * v for v in VSB_VALUES],
@@ -103,7 +98,7 @@ def make_run(device, corner, temp, folder, seed=1):
 def collect(run, device, corner, temp):
     """Read one run's raw files into the table arrays."""
     sweep = SWEEPS[device]
-    sign = sweep.polarity
+    sign = decks.POLARITY[device]
     vgs, vds = grid(*sweep.vgs), grid(*sweep.vds)
     rows = instances(device)
     widths, lens = WIDTHS, lengths(device)
@@ -199,7 +194,7 @@ def write_synthetic(root, device, corner, temp, scale=1.0, threshold=0.4):
     widths = np.array(WIDTHS)
     lens = np.array([0.5, 1.0, 2.0, 4.0])
     vsb = np.array(VSB_VALUES)
-    vds = grid(0.05, 1.8, 0.05)
+    vds = grid(0.1, 1.8, 0.1)
     vgs = grid(0.0, 1.8, 0.02)
     w, l, sb, ds, gs = np.meshgrid(widths, lens, vsb, vds, vgs, indexing="ij")
     x = (gs - threshold - 0.2 * sb) / (2 * n * ut)
@@ -208,7 +203,7 @@ def write_synthetic(root, device, corner, temp, scale=1.0, threshold=0.4):
     gm = scale * i0 * w / l * 2 * soft / (1 + np.exp(-x)) / (2 * n * ut) * (1 + 0.1 * ds)
     gds = scale * i0 * w / l * soft ** 2 * 0.1
     cgg = 4.3e-15 * w * l * np.ones_like(gs)
-    noise_vgs = grid(0.0, 1.8, 0.05)
+    noise_vgs = grid(0.0, 1.8, 0.1)
     nw, nl, ng = np.meshgrid(widths, lens, noise_vgs, indexing="ij")
     noise_current = scale * i0 * nw / nl * np.logaddexp(0.0, (ng - threshold) / (2 * n * ut)) ** 2
     arrays = {

@@ -12,15 +12,15 @@ One run covers one device at one corner and temperature: 4 devices, 5 corners an
 
 | device | VGS (V) | VDS (V) | lengths (um) |
 |---|---|---|---|
-| nfet_01v8_lvt, nfet_01v8 | 0 to 1.8, step 0.02 | 0.05 to 1.8, step 0.05 | 0.15 to 16, 17 points |
-| pfet_01v8_lvt | 0 to 1.8, step 0.02 | 0.05 to 1.8, step 0.05 | 0.35 to 16, 15 points |
-| nfet_03v3_nvt | -0.4 to 3.3, step 0.025 | 0.1 to 3.3, step 0.1 | 0.5 to 0.9, 5 points |
+| nfet_01v8_lvt, nfet_01v8 | 0 to 1.8, step 0.02 | 0.1 to 1.8, step 0.1 | 0.15 to 16, 17 points |
+| pfet_01v8_lvt | 0 to 1.8, step 0.02 | 0.1 to 1.8, step 0.1 | 0.35 to 16, 15 points |
+| nfet_03v3_nvt | -0.4 to 3.3, step 0.025 | 0.1 to 3.3, step 0.2 | 0.5 to 0.9, 5 points |
 
 The lengths are the bottom and the geometric middle of each model bin, read from the model file, plus one point near the top of the longest bin. We stop that point at 16 um because nfet_01v8 at W = 0.42 um and L = 20.19 um returns 4.8e5 A at ss and 85 C. Every point keeps ID, gm, gds, gmb, cgg, cgs and cgd from the device's own operating-point values (cgs and cgd as magnitudes).
 
 The plan was to sweep one reference width of 5 um and scale by W/5. A fresh operating point of a 3.7 um LVT NMOS carries 6 % less current per um than the 5 um table says, and the LVT PMOS 10 % more, because the models change with W and have a bin edge at 3 um. The tables therefore hold five finger widths (0.42, 1, 2, 4 and 8 um), and a lookup interpolates per um of width in log W.
 
-The noise densities come from ngspice noise analyses of each instance at |VDS| = 0.6 V and VSB = 0, every 0.05 V of VGS. The drain current noise at 100 MHz is taken as thermal, and the excess at 1 Hz as flicker. For the native device the noise sweep stops at 1.8 V, because the kit's noise model gives a negative thermal density (nan) deep in triode.
+The noise densities come from ngspice noise analyses of each instance at |VDS| = 0.6 V and VSB = 0, every 0.1 V of VGS. The drain current noise at 100 MHz is taken as thermal, and the excess at 1 Hz as flicker. For the native device the noise sweep stops at 1.8 V, because the kit's noise model gives a negative thermal density (nan) deep in triode.
 
 `lookup.lookup(device, corner, temp, l, vds, vsb, gm_id=... or vgs=..., w=...)` returns VGS, gm/ID, ID/W, gm/gds, fT, cgg/W and both noise densities per um. A point outside the table's grid or the model bins is an error that names the device, corner and value.
 
@@ -43,16 +43,16 @@ The standard-threshold NMOS and the native device scale their parameter with W a
 
 ## Second sources
 
-These run as flow tests under `make check` (`tests/flow/test_second_sources.py`). The figures below are from the run that produced the tables above.
+These run as flow tests under `make check` (`tests/flow/test_second_sources.py`). The figures below were read from the same build of the tables and fits as the table above (`make tables pelgrom`, then the test's own steps run in Python on that build).
 
 | check | result |
 |---|---|
-| lookup against a fresh operating point, W = 3.7 um, L = 1 um (0.9 um native), VDS = 0.6 V, gm/ID = 15, within 3 % | ID -1.1, -1.4, -0.2 and -0.6 %, gm -0.5, -0.8, +0.2 and -0.2 % (LVT NMOS, LVT PMOS, NMOS, native) |
-| doubling W from 2 to 4 um doubles ID within 2 % | 2.227, 1.568, 2.076 and 2.00; the first three are listed misses, because the kit is not linear in W there |
+| lookup against a fresh operating point, W = 3.7 um, L = 1 um (0.9 um native), VDS = 0.6 V, gm/ID = 15, within 3 % | ID -1.1, -1.4, -0.2 and -0.6 %, gm -0.5, -0.8, +0.2 and -0.1 % (LVT NMOS, LVT PMOS, NMOS, native) |
+| doubling W from 2 to 4 um doubles ID within 2 % | 2.227, 1.568, 2.076 and 2.017; the first three are listed misses, because the kit is not linear in W there |
 | peak gm/ID at -40 C over 85 C, within 10 % of 358/233 = 1.536 | 1.532, 1.592, 1.535 and 1.531 |
 | fitted A_VT against the kit, within 10 % | see the table above |
 | A_VT at ss and ff against tt, within 15 % | see the table above |
-| a pair of W = L = 2 um in 40 separate runs with fixed seeds, sigma of the VGS difference within 20 % of sqrt(2) A_VT / sqrt(W L) | passes for the LVT NMOS and PMOS |
+| a pair of W = L = 2 um in 40 separate runs with fixed seeds, sigma of the VGS difference within 20 % of sqrt(2) A_VT / sqrt(W L) | 4.53 mV against 3.89 mV (LVT NMOS) and 8.46 mV against 7.18 mV (LVT PMOS); both runs use seeds 1 to 40, so their draws are the same and they err together |
 
 ## Plots
 
