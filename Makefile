@@ -21,9 +21,11 @@ $(DEPS): pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -e '.[test]'
 	touch $@
 
-gds: $(BUILD)/gds/adaptive_ota_pair.gds
+GDS := $(BUILD)/gds/adaptive_ota_pair.gds $(BUILD)/gds/primitive_samples.gds
 
-$(BUILD)/gds/adaptive_ota_pair.gds: $(DEPS) $(SOURCES)
+gds: $(GDS)
+
+$(GDS) &: $(DEPS) $(SOURCES)
 	$(PYTHON) -m nameplate_sizer.cli gds --out $(BUILD)/gds
 
 tables: $(TABLES)

@@ -68,3 +68,17 @@ def test_gate_area_of_the_cell(tmp_path, sizes):
     dummies = 4 * sizes["finger_w_um"] * sizes["l_um"]
     tail = sizes["tail_finger_w_um"] * sizes["tail_fingers"] * sizes["tail_l_um"]
     assert primitives.gate_area(cell) == pytest.approx(pair_area + dummies + tail, rel=1e-6)
+
+
+def test_samples_schematic_matches_the_drawn_devices(tmp_path):
+    from nameplate_sizer.layout import samples
+
+    text = (ROOT / "tests" / "cases" / "primitive_samples.spice").read_text()
+    assert f".subckt primitive_samples {' '.join(samples.ports())}" in text
+    for index, (device, w, l, nf) in enumerate(samples.DEVICES, start=1):
+        bulk = "vdd" if device.startswith("pfet") else "vss"
+        line = f"XM{index} d{index} g{index} s{index} {bulk} sky130_fd_pr__{device} W={w * nf:g} L={l:g} nf={nf}"
+        assert line in text
+    cell = gdstk.read_gds(str(samples.write_gds(tmp_path / "samples.gds"))).cells[0]
+    expected = sum(w * l * nf for _, w, l, nf in samples.DEVICES)
+    assert primitives.gate_area(cell) == pytest.approx(expected, rel=1e-6)

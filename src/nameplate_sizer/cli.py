@@ -13,12 +13,13 @@ def cmd_pair_calc(args):
 
 
 def cmd_gds(args):
-    from .layout import pair
+    from .layout import pair, samples
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    path = pair.write_gds(pair_calc.size_pair(), out / f"{pair.CELL}.gds")
-    print(f"wrote {path}")
+    for path in (pair.write_gds(pair_calc.size_pair(), out / f"{pair.CELL}.gds"),
+                 samples.write_gds(out / f"{samples.CELL}.gds")):
+        print(f"wrote {path}")
     return 0
 
 

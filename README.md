@@ -8,7 +8,7 @@ Block 1 is the adaptive-biased fully differential OTA (1.2 V, 3 uA). So far its 
 
 | command | what it does |
 |---|---|
-| `make` | builds the default block as far as it exists: the GDS of `adaptive_ota_pair` in `build/gds/`, the gm/ID tables in `build/tables/` and the mismatch fits in `build/pelgrom/` |
+| `make` | builds the default block as far as it exists: the GDS of `adaptive_ota_pair` and of the test structure `primitive_samples` in `build/gds/`, the gm/ID tables in `build/tables/` and the mismatch fits in `build/pelgrom/` |
 | `make check` | builds the same, runs the unit and flow tests and `signoff run signoff/adaptive_ota.toml` on what was just built |
 
 `make tables`, `make pelgrom`, `make gds` and `make unit` (the unit tests alone, in seconds) run single steps, and `make plots` redraws the committed plots in `doc/plots/`. A failing test that is listed under `tests:` in `signoff/pending` is printed as a listed miss and does not fail the run; any other failure does.

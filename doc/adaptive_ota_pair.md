@@ -59,4 +59,4 @@ Rule values come from the table in `src/nameplate_sizer/layout/rules.py`, each w
 
 `signoff run signoff/adaptive_ota.toml` checks the cell with the kit's KLayout deck and Magic's full rules, extracts it with Magic and matches it with netgen. The first complete drawing of the cell had no marker on either deck and matched its schematic once the dummies were in the schematic. That run gave a cell area of 507 um2.
 
-A separate set of primitives (LVT NMOS and PMOS at the smallest legal size, with four fingers, at W = 5 um and at the pair's size, each set in its own tap ring) was run once through the kit's KLayout deck and Magic's full rules while drawing. It had 14 KLayout markers (m1.6) and 96 Magic markers (met1.6 and the PMOS gate contact's spacing to p diffusion) before the primitives were mended and none after. That set is not part of the signed-off library yet.
+A first set of primitives (LVT NMOS and PMOS at the smallest legal size, with four fingers, at W = 5 um and at the pair's size, each set in its own tap ring) was run once through the kit's KLayout deck and Magic's full rules while drawing. It had 14 KLayout markers (m1.6) and 96 Magic markers (met1.6 and the PMOS gate contact's spacing to p diffusion) before the primitives were mended and none after. The signed-off library now holds `primitive_samples` (`src/nameplate_sizer/layout/samples.py`, schematic in `tests/cases/`), which puts the smallest LVT NMOS and PMOS, a four-finger NMOS and a three-finger PMOS on their own pins, so DRC and LVS judge the PMOS primitive and the n-tap ring too.
