@@ -10,10 +10,12 @@ SOURCES := $(shell find src -name '*.py') pyproject.toml
 
 TABLES := $(BUILD)/tables/.done
 PELGROM := $(BUILD)/pelgrom/.done
+PREDICTIONS := $(BUILD)/adaptive_ota/predictions.txt
+DESIGNS := $(wildcard blocks/adaptive_ota/designs/*.yaml)
 
-.PHONY: all gds tables pelgrom plots test unit signoff check clean
+.PHONY: all gds tables pelgrom predict subtractor-doc plots test unit signoff check clean
 
-all: gds tables pelgrom
+all: gds tables pelgrom predict
 
 # Python packages, once per machine and again after pyproject.toml changes
 $(DEPS): pyproject.toml
@@ -40,6 +42,19 @@ $(PELGROM): $(DEPS) src/nameplate_sizer/pelgrom.py src/nameplate_sizer/decks.py 
 	$(PYTHON) -m nameplate_sizer.cli pelgrom --out $(BUILD)/pelgrom --work $(BUILD)/runs/pelgrom
 	touch $@
 
+predict: $(PREDICTIONS)
+
+# every binding row at every corner point for the starting designs and the study circuit
+$(PREDICTIONS): $(TABLES) $(PELGROM) $(SOURCES) $(DESIGNS) blocks/adaptive_ota/spec.yaml
+	mkdir -p $(dir $@)
+	$(PYTHON) -m nameplate_sizer.cli predict --json $(BUILD)/adaptive_ota/predictions.json > $@.part
+	mv $@.part $@
+	cat $@
+
+# the committed derivation in doc/subtractor.md; a unit test compares it with the code
+subtractor-doc: $(DEPS)
+	$(PYTHON) -m nameplate_sizer.cli subtractor --doc
+
 # the committed plots in doc/plots; not part of check
 plots: $(TABLES)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -e '.[test,plot]'
@@ -50,7 +65,7 @@ unit: $(DEPS)
 	$(PYTHON) -m pytest -q tests --ignore=tests/flow
 
 # unit tests and the flow tests, which read the tables and the fit and run ngspice
-test: $(DEPS) $(TABLES) $(PELGROM)
+test: $(DEPS) $(TABLES) $(PELGROM) $(PREDICTIONS)
 	$(PYTHON) -m pytest -q tests
 
 signoff: gds

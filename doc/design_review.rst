@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds the findings of the design review of the first plan (1 to 15) and the cases of the second review of the plan (S1 to S5). All of them were found by reading the plan and the kit's files before any design work, and nothing was simulated for them.
+The first table holds the findings of the design review of the first plan (1 to 15) and the cases of the second review of the plan (S1 to S5). All of them were found by reading the plan and the kit's files before any design work, and nothing was simulated for them. The reviews of the polarity change (P1 to P5) and of the current bleed (BL1, BL2) follow, and the last table holds the changes that runs showed while building (B1 to B9).
 
 .. list-table::
    :header-rows: 1
@@ -135,6 +135,90 @@ The table holds the findings of the design review of the first plan (1 to 15) an
      - Slew bench with the idd-return and settling void, and the startup case from opposite rails.
      - not built yet
 
+Review of the polarity change
+-----------------------------
+
+The plan was changed so that the sizer predicts an NMOS-pair and a PMOS-pair version of the OTA side by side. These cases were worked by hand from our own gm/ID tables and mismatch fits against the requirements and the changed plan, and nothing was simulated for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 25 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - P1
+     - The offset formula treated every mirror pair as independent. Each load diode drives its own output's source and the other output's feed copy, and its threshold error moves both the same way, so the diode counts twice (7 units of variance on the load node against 5). Redone this way, an NMOS pair gives about 3.2 mV and a PMOS pair with LVT NMOS loads about 3.6 mV.
+     - serious
+     - The predictor counts the diode once in each copy, with that copy's gm/ID, and searches the levers named in the plan.
+     - ``tests/test_predict.py::test_a_diode_that_drives_two_copies_counts_twice`` and the unequal-sigma cases in both orders. The offset_sigma row at 15 points and 40 samples and the offset gate.
+     - * exists and has run (formula)
+       * not built yet (row, gate)
+   * - P2
+     - A PMOS pair at -40 C, with a UT/R core at about 0.27 uA of Ip and the LVT PMOS gm/ID at fs of 22 to 26, reaches a UGF of only 0.93 to 1.09 MHz before output parasitics.
+     - serious
+     - The UGF is predicted at every corner point with each polarity's own pair gm/ID and the core's temperature law.
+     - ``nameplate-sizer predict`` (ugf row of both starting designs). The ugf row at 15 points and the ugf gate.
+     - * has run (prediction)
+       * not built yet (row, gate)
+   * - P3
+     - With a PMOS pair the tail bounds vcm from above at sf, -40 C and the pair's drain bounds it from below at fs, 85 C. With 2/4 um LVT NMOS loads the window closes, and with nfet_01v8 loads there is none.
+     - serious
+     - The predictor computes the window at every corner point and names the bound and the corner of each side.
+     - ``tests/flow/test_predictions.py::test_pmos_pair_window_is_bounded_where_the_plan_says`` (the study circuit: 0.838 V from the pair's drain at fs, 85 C against 0.674 V from the tail at sf, -40 C, so no window). The feasibility report and the dc and slew rows at 15 points.
+     - * exists and has run (window)
+       * not built yet (report, rows)
+   * - P4
+     - The slew bench voided a working block. One output's source waits for its feed node to charge, which moves the common mode by about 41 mV during each edge, and at the held level no sense device of one polarity conducts at both outputs.
+     - serious
+     - The 20 mV, 10 % and 5 mV tests are judged over the last 10 us of each level, and the common-mode sense is complementary or resistive.
+     - Slew bench on the stand-in with a slow common-mode pole (void) and a fast one (valid), and the slew rows at 15 points.
+     - not built yet
+   * - P5
+     - The slew headroom rule kept the conducting pair device in saturation. At fs, -40 C with vcm 0.48 V its VSD is +0.05 to -0.15 V, yet the tail lifts its source and the edge keeps 91 to 97 % of its current, so the rule would have pushed the sizer to wider loads or a larger B for nothing.
+     - serious
+     - The slew prediction holds the tail, the adaptive mirrors, the subtractor copies and the output devices in saturation and lets the conducting pair device run in triode.
+     - ``nameplate-sizer predict`` (slew rows and the limiting device at each point). The slew prediction against the slew bench at the slow corners at -40 C, and the slew gate.
+     - * has run (prediction)
+       * not built yet (bench, gate)
+
+The same reading found no fault in the 2.32 uA budget sum, start-up with the constant current from either rail, the PMOS pair's n-well tied to its source, or the common-mode loop broken at cmsp and cmsn.
+
+Review of the current bleed
+---------------------------
+
+A constant bleed at the pair's drains was added after a study circuit showed that the offset row needs it. These cases were worked by hand from our own tables against the changed sections, and nothing was simulated for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 25 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - BL1
+     - Each load carries Ip / 2 - Ib, so an error in either current is multiplied by 1 / (1 - beta) in the load. With a small tail mirror at sf, -40 C the tail compresses, the loads carry a third of their design current or turn off, and the load pole falls to about half. A 4/4 um tail mirror's 5.7 % current sigma is 38 % of the load current.
+     - serious
+     - Ib comes from a scaled replica of the tail whose drain sits at the tail node's voltage, so it compresses with the tail. The tail, replica and bleed mirrors are large and strongly inverted. The predictor gives Ip / 2 - Ib at every corner point, with the compression of the tail and of the bleed devices, and on the 4-sigma sample of the tail, replica and bleed mirrors.
+     - ``nameplate-sizer predict`` (load current and its 4-sigma sample). The phase_margin, gain and offset rows at 15 points and 40 samples.
+     - * has run (prediction)
+       * not built yet (netlist, rows)
+   * - BL2
+     - With the bleed the load's gm falls to (1 - beta) of its value while the pair's gds stays, so only a share s of the signal current reaches the load (0.69 at beta = 0.85 in the study). The DC-sweep check would find the slope 31 % under the derived curve.
+     - moderate
+     - The load node's conductances are symbols of the sympy derivation, and the predictor takes s from the tables at the bias point for gm, UGF and offset.
+     - ``tests/test_subtractor.py`` (slope with s), ``tests/flow/test_predictions.py::test_study_share_and_vds_follow_the_bleed`` (s = 0.686 at 0.178 V of VSD). The DC-sweep check at three temperatures and the gm and ugf gates.
+     - * exists and has run (derivation, share)
+       * not built yet (sweep check, gates)
+
+The same reading found sound the half-width fault's shift of n UT ln 2, the double-width tail fault, the zero systematic offset, start-up from either rail, slewing with the weak side off, the common-mode loop's structure, the subtractor arithmetic, the supply rows, noise, and the bleed pair's own mismatch (0.6 to 0.9 mV sigma).
+
 Changes found while building
 ----------------------------
 
@@ -174,3 +258,33 @@ These cases came up while the tables and the mismatch fit were built, each shown
      - The longest table length is 16 um, and the sweeps start at VDS = 0.1 V. A lookup past 16 um is an error.
      - ``make tables`` over all 60 runs.
      - exists and has run
+   * - B5
+     - ngspice holds the kit's xhrpoly flat with temperature: a run of sky130_fd_pr__res_xhigh_po (w = 1, l = 100) gives 2.1189e5 ohm at -40, 27 and 85 C, because its body resistance is an expression of node voltages and ngspice then drops the model's tc1 and tc2. The kit's law (tc1 = -2.47e-3 /K) lowers it 13 % from 27 to 85 C, so every signoff figure at -40 or 85 C sees a kinder UT/R core than the kit describes. ngspice also ignores the n-well model's tref.
+     - serious
+     - The predictor carries both laws. The sizer must meet the rows under the kit's law, and the gates compare the simulator's law with signoff's figures. The item stands open with a reason that starts with "tool:".
+     - ``tests/test_predict.py::test_resistor_laws_by_hand``, ``tests/flow/test_predictions.py::test_kit_law_against_the_simulators_law``.
+     - exists and has run
+   * - B6
+     - The LVT PMOS carries 3.3 nA/um at VGS = 0 at fs and 85 C, more than a 160 um pair at 0.2 uA a side needs. Its source-gate voltage is negative there, outside tables that started at 0 V, and the prediction of the study circuit stopped at that point.
+     - serious
+     - The sweeps of the 1.8 V devices start at -0.2 V.
+     - ``nameplate-sizer predict`` on the study circuit at all 15 corner points.
+     - exists and has run
+   * - B7
+     - The tables step VSB by 0.3 V, and in weak inversion the current changes about tenfold over one step. Interpolated linearly, the NMOS pair of the starting design at VSB = 0.26 V carried 0.196 uA in the tables against 0.162 uA in a fresh ngspice operating point (17 %).
+     - serious
+     - The lookup interpolates log ID on every axis and carries gm, gds and gmb as their ratio to ID.
+     - ``tests/test_lookup.py::test_weak_inversion_current_between_vsb_points_follows_the_body_effect``, ``tests/flow/test_predictions.py::test_gm_against_a_fresh_operating_point`` (within 5 % for the pair and a load of both starting designs).
+     - exists and has run
+   * - B8
+     - The kit scales the nfet_01v8 mismatch by (0.035 x 7 / W + 0.965), 45 % more at W = 0.5 um, which a pure 1/sqrt(W L) fit cannot follow. The fit gave 2.68 mV for a 0.5/4 um device against 3.57 mV by the kit's expression, and the offset predicted for the study circuit came out 16 % low in all three rows.
+     - serious
+     - The mismatch fit gains a geometry term (a + b / W + c / L) from our own runs over eight geometries, and the predictor uses it. The study's offsets then come out 14, 3 and 4 % low.
+     - ``tests/flow/test_second_sources.py::test_geometry_fit_against_the_kit`` (four sizes fail and are listed misses), ``tests/flow/test_predictions.py::test_study_circuit_against_its_simulation``.
+     - exists and has run
+   * - B9
+     - In the first row of the study circuit the pair sits at 0.08 V of VSD, below the tables' first VDS point of 0.1 V. Its gds is read at 0.1 V, and the share comes out 0.82 against the 0.77 that the plan's simulation gave, which leaves the offset of that row 14 % low.
+     - minor
+     - None yet. The case stays in as a listed miss. Extending the VDS grid below 0.1 V would mend it, and the reason for the 0.1 V start (B4) must then be checked again.
+     - ``tests/flow/test_predictions.py::test_study_share_with_the_pair_below_the_tables_vds`` (listed miss).
+     - exists, fails, listed

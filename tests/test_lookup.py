@@ -40,13 +40,23 @@ def test_lookup_by_gm_id_finds_the_bias(root):
 
 def test_interpolation_in_length_and_vsb(root):
     point = lookup.lookup("nfet_01v8_lvt", "tt", 27, l=1.5, vds=0.6, vsb=0.15, vgs=0.7, root=root)
-    # linear in log L between 1 and 2 um, linear in VSB between 0 and 0.3 V
+    # weights linear in log L between 1 and 2 um and in VSB between 0 and 0.3 V, applied to log ID
     weight = math.log(1.5) / math.log(2.0)
-    expected = 0.0
+    log_expected = 0.0
     for vsb, wv in ((0.0, 0.5), (0.3, 0.5)):
-        expected += wv * ((1 - weight) * hand_current_per_w(0.7, 0.6, 1.0, vsb)
-                          + weight * hand_current_per_w(0.7, 0.6, 2.0, vsb))
-    assert point["id_per_w"] == pytest.approx(expected, rel=1e-4)
+        log_expected += wv * ((1 - weight) * math.log(hand_current_per_w(0.7, 0.6, 1.0, vsb))
+                              + weight * math.log(hand_current_per_w(0.7, 0.6, 2.0, vsb)))
+    assert point["id_per_w"] == pytest.approx(math.exp(log_expected), rel=1e-4)
+
+
+def test_weak_inversion_current_between_vsb_points_follows_the_body_effect(root):
+    # deep in weak inversion the law is exp((VGS - VT - 0.2 VSB) / (n UT)), so log ID is linear in
+    # VSB and the lookup lands on the hand value; a linear interpolation of ID would be 41 % high
+    point = lookup.lookup("nfet_01v8_lvt", "tt", 27, l=1.0, vds=0.6, vsb=0.15, vgs=0.2, root=root)
+    exact = hand_current_per_w(0.2, 0.6, 1.0, 0.15)
+    assert point["id_per_w"] == pytest.approx(exact, rel=0.01)
+    linear = (hand_current_per_w(0.2, 0.6, 1.0, 0.0) + hand_current_per_w(0.2, 0.6, 1.0, 0.3)) / 2
+    assert linear / exact == pytest.approx(1.41, abs=0.01)
 
 
 def test_width_is_interpolated_per_um(root):
@@ -138,3 +148,67 @@ def test_missing_and_unreadable_tables_fail(root):
     path.write_text("not a table")
     with pytest.raises(lookup.TableError, match="not a readable table"):
         lookup.load("nfet_01v8_lvt", "fs", 27, root=root)
+
+
+# array lookups
+
+def test_arrays_agree_with_the_scalar_lookup(root):
+    lengths = np.array([0.5, 1.5, 3.0])
+    vgs = np.array([0.3, 0.55, 0.91])
+    points = lookup.lookup_arrays("nfet_01v8_lvt", "tt", 27, l=lengths, vds=0.6, vsb=0.1, vgs=vgs, w=2.0, root=root)
+    for index in range(3):
+        single = lookup.lookup("nfet_01v8_lvt", "tt", 27, l=float(lengths[index]), vds=0.6, vsb=0.1,
+                               vgs=float(vgs[index]), w=2.0, root=root)
+        for key in ("id_per_w", "gm_id", "gm_gds", "cgg_per_w"):
+            assert points[key][index] == pytest.approx(single[key], rel=1e-9)
+
+
+def test_arguments_broadcast_to_one_shape(root):
+    points = lookup.lookup_arrays("nfet_01v8_lvt", "tt", 27, l=np.array([[1.0], [2.0]]), vds=0.6,
+                                  vgs=np.array([0.4, 0.5, 0.6]), root=root)
+    assert points["id_per_w"].shape == (2, 3)
+    assert points["id_per_w"][1, 0] == pytest.approx(hand_current_per_w(0.4, 0.6, 2.0), rel=1e-4)
+
+
+def test_inverse_by_current_density_returns_the_vgs(root):
+    # a hand current at VGS off the grid, found again in log ID
+    vgs = np.array([0.23, 0.47, 0.81])
+    density = np.array([hand_current_per_w(v, 0.6, 1.0) for v in vgs])
+    points = lookup.lookup_arrays("nfet_01v8_lvt", "tt", 27, l=1.0, vds=0.6, id_per_w=density, root=root)
+    assert points["vgs"] == pytest.approx(vgs, abs=2e-3)
+    assert points["id_per_w"] == pytest.approx(density, rel=1e-9)
+
+
+def test_inverse_by_gm_id_on_the_falling_side(root):
+    targets = np.array([12.0, 20.0, 28.0])
+    points = lookup.lookup_arrays("nfet_01v8_lvt", "tt", 27, l=2.0, vds=0.6, gm_id=targets, root=root)
+    assert points["gm_id"] == pytest.approx(targets, rel=1e-6)
+    assert np.all(np.diff(points["vgs"]) < 0)
+
+
+@pytest.mark.parametrize("args, value", [
+    (dict(vgs=np.array([0.5, 1.81])), "1.81"),
+    (dict(vgs=np.array([0.5, 0.6]), vds=np.array([0.6, 0.09])), "0.09"),
+    (dict(gm_id=np.array([20.0, 29.9])), "29.9"),
+    (dict(id_per_w=np.array([1e-9, 1.0])), "above"),
+    (dict(id_per_w=np.array([1e-9, 1e-40])), "below"),
+    (dict(id_per_w=np.array([1e-9, -1e-9])), "not positive"),
+    (dict(vgs=np.array([0.5, np.nan])), "not a number"),
+])
+def test_one_bad_element_fails_the_whole_lookup(root, args, value):
+    bias = dict(l=1.0, vds=0.6)
+    bias.update(args)
+    with pytest.raises(lookup.TableError, match=value):
+        lookup.lookup_arrays("nfet_01v8_lvt", "tt", 27, root=root, **bias)
+
+
+def test_array_lookup_refuses_an_out_of_bin_size_and_two_biases(root):
+    with pytest.raises(kit.KitError, match="0.1"):
+        lookup.lookup_arrays("nfet_01v8_lvt", "tt", 27, l=np.array([1.0, 0.1]), vds=0.6, vgs=0.5, root=root)
+    with pytest.raises(lookup.TableError, match="exactly one"):
+        lookup.lookup_arrays("nfet_01v8_lvt", "tt", 27, l=1.0, vds=0.6, vgs=0.5, gm_id=10.0, root=root)
+
+
+def test_peak_gm_id_is_one_over_n_ut(root):
+    peak = lookup.peak_gm_id("nfet_01v8_lvt", "tt", 27, l=np.array([0.5, 4.0]), vds=0.6, root=root)
+    assert peak == pytest.approx(1 / (N * UT), rel=0.01)

@@ -38,6 +38,42 @@ def cmd_pelgrom(args):
     return 0
 
 
+def cmd_subtractor(args):
+    from . import subtractor
+
+    if not args.doc:
+        print("nameplate-sizer subtractor: nothing to do (give --doc)", file=sys.stderr)
+        return 2
+    subtractor.write_doc(args.out)
+    print(f"wrote {args.out}")
+    return 0
+
+
+def cmd_predict(args):
+    import json
+    import time
+
+    from . import design, predict, spec
+
+    targets = spec.load(args.spec)
+    fits = predict.load_fits(args.pelgrom)
+    results = {}
+    for path in args.designs or predict.DESIGNS:
+        candidate = design.load(path)
+        start = time.perf_counter()
+        figures = predict.predict(candidate, fits, root=Path(args.tables))
+        took = time.perf_counter() - start
+        sys.stdout.write(predict.report(candidate, figures, targets))
+        print(f"({len(figures)} corner points in {took:.2f} s)\n")
+        results[candidate.name] = {f"{corner} {temp}": values for (corner, temp), values in figures.items()}
+    if args.json:
+        out = Path(args.json)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(json.dumps(results, indent=1) + "\n")
+        print(f"wrote {out}")
+    return 0
+
+
 def cmd_plots(args):
     from . import plots
 
@@ -64,9 +100,18 @@ def main(argv=None):
     plots = steps.add_parser("plots", help="gm/ID plots of the tables into doc/plots")
     plots.add_argument("--tables", default="build/tables")
     plots.add_argument("--out", default="doc/plots")
+    subtract = steps.add_parser("subtractor", help="the subtractor law derived in sympy")
+    subtract.add_argument("--doc", action="store_true", help="write the derivation into doc/subtractor.md")
+    subtract.add_argument("--out", default="doc/subtractor.md")
+    predict = steps.add_parser("predict", help="every binding row of a design at every corner point")
+    predict.add_argument("designs", nargs="*", help="design files (default: the starting designs and the study)")
+    predict.add_argument("--spec", default="blocks/adaptive_ota/spec.yaml")
+    predict.add_argument("--tables", default="build/tables")
+    predict.add_argument("--pelgrom", default="build/pelgrom")
+    predict.add_argument("--json", default=None, help="also write every figure to this file")
     args = parser.parse_args(argv)
     handlers = {"pair-calc": cmd_pair_calc, "gds": cmd_gds, "tables": cmd_tables, "pelgrom": cmd_pelgrom,
-                "plots": cmd_plots}
+                "plots": cmd_plots, "subtractor": cmd_subtractor, "predict": cmd_predict}
     try:
         return handlers[args.step](args)
     except (kit.KitError, ValueError, RuntimeError) as error:

@@ -18,6 +18,29 @@ class TableError(ValueError):
     pass
 
 
+RATIOS = ("gm", "gds", "gmb")
+
+
+class _Quantities:
+    """The gridded quantities as they were saved, rebuilt from the prepared form on access."""
+
+    def __init__(self, prepared, noise):
+        self.prepared, self.noise = prepared, noise
+
+    def __getitem__(self, key):
+        if key in self.noise:
+            return self.noise[key]
+        column = self.prepared[..., GRIDDED.index(key), :]
+        if key == "id":
+            return np.exp(column)
+        if key in RATIOS:
+            return column * np.exp(self.prepared[..., 0, :])
+        return column
+
+    def __contains__(self, key):
+        return key in self.noise or key in GRIDDED
+
+
 class Table:
     """One device at one corner and temperature, read from its npz file and checked."""
 
@@ -47,7 +70,7 @@ class Table:
             setattr(self, key, axis)
         shape = (self.widths.size, self.lengths.size, self.vsb.size, self.vds.size, self.vgs.size)
         noise_shape = (self.widths.size, self.lengths.size, self.noise_vgs.size)
-        self.data = {}
+        raw = {}
         for key in GRIDDED + NOISE:
             value = np.asarray(arrays[key], dtype=float)
             expected = noise_shape if key in NOISE else shape
@@ -55,7 +78,12 @@ class Table:
                 raise TableError(f"{path}: {key} has shape {value.shape}, expected {expected}")
             if not np.all(np.isfinite(value)):
                 raise TableError(f"{path}: {key} holds points that are not numbers")
-            self.data[key] = value
+            raw[key] = value
+        # the form that the interpolation uses, side by side so that one gather serves them all
+        current = np.maximum(raw["id"], 1e-30)
+        self.prepared = np.stack([np.log(current) if key == "id" else raw[key] / current if key in RATIOS
+                                  else raw[key] for key in GRIDDED], axis=-2)
+        self.data = _Quantities(self.prepared, {key: raw[key] for key in NOISE})
 
     def where(self):
         return f"{self.device} {self.corner} {self.temp:g} C"
@@ -69,42 +97,239 @@ def load(device, corner, temp, root=DEFAULT_ROOT):
     return table
 
 
-def _bracket(axis, value, name, table, shown=None):
-    if not (axis[0] - 1e-9 <= value <= axis[-1] + 1e-9):
+def _fractions(axis, values, name, table, shown=None):
+    """Lower grid index and fraction of each value along one axis; a value off the axis fails."""
+    values = np.asarray(values, dtype=float)
+    inside = np.isfinite(values) & (values >= axis[0] - 1e-9) & (values <= axis[-1] + 1e-9)
+    if not np.all(inside):
         shown = shown or (lambda v: v)
+        value = float(values[~inside][0])
         raise TableError(f"{table.where()}: {name} = {shown(value):g} is outside the table "
                          f"({shown(axis[0]):g} to {shown(axis[-1]):g})")
-    index = int(np.clip(np.searchsorted(axis, value) - 1, 0, axis.size - 2))
-    fraction = (value - axis[index]) / (axis[index + 1] - axis[index])
-    return index, float(np.clip(fraction, 0.0, 1.0))
+    index = np.clip(np.searchsorted(axis, values) - 1, 0, axis.size - 2)
+    fraction = np.clip((values - axis[index]) / (axis[index + 1] - axis[index]), 0.0, 1.0)
+    return index, fraction
 
 
-def _curves(table, w, l, vds, vsb):
-    """Every gridded quantity per um of width against VGS at one (W, L, VDS, VSB).
+def _curves(table, w, l, vds, vsb, keys=GRIDDED, vgs_index=None):
+    """Gridded quantities per um of width against VGS, one row for each (W, L, VDS, VSB).
 
-    Linear in log W, log L, VSB and VDS between grid points.
+    With vgs_index, each row holds only the two VGS grid points from that index up.
+
+    Weights are linear in log W, log L, VSB and VDS between grid points. They are applied to
+    log ID, because in weak inversion the current changes about tenfold over one VSB step; gm,
+    gds and gmb follow as their ratio to ID, and the capacitances as they are.
     """
-    wi, wf = _bracket(np.log(table.widths), math.log(w), "W", table, shown=math.exp)
-    li, lf = _bracket(np.log(table.lengths), math.log(l), "L", table, shown=math.exp)
-    di, df = _bracket(table.vds, vds, "VDS", table)
-    si, sf = _bracket(table.vsb, vsb, "VSB", table)
-    corners = [(a, b, c, d, aw * bw * cw * dw)
-               for a, aw in ((wi, 1 - wf), (wi + 1, wf))
-               for b, bw in ((li, 1 - lf), (li + 1, lf))
-               for c, cw in ((si, 1 - sf), (si + 1, sf))
-               for d, dw in ((di, 1 - df), (di + 1, df))]
-    curves = {}
-    for key in GRIDDED:
-        block = table.data[key]
-        curves[key] = sum(weight * block[a, b, c, d] / table.widths[a]
-                          for a, b, c, d, weight in corners if weight)
-    noise = {}
+    wi, wf = _fractions(np.log(table.widths), np.log(w), "W", table, shown=math.exp)
+    li, lf = _fractions(np.log(table.lengths), np.log(l), "L", table, shown=math.exp)
+    di, df = _fractions(table.vds, vds, "VDS", table)
+    si, sf = _fractions(table.vsb, vsb, "VSB", table)
+    last = np.array(table.prepared.shape[:4]) - 1
+    indices, weights = [], []
+    for a, aw in ((wi, 1 - wf), (wi + 1, wf)):
+        for b, bw in ((li, 1 - lf), (li + 1, lf)):
+            for c, cw in ((si, 1 - sf), (si + 1, sf)):
+                for d, dw in ((di, 1 - df), (di + 1, df)):
+                    indices.append((a, b, c, d))
+                    weights.append(aw * bw * cw * dw)
+    wanted = ("id",) + tuple(key for key in keys if key != "id")
+    columns = [GRIDDED.index(key) for key in wanted]
+    # all sixteen corners of every row in one gather
+    index = [np.minimum(np.concatenate([corner[axis] for corner in indices]), last[axis]) for axis in range(4)]
+    if vgs_index is None:
+        block = table.prepared[index[0], index[1], index[2], index[3]]
+        if columns != list(range(len(GRIDDED))):
+            block = block[:, columns]
+    else:
+        gate = np.tile(vgs_index, 16)[:, None, None] + np.arange(2)[None, None, :]
+        block = table.prepared[index[0][:, None, None], index[1][:, None, None], index[2][:, None, None],
+                               index[3][:, None, None], np.array(columns)[None, :, None], gate]
+    block = block.reshape(16, w.size, len(columns), block.shape[-1])
+    widths = table.widths[index[0]].reshape(16, w.size)
+    weights = np.array(weights)
+    total = np.einsum("cn,cnkv->nkv", weights, block)
+    # per um of width: log ID less the weighted log W, capacitances over W
+    current = np.exp(total[:, 0] - np.einsum("cn,cn->n", weights, np.log(widths))[:, None])
+    result = {"id": current}
+    for position, key in enumerate(wanted[1:], start=1):
+        if key in RATIOS:
+            result[key] = total[:, position] * current
+        else:
+            # capacitances interpolate per um of width, as the current does
+            result[key] = np.einsum("cn,cnv->nv", weights, block[:, :, position] / widths[:, :, None])
+    return {key: result[key] for key in keys}
+
+
+def _noise(table, w, l, vgs):
+    wi, wf = _fractions(np.log(table.widths), np.log(w), "W", table, shown=math.exp)
+    li, lf = _fractions(np.log(table.lengths), np.log(l), "L", table, shown=math.exp)
+    ni, nf = _fractions(table.noise_vgs, vgs, "VGS of the noise sweep", table)
+    result = {}
     for key in NOISE:
         block = table.data[key]
-        noise[key] = sum(aw * bw * block[a, b] / table.widths[a]
-                         for a, aw in ((wi, 1 - wf), (wi + 1, wf))
-                         for b, bw in ((li, 1 - lf), (li + 1, lf)) if aw * bw)
-    return curves, noise
+        total = np.zeros(w.size)
+        for a, aw in ((wi, 1 - wf), (wi + 1, wf)):
+            for b, bw in ((li, 1 - lf), (li + 1, lf)):
+                for g, gw in ((ni, 1 - nf), (ni + 1, nf)):
+                    weight = aw * bw * gw
+                    if np.any(weight):
+                        a_ = np.minimum(a, table.widths.size - 1)
+                        b_ = np.minimum(b, table.lengths.size - 1)
+                        g_ = np.minimum(g, table.noise_vgs.size - 1)
+                        total += weight * block[a_, b_, g_] / table.widths[a_]
+        result[key] = total
+    return result
+
+
+def _check_sizes(device, w, l):
+    for width, length in set(zip(w.tolist(), l.tolist())):
+        kit.check_size(device, width, length)
+
+
+def _vgs_for_current(table, current, target):
+    """VGS at which each row's current per um reaches its target, in log current."""
+    rising = np.maximum.accumulate(current, axis=1)
+    count = np.sum(rising < target[:, None], axis=1)
+    low, high = count == 0, count == table.vgs.size
+    if np.any(low | high):
+        row = int(np.argmax(low | high))
+        edge = "below" if low[row] else "above"
+        raise TableError(f"{table.where()}: ID/W = {target[row]:g} A/um is {edge} the table's range "
+                         f"({rising[row, 0]:.3g} to {rising[row, -1]:.3g} A/um)")
+    hi = count
+    lo = hi - 1
+    rows = np.arange(target.size)
+    log_lo, log_hi = np.log(rising[rows, lo]), np.log(rising[rows, hi])
+    fraction = (np.log(target) - log_lo) / (log_hi - log_lo)
+    return table.vgs[lo] + fraction * (table.vgs[hi] - table.vgs[lo])
+
+
+def _vgs_for_gm_id(table, ratio, target, l):
+    """VGS on the falling side of each row's gm/ID curve, past its weak-inversion peak."""
+    rows = np.arange(target.size)
+    peak = np.argmax(ratio, axis=1)
+    peak_value = ratio[rows, peak]
+    bad = (target > peak_value) | (target <= 0)
+    if np.any(bad):
+        row = int(np.argmax(bad))
+        raise TableError(f"{table.where()}: gm/ID = {target[row]:g} /V is outside the device's range "
+                         f"(peak {peak_value[row]:.3g} /V at L = {l[row]:g} um)")
+    last = ratio[:, -1]
+    if np.any(target < last):
+        row = int(np.argmax(target < last))
+        raise TableError(f"{table.where()}: gm/ID = {target[row]:g} /V is below the table's last point "
+                         f"({last[row]:.3g} /V at VGS = {table.vgs[-1]:g} V)")
+    columns = np.arange(table.vgs.size)[None, :]
+    after = np.argmax((ratio <= target[:, None]) & (columns >= peak[:, None]), axis=1)
+    at_peak = after == peak
+    hi = np.where(at_peak, peak, after)
+    lo = np.where(at_peak, peak, after - 1)
+    span = ratio[rows, lo] - ratio[rows, hi]
+    fraction = np.where(at_peak, 0.0, (ratio[rows, lo] - target) / np.where(at_peak, 1.0, span))
+    return table.vgs[lo] + fraction * (table.vgs[hi] - table.vgs[lo])
+
+
+def lookup_arrays(device, corner, temp, l, vds, vsb=0.0, vgs=None, id_per_w=None, gm_id=None,
+                  w=5.0, root=DEFAULT_ROOT, noise=False, current_only=False):
+    """Array form of lookup: every argument broadcasts, and the result holds arrays of that shape.
+
+    The bias is given by exactly one of VGS, ID/W (A/um, the inverse lookup) or gm/ID (on the
+    falling side of the weak-inversion peak). Magnitudes for a PMOS. Besides lookup's figures it
+    returns gm, gds, gmb, cgs and cgd per um. The current is interpolated in log ID along VGS,
+    and every other quantity as its ratio to ID or, for the capacitances, as it is. With
+    current_only, only VGS, ID/W and gm/ID come back, which is all that a bias search needs.
+    """
+    given = [(name, value) for name, value in (("vgs", vgs), ("id_per_w", id_per_w), ("gm_id", gm_id))
+             if value is not None]
+    if len(given) != 1:
+        raise TableError(f"{device}: give exactly one of VGS, ID/W and gm/ID")
+    kind, bias = given[0]
+    arrays = np.broadcast_arrays(*(np.asarray(v, dtype=float) for v in (w, l, vds, vsb, bias)))
+    shape = arrays[0].shape
+    w, l, vds, vsb, bias = (a.ravel() for a in arrays)
+    if not np.all(np.isfinite(bias)):
+        raise TableError(f"{device} {corner} {temp:g} C: {kind} holds a value that is not a number")
+    _check_sizes(device, w, l)
+    table = load(device, corner, temp, root)
+    keys = ("id", "gm") if current_only else GRIDDED
+    if kind == "vgs":
+        # a given VGS needs only the two grid points around it
+        vgs = bias
+        gi, gf = _fractions(table.vgs, vgs, "VGS", table)
+        curves = _curves(table, w, l, vds, vsb, keys=keys, vgs_index=gi)
+        lower, upper = 0, 1
+    else:
+        curves = _curves(table, w, l, vds, vsb, keys=keys)
+        current = curves["id"]
+        if kind == "id_per_w":
+            if np.any(bias <= 0):
+                raise TableError(f"{table.where()}: ID/W = {bias[bias <= 0][0]:g} A/um is not positive")
+            vgs = _vgs_for_current(table, current, bias)
+        else:
+            with np.errstate(divide="ignore", invalid="ignore"):
+                ratio = np.where(current > 0, curves["gm"] / np.where(current > 0, current, 1.0), 0.0)
+            vgs = _vgs_for_gm_id(table, ratio, bias, l)
+        gi, gf = _fractions(table.vgs, vgs, "VGS", table)
+        rows = np.arange(vgs.size)
+        curves = {key: np.stack([value[rows, gi], value[rows, gi + 1]], axis=1) for key, value in curves.items()}
+        lower, upper = 0, 1
+    current = curves["id"]
+
+    def along(array):
+        return (1 - gf) * array[:, lower] + gf * array[:, upper]
+
+    low, high = current[:, lower], current[:, upper]
+    if np.any((low <= 0) | (high <= 0)):
+        row = int(np.argmax((low <= 0) | (high <= 0)))
+        raise TableError(f"{table.where()}: no current at VGS = {vgs[row]:g} V, L = {l[row]:g} um")
+    drain = np.exp((1 - gf) * np.log(low) + gf * np.log(high))
+    if current_only:
+        point = {"vgs": vgs, "id_per_w": drain, "gm_id": along(curves["gm"] / current)}
+        return {key: value.reshape(shape) for key, value in point.items()}
+    per_current = {}
+    for key in ("gm", "gds", "gmb"):
+        per_current[key] = along(curves[key] / current)
+    point = {
+        "vgs": vgs,
+        "id_per_w": drain,
+        "gm_per_w": per_current["gm"] * drain,
+        "gds_per_w": per_current["gds"] * drain,
+        "gmb_per_w": per_current["gmb"] * drain,
+        "cgg_per_w": along(curves["cgg"]),
+        "cgs_per_w": along(curves["cgs"]),
+        "cgd_per_w": along(curves["cgd"]),
+    }
+    if np.any(point["gds_per_w"] <= 0) or np.any(point["cgg_per_w"] <= 0):
+        row = int(np.argmax((point["gds_per_w"] <= 0) | (point["cgg_per_w"] <= 0)))
+        raise TableError(f"{table.where()}: no output conductance or capacitance at VGS = {vgs[row]:g} V, "
+                         f"L = {l[row]:g} um")
+    point["gm_id"] = per_current["gm"]
+    point["gm_gds"] = per_current["gm"] / per_current["gds"]
+    point["ft"] = point["gm_per_w"] / (2 * math.pi * point["cgg_per_w"])
+    if noise:
+        densities = _noise(table, w, l, vgs)
+        point["thermal_per_w"] = densities["thermal"]
+        point["flicker_1hz_per_w"] = densities["flicker_1hz"]
+    return {key: value.reshape(shape) for key, value in point.items()}
+
+
+def peak_gm_id(device, corner, temp, l, vds, vsb=0.0, w=5.0, root=DEFAULT_ROOT):
+    """The weak-inversion peak of gm/ID over the table's VGS sweep, 1 / (n UT); arrays broadcast."""
+    arrays = np.broadcast_arrays(*(np.asarray(v, dtype=float) for v in (w, l, vds, vsb)))
+    shape = arrays[0].shape
+    w, l, vds, vsb = (a.ravel() for a in arrays)
+    _check_sizes(device, w, l)
+    table = load(device, corner, temp, root)
+    curves = _curves(table, w, l, vds, vsb, keys=("id", "gm"))
+    current = curves["id"]
+    # currents a trillion times below the sweep's largest are leakage, and their ratio is noise
+    usable = current > 1e-12 * np.max(current, axis=1, keepdims=True)
+    ratio = np.where(usable, curves["gm"] / np.where(usable, current, 1.0), 0.0)
+    return np.max(ratio, axis=1).reshape(shape)
+
+
+SCALAR_FIGURES = ("vgs", "gm_id", "id_per_w", "gm_gds", "ft", "cgg_per_w", "thermal_per_w",
+                  "flicker_1hz_per_w")
 
 
 def lookup(device, corner, temp, l, vds, vsb=0.0, gm_id=None, vgs=None, w=5.0, root=DEFAULT_ROOT):
@@ -118,49 +343,9 @@ def lookup(device, corner, temp, l, vds, vsb=0.0, gm_id=None, vgs=None, w=5.0, r
     kit.check_size(device, w, l)
     if (gm_id is None) == (vgs is None):
         raise TableError(f"{device}: give exactly one of gm/ID and VGS")
-    table = load(device, corner, temp, root)
-    curves, noise = _curves(table, w, l, vds, vsb)
-    current = curves["id"]
-    with np.errstate(divide="ignore", invalid="ignore"):
-        ratio = np.where(current > 0, curves["gm"] / current, 0.0)
-
-    if vgs is None:
-        peak = int(np.argmax(ratio))
-        if gm_id > ratio[peak] or gm_id <= 0:
-            raise TableError(f"{table.where()}: gm/ID = {gm_id:g} /V is outside the device's range "
-                             f"(peak {ratio[peak]:.3g} /V at L = {l:g} um)")
-        falling = ratio[peak:]
-        if gm_id < falling[-1]:
-            raise TableError(f"{table.where()}: gm/ID = {gm_id:g} /V is below the table's last point "
-                             f"({falling[-1]:.3g} /V at VGS = {table.vgs[-1]:g} V)")
-        after = int(np.argmax(falling <= gm_id))
-        if after == 0:
-            vgs = float(table.vgs[peak])
-        else:
-            lo, hi = peak + after - 1, peak + after
-            fraction = (ratio[lo] - gm_id) / (ratio[lo] - ratio[hi])
-            vgs = float(table.vgs[lo] + fraction * (table.vgs[hi] - table.vgs[lo]))
-    gi, gf = _bracket(table.vgs, vgs, "VGS", table)
-
-    def at(array):
-        return float((1 - gf) * array[gi] + gf * array[gi + 1])
-
-    point = {key: at(curves[key]) for key in GRIDDED}
-    if point["id"] <= 0 or point["gds"] <= 0 or point["cgg"] <= 0:
-        raise TableError(f"{table.where()}: no current or capacitance at VGS = {vgs:g} V, L = {l:g} um")
-    ni, nf = _bracket(table.noise_vgs, vgs, "VGS of the noise sweep", table)
-    thermal = (1 - nf) * noise["thermal"][ni] + nf * noise["thermal"][ni + 1]
-    flicker = (1 - nf) * noise["flicker_1hz"][ni] + nf * noise["flicker_1hz"][ni + 1]
-    return {
-        "vgs": vgs,
-        "gm_id": point["gm"] / point["id"],
-        "id_per_w": point["id"],
-        "gm_gds": point["gm"] / point["gds"],
-        "ft": point["gm"] / (2 * math.pi * point["cgg"]),
-        "cgg_per_w": point["cgg"],
-        "thermal_per_w": float(thermal),
-        "flicker_1hz_per_w": float(flicker),
-    }
+    point = lookup_arrays(device, corner, temp, l, vds, vsb, vgs=vgs, gm_id=gm_id, w=w, root=root,
+                          noise=True)
+    return {key: float(point[key]) for key in SCALAR_FIGURES}
 
 
 def worst(device, corners, temps, figure, pick, root=DEFAULT_ROOT, **point):

@@ -1,7 +1,8 @@
-"""Pelgrom coefficients from our own mismatch runs, and the fit against 1/sqrt(W L)."""
+"""Pelgrom coefficients from our own mismatch runs, fitted against 1/sqrt(W L) and a + b/W + c/L."""
 
 import json
 import math
+import numbers
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +15,8 @@ VDS = 0.9
 SERVO_GAIN = 1e10            # V/A on the gate servo
 SERVO_START = 0.3            # V, where the servo starts
 MIN_GEOMETRIES = 5
+MIN_GEOMETRY_FIT = 6
+MIN_SIZES = 3
 FIT_CORNERS = ("tt", "ss", "ff")
 FIT_TEMP = 27
 # A_beta is reported as zero when A_beta (ID/gm) in strong inversion is under this share of A_VT
@@ -24,6 +27,14 @@ GEOMETRIES = {
     "pfet_01v8_lvt": ((0.5, 0.5), (1.0, 1.0), (2.0, 1.0), (2.0, 2.0), (4.0, 4.0), (8.0, 4.0)),
     "nfet_01v8": ((0.5, 0.5), (1.0, 1.0), (2.0, 1.0), (2.0, 2.0), (4.0, 4.0), (8.0, 4.0)),
     "nfet_03v3_nvt": ((0.5, 0.5), (1.0, 0.5), (2.0, 0.6), (4.0, 0.6), (8.0, 0.8), (16.0, 0.8)),
+}
+# Narrow-long and wide-short geometries for the geometry fit only. They run after the six above,
+# so the six draw as they would alone and A_VT, fitted over those six, does not move.
+SEPARATING = {
+    "nfet_01v8_lvt": ((0.5, 4.0), (8.0, 0.5)),
+    "pfet_01v8_lvt": ((0.5, 4.0), (8.0, 0.5)),
+    "nfet_01v8": ((0.5, 4.0), (8.0, 0.5)),
+    "nfet_03v3_nvt": ((0.5, 0.9), (16.0, 0.5)),
 }
 # gate-source magnitude of the strong-inversion point, some 0.4 V or more above threshold
 STRONG_VGS = {"nfet_01v8_lvt": 0.9, "pfet_01v8_lvt": 1.0, "nfet_01v8": 1.0, "nfet_03v3_nvt": 0.6}
@@ -56,9 +67,79 @@ def fit_avt(inverse_root_area, sigma):
     return slope, error, float(math.sqrt(np.mean(relative ** 2)))
 
 
+def fit_geometry(widths, lengths, sigma):
+    """Fit sigma(VT) sqrt(W L) = a + b / W + c / L (W, L in um) by weighted least squares.
+
+    As in fit_avt, every geometry is weighted by 1/sigma^2, so the relative residuals are what is
+    minimized. Returns a, b, c, their standard errors and the rms relative residual.
+    """
+    w = np.asarray(widths, dtype=float)
+    l = np.asarray(lengths, dtype=float)
+    y = np.asarray(sigma, dtype=float)
+    if not (w.shape == l.shape == y.shape) or w.ndim != 1:
+        raise FitError("the geometry fit needs one width, length and sigma for each geometry")
+    if w.size < MIN_GEOMETRY_FIT:
+        raise FitError(f"the geometry fit needs at least {MIN_GEOMETRY_FIT} geometries, got {w.size}")
+    values = np.concatenate([w, l, y])
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise FitError("the geometry fit got a width, length or sigma that is not a positive number")
+    for name, sizes in (("widths", w), ("lengths", l)):
+        if np.unique(np.round(sizes, 9)).size < MIN_SIZES:
+            raise FitError(f"the geometry fit needs at least {MIN_SIZES} different {name}")
+
+    scaled = y * np.sqrt(w * l)
+    design = np.column_stack([np.ones_like(w), 1 / w, 1 / l]) / scaled[:, None]
+    if np.linalg.matrix_rank(design) < 3:
+        raise FitError("the geometries do not separate W from L (1/W and 1/L move together)")
+    coefficients = np.linalg.lstsq(design, np.ones_like(w), rcond=None)[0]
+    relative = 1 - design @ coefficients
+
+    spread = np.sum(relative ** 2) / (w.size - 3)
+    errors = np.sqrt(np.diag(spread * np.linalg.inv(design.T @ design)))
+    return ([float(c) for c in coefficients], [float(e) for e in errors],
+            float(math.sqrt(np.mean(relative ** 2))))
+
+
+def geometry_entry(widths, lengths, sigma):
+    coefficients, errors, residual = fit_geometry(widths, lengths, sigma)
+    keys = ("a_mv_um", "b_mv_um2", "c_mv_um2")
+
+    # adding 0.0 turns a rounded -0.0 into 0.0
+    entry = {key: round(value, 4) + 0.0 for key, value in zip(keys, coefficients)}
+    entry["errors"] = {key: round(value, 4) + 0.0 for key, value in zip(keys, errors)}
+    entry["residual"] = round(residual, 4)
+    return entry
+
+
+def sigma_vt_mv(report, w, l, fingers=1):
+    """sigma(VT) in mV of one device of `fingers` fingers, each W by L (um), from the geometry fit."""
+    device = report.get("device")
+    if device is None:
+        raise FitError("the mismatch report names no device")
+    fit = report.get("geometry_fit")
+    if not isinstance(fit, dict):
+        raise FitError(f"{device}: the mismatch report has no geometry_fit (rebuild with `make pelgrom`)")
+    terms = [fit.get(key) for key in ("a_mv_um", "b_mv_um2", "c_mv_um2")]
+    if not all(isinstance(t, (int, float)) and not isinstance(t, bool) and math.isfinite(t) for t in terms):
+        raise FitError(f"{device}: geometry_fit needs a_mv_um, b_mv_um2 and c_mv_um2 as numbers")
+    if isinstance(fingers, bool) or not isinstance(fingers, numbers.Integral) or fingers < 1:
+        raise FitError(f"{device}: fingers = {fingers!r} is not a whole number of at least 1")
+    kit.check_size(device, w, l)
+
+    a, b, c = terms
+    scaled = a + b / w + c / l
+    if scaled <= 0:
+        raise FitError(f"{device}: the geometry fit gives no positive sigma at W = {w} um, L = {l} um")
+    return scaled / math.sqrt(w * l * fingers)
+
+
+def all_geometries(device):
+    return GEOMETRIES[device] + SEPARATING[device]
+
+
 def instances(device, samples=SAMPLES):
     rows = []
-    for gi, (w, l) in enumerate(GEOMETRIES[device]):
+    for gi, (w, l) in enumerate(all_geometries(device)):
         kit.check_size(device, w, l)
         for k in range(samples):
             rows.append({"name": f"g{gi}s{k}", "w": w, "l": l, "scale": f"{w / l:.6g}", "geometry": gi})
@@ -102,7 +183,7 @@ def read_samples(run, device, rows):
 
 
 def analyse(device, corner, temp, rows, values):
-    """sigma(VT) and sigma(beta)/beta for each geometry, and both fits.
+    """sigma(VT) and sigma(beta)/beta for each geometry, the Pelgrom fits and the geometry fit.
 
     sigma(VT) is the spread of the gate voltage at the weak-inversion current. At the strong-
     inversion VGS the log of each current is regressed on that instance's weak-inversion shift.
@@ -111,7 +192,7 @@ def analyse(device, corner, temp, rows, values):
     """
     weak, strong = values["weak"], values["strong"]
     geometries = []
-    for gi, (w, l) in enumerate(GEOMETRIES[device]):
+    for gi, (w, l) in enumerate(all_geometries(device)):
         pick = np.array([row["geometry"] == gi for row in rows])
         shift = weak["vgs"][pick] - weak["vgs"][pick].mean()
         log_current = np.log(strong["id"][pick])
@@ -125,17 +206,26 @@ def analyse(device, corner, temp, rows, values):
             "current_slope_per_v": round(slope, 3),
             "gm_id_strong_per_v": round(float(strong["gm_id"][pick].mean()), 3),
             "kit_sigma_vt_mv": kit.kit_sigma_vt_mv(device, w, l),
+            "in_a_vt_fit": gi < len(GEOMETRIES[device]),
         })
-    x = [1 / math.sqrt(g["w_um"] * g["l_um"]) for g in geometries]
-    a_vt, a_vt_error, residual = fit_avt(x, [g["sigma_vt_mv"] for g in geometries])
-    kit_avt, _, _ = fit_avt(x, [g["kit_sigma_vt_mv"] for g in geometries])
-    beta = [g["sigma_beta_pct"] for g in geometries]
+
+    pelgrom_set = [g for g in geometries if g["in_a_vt_fit"]]
+    x = [1 / math.sqrt(g["w_um"] * g["l_um"]) for g in pelgrom_set]
+    a_vt, a_vt_error, residual = fit_avt(x, [g["sigma_vt_mv"] for g in pelgrom_set])
+    kit_avt, _, _ = fit_avt(x, [g["kit_sigma_vt_mv"] for g in pelgrom_set])
+    beta = [g["sigma_beta_pct"] for g in pelgrom_set]
     a_beta = fit_avt(x, beta)[0] if min(beta) > 0 else 0.0
+    pelgrom_rows = np.array([row["geometry"] < len(GEOMETRIES[device]) for row in rows])
     # the threshold shift that this beta mismatch is worth in strong inversion
-    over = float(np.mean(1 / strong["gm_id"]))
+    over = float(np.mean(1 / strong["gm_id"][pelgrom_rows]))
     beta_as_vt = a_beta / 100 * over * 1e3
     near_zero = beta_as_vt < NEAR_ZERO_SHARE * a_vt
     name, parameter = kit.mismatch_parameter(device)
+
+    widths = [g["w_um"] for g in geometries]
+    lengths = [g["l_um"] for g in geometries]
+    geometry_fit = geometry_entry(widths, lengths, [g["sigma_vt_mv"] for g in geometries])
+    geometry_fit["kit"] = geometry_entry(widths, lengths, [g["kit_sigma_vt_mv"] for g in geometries])
     return {
         "device": device, "corner": corner, "temp": temp,
         "a_vt_mv_um": round(a_vt, 4),
@@ -149,6 +239,7 @@ def analyse(device, corner, temp, rows, values):
         "kit_a_vt_mv_um": round(kit_avt, 4),
         "kit_parameter": f"sw_mm_vth0_sky130_fd_pr__{name}",
         "kit_parameter_mv_um": round(parameter, 4),
+        "geometry_fit": geometry_fit,
         "note": ("the kit's mismatch moves the threshold only; the beta mismatch left after the "
                  f"threshold's own effect is worth under {NEAR_ZERO_SHARE:.0%} of A_VT, so A_beta "
                  "is reported as zero") if near_zero else "",
@@ -181,6 +272,10 @@ def build(root, work, devices=tuple(GEOMETRIES), corners=FIT_CORNERS, temp=FIT_T
         paths.append(path)
         print(f"  {device}: A_VT {report['a_vt_mv_um']:.3f} mV um (kit {report['kit_a_vt_mv_um']:.3f}), "
               f"A_beta {report['a_beta_pct_um']} % um")
+        fit, kit_fit = report["geometry_fit"], report["geometry_fit"]["kit"]
+        print(f"    sigma sqrt(WL) = a + b/W + c/L: a {fit['a_mv_um']:.3f}, b {fit['b_mv_um2']:.3f}, "
+              f"c {fit['c_mv_um2']:.3f} (kit {kit_fit['a_mv_um']:.3f}, {kit_fit['b_mv_um2']:.3f}, "
+              f"{kit_fit['c_mv_um2']:.3f})")
     return paths
 
 

@@ -27,10 +27,12 @@ class Sweep:
     noise_stop: float = None
 
 
+# The 1.8 V sweeps start below zero because a weak-inversion pair can need a negative VGS: the
+# LVT PMOS carries 3.3 nA/um at VGS = 0 at fs and 85 C, more than a 160 um pair at 0.2 uA a side.
 SWEEPS = {
-    "nfet_01v8_lvt": Sweep((0.0, 1.8, 0.02), (0.1, 1.8, 0.1)),
-    "pfet_01v8_lvt": Sweep((0.0, 1.8, 0.02), (0.1, 1.8, 0.1)),
-    "nfet_01v8": Sweep((0.0, 1.8, 0.02), (0.1, 1.8, 0.1)),
+    "nfet_01v8_lvt": Sweep((-0.2, 1.8, 0.02), (0.1, 1.8, 0.1)),
+    "pfet_01v8_lvt": Sweep((-0.2, 1.8, 0.02), (0.1, 1.8, 0.1)),
+    "nfet_01v8": Sweep((-0.2, 1.8, 0.02), (0.1, 1.8, 0.1)),
     "nfet_03v3_nvt": Sweep((-0.4, 3.3, 0.025), (0.1, 3.3, 0.2), noise_stop=1.8),
 }
 DEVICES = tuple(SWEEPS)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from nameplate_sizer import decks, lookup, pelgrom, tables
+from nameplate_sizer import decks, kit, lookup, pelgrom, tables
 
 DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "nfet_03v3_nvt")
 # L = 1 um, or the nearest that the device's bins allow
@@ -59,6 +59,24 @@ def test_fitted_avt_against_the_kit(device, pelgrom_root):
 def test_avt_agrees_across_corners(device, corner, pelgrom_root):
     report = pelgrom.load(device, pelgrom_root)
     assert report["corners"][corner]["a_vt_mv_um"] == pytest.approx(report["a_vt_mv_um"], rel=0.15)
+
+
+# sizes that the geometry fit did not see, the native device kept inside its bins (L up to 0.9 um)
+UNFITTED = {
+    "nfet_01v8_lvt": ((0.5, 8.0), (2.0, 16.0)),
+    "pfet_01v8_lvt": ((0.5, 8.0), (2.0, 16.0)),
+    "nfet_01v8": ((0.5, 8.0), (2.0, 16.0)),
+    "nfet_03v3_nvt": ((0.42, 0.9), (2.0, 0.9)),
+}
+SIGMA_SIZES = [(device, w, l) for device in DEVICES
+               for w, l in pelgrom.all_geometries(device) + UNFITTED[device]]
+
+
+@pytest.mark.parametrize("device, w, l", SIGMA_SIZES)
+def test_geometry_fit_against_the_kit(device, w, l, pelgrom_root):
+    ours = pelgrom.sigma_vt_mv(pelgrom.load(device, pelgrom_root), w, l)
+    theirs = kit.kit_sigma_vt_mv(device, w, l)
+    assert ours == pytest.approx(theirs, rel=0.10), (ours, theirs)
 
 
 def test_pmos_matches_twice_as_badly_as_nmos(pelgrom_root):

@@ -1,0 +1,273 @@
+"""A candidate adaptive_ota: its currents, ratios and device groups, read from YAML and checked."""
+
+import math
+from dataclasses import dataclass, field, fields
+from pathlib import Path
+
+import yaml
+
+from . import kit
+
+POLARITIES = ("nmos_pair", "pmos_pair")
+
+# Groups on the pair's side of the rails (X) and on the loads' side (Y). In the NMOS-pair
+# circuit the X devices are NMOS with their rail at vss and the Y devices PMOS at vdd; the
+# PMOS-pair circuit is the mirror image.
+X_GROUPS = ("pair", "tail", "replica", "feed_diode", "out_feed", "sub_feed_copy", "sub_diode",
+            "sub_mirror")
+Y_GROUPS = ("load", "out_load", "feed_copy", "sub_copy", "bleed_diode", "bleed", "cm_diode", "cm_copy")
+ANY_GROUPS = ("cm_sense",)
+REQUIRED = ("pair", "load", "out_load", "feed_copy", "feed_diode", "out_feed")
+SUBTRACTOR = ("sub_copy", "sub_feed_copy", "sub_diode", "sub_mirror")
+BLEED = ("bleed_diode", "bleed")
+SENSE_CM = ("cm_sense", "cm_diode", "cm_copy")
+
+
+class DesignError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Group:
+    """Equal unit devices of one kind: `fingers` fingers of width w and length l per device."""
+
+    device: str
+    w: float
+    l: float
+    fingers: int
+    # each finger drawn as its own instance with its own drain, as in a schematic of single devices
+    separate: bool = False
+
+    @property
+    def width(self):
+        return self.w * self.fingers
+
+    @property
+    def area(self):
+        return self.w * self.fingers * self.l
+
+    @property
+    def kind(self):
+        return "n" if self.device.startswith("nfet") else "p"
+
+
+@dataclass(frozen=True)
+class Core:
+    """Bias core law: Ip follows n UT / R, with R a series of kit resistors given by their shares."""
+
+    resistors: tuple      # ((kind, share of the resistance at 27 C), ...)
+    device: Group         # the core's pair device, whose slope factor n enters the law
+    current_per_ip: float  # everything the core draws, as a multiple of Ip
+
+
+@dataclass(frozen=True)
+class IdealCm:
+    """Bench-style common-mode feedback: gm from the output common mode into each output."""
+
+    gm_us: float
+    pole_hz: float
+
+
+@dataclass(frozen=True)
+class SenseCm:
+    """Two sense pairs at Ip/8 each whose output-side drains meet in the cm diode; cm copies
+    steer the correction into the two feed diodes."""
+
+
+@dataclass(frozen=True)
+class Design:
+    name: str
+    polarity: str
+    vdd: float
+    vcm: float
+    load_pf: float
+    ip_ua: float          # tail current at tt, 27 C and the nominal resistor
+    beta: float           # bleed fraction, Ib = beta Ip / 2 from each pair drain
+    b: float              # output mirror ratio
+    f: float              # feed copy scale
+    k: float              # subtractor copy scale
+    a: float              # tail gain of the subtractors
+    idz_ua: float
+    startup_ua: float     # constant current into each output
+    diffusion_um: float   # diffusion beyond the gate, for the drain junctions
+    groups: dict
+    core: Core = None
+    cm: object = None
+    about: str = ""
+
+    @property
+    def x_kind(self):
+        return "n" if self.polarity == "nmos_pair" else "p"
+
+    @property
+    def has_subtractors(self):
+        return "sub_diode" in self.groups
+
+    @property
+    def has_bleed(self):
+        return self.beta > 0
+
+    def group(self, name):
+        return self.groups.get(name)
+
+
+# Reading
+
+TOP_KEYS = {f.name for f in fields(Design)}
+GROUP_KEYS = {f.name for f in fields(Group)}
+CORE_KEYS = {"resistors", "device", "current_per_ip"}
+
+
+def _number(where, key, value, positive=False, allow_zero=True):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DesignError(f"{where}: {key} = {value!r} is not a number")
+    if positive and (value < 0 or (value == 0 and not allow_zero)):
+        raise DesignError(f"{where}: {key} = {value!r} must be {'positive' if not allow_zero else 'at least 0'}")
+    return float(value)
+
+
+def _keys(where, data, allowed):
+    if not isinstance(data, dict):
+        raise DesignError(f"{where}: expected a mapping, got {data!r}")
+    unknown = sorted(set(data) - set(allowed))
+    if unknown:
+        raise DesignError(f"{where}: unknown key {unknown[0]!r}")
+
+
+def _group(where, data):
+    _keys(where, data, GROUP_KEYS)
+    for key in ("device", "w", "l", "fingers"):
+        if key not in data:
+            raise DesignError(f"{where}: missing {key}")
+    if data["device"] not in kit.DEVICES:
+        raise DesignError(f"{where}: device {data['device']!r} is not one of {', '.join(kit.DEVICES)}")
+    fingers = data["fingers"]
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise DesignError(f"{where}: fingers = {fingers!r} is not a whole number of at least 1")
+    group = Group(data["device"], _number(where, "w", data["w"], True, False),
+                  _number(where, "l", data["l"], True, False), fingers, bool(data.get("separate", False)))
+    try:
+        kit.check_size(group.device, group.w, group.l)
+    except kit.KitError as error:
+        raise DesignError(f"{where}: {error}") from error
+    return group
+
+
+def from_dict(data, name="design"):
+    _keys(name, data, TOP_KEYS)
+    values = {"name": data.get("name", name), "about": data.get("about", "")}
+    for key in ("polarity", "vdd", "vcm", "load_pf", "ip_ua", "beta", "b", "f", "k", "a", "idz_ua",
+                "startup_ua", "diffusion_um"):
+        if key not in data:
+            raise DesignError(f"{name}: missing {key}")
+    if data["polarity"] not in POLARITIES:
+        raise DesignError(f"{name}: polarity {data['polarity']!r} is not one of {', '.join(POLARITIES)}")
+    values["polarity"] = data["polarity"]
+    for key in ("vdd", "vcm", "load_pf", "ip_ua", "b", "f", "diffusion_um"):
+        values[key] = _number(name, key, data[key], True, False)
+    for key in ("beta", "k", "a", "idz_ua", "startup_ua"):
+        values[key] = _number(name, key, data[key], True, True)
+    groups = data.get("groups")
+    _keys(f"{name}: groups", groups, X_GROUPS + Y_GROUPS + ANY_GROUPS)
+    values["groups"] = {key: _group(f"{name}: group {key}", value) for key, value in groups.items()}
+
+    core = data.get("core")
+    if core is not None:
+        where = f"{name}: core"
+        _keys(where, core, CORE_KEYS)
+        resistors = core.get("resistors")
+        if not isinstance(resistors, list) or not resistors:
+            raise DesignError(f"{where}: resistors must be a list of [kind, share]")
+        parts = []
+        for part in resistors:
+            if not isinstance(part, list) or len(part) != 2 or not isinstance(part[0], str):
+                raise DesignError(f"{where}: resistor {part!r} is not [kind, share]")
+            parts.append((part[0], _number(where, "share", part[1], True, False)))
+        values["core"] = Core(tuple(parts), _group(f"{where} device", core.get("device")),
+                              _number(where, "current_per_ip", core.get("current_per_ip"), True))
+    cm = data.get("cm")
+    if isinstance(cm, dict) and cm.get("kind") == "ideal":
+        _keys(f"{name}: cm", cm, ("kind", "gm_us", "pole_hz"))
+        values["cm"] = IdealCm(_number(name, "cm gm_us", cm.get("gm_us"), True, False),
+                               _number(name, "cm pole_hz", cm.get("pole_hz"), True, False))
+    elif isinstance(cm, dict) and cm.get("kind") == "sense":
+        _keys(f"{name}: cm", cm, ("kind",))
+        values["cm"] = SenseCm()
+    else:
+        raise DesignError(f"{name}: cm must be {{kind: ideal, gm_us, pole_hz}} or {{kind: sense}}, got {cm!r}")
+    design = Design(**values)
+    check(design)
+    return design
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"no design at {path}")
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as error:
+        raise DesignError(f"{path}: not readable YAML ({error})") from error
+    return from_dict(data, name=path.stem)
+
+
+# Checks
+
+def _ratio(design, output, reference, expected, what):
+    out, ref = design.group(output), design.group(reference)
+    if out.device != ref.device or not math.isclose(out.l, ref.l, rel_tol=1e-9):
+        raise DesignError(f"{design.name}: {output} and {reference} form a mirror, so they need the same "
+                          f"device and L ({out.device} {out.l} um against {ref.device} {ref.l} um)")
+    ratio = out.width / ref.width
+    if not math.isclose(ratio, expected, rel_tol=1e-6):
+        raise DesignError(f"{design.name}: {output} is {ratio:.4g} times {reference} in width, but {what} "
+                          f"asks for {expected:.4g}")
+
+
+def check(design):
+    groups = design.groups
+    for name in REQUIRED:
+        if name not in groups:
+            raise DesignError(f"{design.name}: missing group {name}")
+    present = [name for name in SUBTRACTOR if name in groups]
+    if present and len(present) != len(SUBTRACTOR):
+        raise DesignError(f"{design.name}: the subtractors need every one of {', '.join(SUBTRACTOR)}")
+    if not present and design.a:
+        raise DesignError(f"{design.name}: a = {design.a} but the design has no subtractor groups")
+    if present and (design.k <= 0 or design.a <= 0):
+        raise DesignError(f"{design.name}: subtractors need k and a above zero")
+    if design.has_bleed and any(name not in groups for name in BLEED):
+        raise DesignError(f"{design.name}: beta = {design.beta} needs the groups {', '.join(BLEED)}")
+    if not 0 <= design.beta < 1:
+        raise DesignError(f"{design.name}: beta = {design.beta} must be at least 0 and below 1")
+    if "replica" in groups and "tail" not in groups:
+        raise DesignError(f"{design.name}: a replica needs the tail it copies")
+    if isinstance(design.cm, SenseCm) and any(name not in groups for name in SENSE_CM):
+        raise DesignError(f"{design.name}: the sensed common-mode loop needs {', '.join(SENSE_CM)}")
+    if not 0 < design.vcm < design.vdd:
+        raise DesignError(f"{design.name}: vcm = {design.vcm} V is outside the supply")
+
+    x_kind = design.x_kind
+    pair = groups["pair"]
+    if pair.device not in ("nfet_01v8_lvt", "pfet_01v8_lvt") or pair.kind != x_kind:
+        raise DesignError(f"{design.name}: the {design.polarity} needs an LVT pair of its own type, "
+                          f"not {pair.device}")
+    for name, group in groups.items():
+        if name in X_GROUPS and group.kind != x_kind:
+            raise DesignError(f"{design.name}: {name} must be of the pair's type ({x_kind}fet), not {group.device}")
+        if name in Y_GROUPS and group.kind == x_kind:
+            raise DesignError(f"{design.name}: {name} must be of the loads' type, not {group.device}")
+
+    _ratio(design, "out_load", "load", design.b, "b")
+    _ratio(design, "feed_copy", "load", design.f, "f")
+    _ratio(design, "out_feed", "feed_diode", design.b / design.f, "b / f")
+    if present:
+        _ratio(design, "sub_copy", "load", design.k, "k")
+        _ratio(design, "sub_feed_copy", "feed_diode", design.k / design.f, "k / f")
+        _ratio(design, "sub_mirror", "sub_diode", design.a / design.k, "a / k")
+    if "replica" in groups:
+        bleed_ratio = groups["bleed_diode"].width / groups["bleed"].width
+        _ratio(design, "replica", "tail", design.beta / 2 * bleed_ratio, "beta / 2 times the bleed mirror")
+    if design.has_bleed:
+        _ratio(design, "bleed", "bleed_diode", groups["bleed"].width / groups["bleed_diode"].width,
+               "the bleed mirror")

@@ -1,0 +1,74 @@
+# Predicting adaptive_ota from the tables
+
+The sizer needs every binding row of a candidate design at all 15 corner points without calling ngspice, so we predict them from our own gm/ID tables, our own mismatch fit and a few facts read from the kit's files (junction capacitances and resistor laws). `nameplate-sizer predict DESIGN.yaml` prints the rows and the figures behind them, and `make predict` does this for the two hand-chosen starting designs and the plan's study circuit. A design is a YAML file in `blocks/adaptive_ota/designs/` that gives the currents, the ratios and every device group.
+
+## The circuit as the model sees it
+
+Both polarities are worked in one frame. We measure every voltage from the pair's own rail (vss for an NMOS pair, vdd for a PMOS pair), so the PMOS-pair circuit looks like the NMOS-pair one with the device types swapped. The groups are:
+
+| group | type | role |
+|---|---|---|
+| pair | pair's | one device a side, Ip / 2 each |
+| tail, replica | pair's | tail current Ip, and the replica that feeds the bleed (its drain sits at the tail node, so it compresses with the tail) |
+| bleed_diode, bleed | loads' | Ib = beta Ip / 2 drawn from each pair drain |
+| load | loads' | the diode at each pair drain, Ip / 2 - Ib |
+| out_load, feed_copy, sub_copy | loads' | copies of the load at B, f and k |
+| feed_diode, out_feed, sub_feed_copy | pair's | the feed diode, the output device it drives (B / f) and the subtractor copy (k / f) |
+| sub_diode, sub_mirror | pair's | the subtractor's diode and its mirror of ratio A / k into the tail node |
+| cm_sense, cm_diode, cm_copy | either, loads' | common-mode sense and the copies that steer its correction into the feed diodes |
+
+Mirror ratios come from finger counts, and the loader refuses a design whose fingers do not give the B, f, k and A / k that it states, or whose mirror halves differ in device or L. The study circuit leaves out the tail, core and subtractors and uses an ideal common-mode loop, as in its own simulation.
+
+## How each row is predicted
+
+The quiescent point is found first. The load is a diode at Ip / 2 - Ib, the pair's source sits a VGS below vcm, and the tail's and the bleed's own VDS give their compression. These few steps repeat until they agree to 0.1 %. A UT/R core scales Ip with absolute temperature, with the slope factor of its device and with its resistor. The resistor follows either the law written in the kit's model file or the one that ngspice applies (see the design review, B5).
+
+| row | prediction |
+|---|---|
+| idd, idd_floor | tail, bleed reference, every copy of the loads (B + f + k), the constant start-up currents, the common-mode branch at Ip / 4 and the core |
+| idd_mc | worst of 40 fixed-seed samples of every matched device. The loop balances the outputs, so the subtractor copies see their own errors at zero input, and A passes the positive part into the tail. |
+| gain | 2 B s gm1 over the output conductance of both output devices |
+| ugf | crossover of the open loop, with the load pole and the feed doublet, on 1 pF and the output's own drains and gates |
+| phase_margin | the same loop in unity feedback, where the pair's gates load each output |
+| cm_phase_margin | sense transconductance through the cm mirror node and the feed node into the output |
+| slew_rise, slew_fall | 2 B (Itail - Ib) / C at the largest tail current that keeps the tail, the adaptive mirror, the subtractor copy, the feed copy and both output devices in saturation, with the conducting input 0.3 V from vcm. The conducting pair device may run in triode. |
+| offset_sigma | the plan's formula, each load diode counted once in each of its two copies, with the share s, the bleed mismatch and the split of the common-mode correction |
+| offset_systematic | zero, because the circuit is symmetric |
+| startup | not predicted. Only the startup bench measures it. |
+
+The share s is gm of the load over all conductance on the load node (load, pair, bleed), taken at the pair's own VDS. The load pole counts the gates of every copy on the node and the drain junctions of the pair, the bleed and the load, from the kit's junction parameters with 0.29 um of diffusion beyond the gate. Threshold mismatch comes from our own fit with its geometry term (see the notes on the device tables).
+
+Each prediction also gives the vcm window at every corner point, with the bound that sets each side: the tail and the pair's drain for the input, the output devices for a 0.3 V swing. The 40 samples give an offset sigma of their own, which a flow test holds within 25 % of the formula.
+
+## Study circuit
+
+The plan's study circuit was simulated at tt and 27 C with 40 seeds and a Tian probe. The table compares its figures with `make predict`. The UGF there is the loop crossover in unity feedback.
+
+| row of the study | offset sigma (mV) | phase margin (deg) | UGF (MHz) |
+|---|---|---|---|
+| no bleed, loads 1/8 um | 3.15 against 3.68 (-14 %) | 68.5 against 71.5 | 0.83 against 0.78 (+6 %) |
+| beta = 0.75, mirrors 0.5/4 um | 2.65 against 2.74 (-3 %) | 66.2 against 67.1 | 0.72 against 0.77 (-7 %) |
+| beta = 0.85, mirrors 0.5/4 um | 2.11 against 2.19 (-4 %) | 59.6 against 61.1 | 0.65 against 0.70 (-7 %) |
+
+The flow tests hold each within 35 %, 10 degrees and 20 %. In the first row the pair sits at 0.08 V of VSD, below the tables' first VDS point, so its gds is read at 0.1 V. That gives s = 0.82 against the 0.77 simulated, which is most of that row's offset error. This case stays in as a listed miss (design review B9). With a pure 1/sqrt(W L) mismatch fit all three offsets came out 16 % low, because the narrow nfet_01v8 mirrors match worse than the fit says. That is why the fit gained its geometry term (B8).
+
+The model also reproduces the plan's hand figures for the bleed: s = 0.686 at 0.178 V of VSD for beta = 0.85 (the plan gives 0.69 at 0.18 V). The PMOS pair's vcm window is bounded by the pair's drain at fs, 85 C (0.838 V) and by the tail at sf, -40 C (0.674 V). With nfet_01v8 loads no window is left, as review P3 says.
+
+## Starting designs
+
+Worst points of `make predict` under the kit's resistor law:
+
+| row | start_nmos_pair | start_pmos_pair |
+|---|---|---|
+| idd (uA) | 1.90 at fs, 85 C | 1.59 at fs, 85 C |
+| idd_mc (uA) | 2.73 at fs, 85 C | 1.95 at sf, 85 C |
+| gain (dB) | 49.4 at fs, 85 C | 53.2 at fs, 85 C |
+| ugf (MHz) | 1.11 at fs, -40 C | 0.67 at fs, -40 C |
+| phase_margin (deg) | 58.6 at ss, -40 C | 57.0 at sf, 27 C |
+| cm_phase_margin (deg) | 89.0 at ff, -40 C | 88.3 at ff, 85 C |
+| slew (V/us) | 2.80 at fs, 85 C | 1.01 at ss, 85 C |
+| offset_sigma (mV) | 3.53 at fs, 85 C | 2.52 at ff, 85 C |
+
+Neither starting design meets every row. They are hand-chosen points for the search, which is the next step of the sizer. The PMOS pair's vcm of 0.5 V lies outside its window at several corners, and the notes of the prediction name each one.
+
+One full prediction of a starting design (11 rows at 15 corner points) takes 0.40 to 0.44 s on this machine once the tables are loaded, and one of the study circuit 0.15 to 0.21 s (`tests/benchmarks/predict_speed.py`, 5 repeats each). Loading the tables the first time takes about 10 s.
