@@ -262,7 +262,7 @@ These cases came up while the tables and the mismatch fit were built, each shown
      - ngspice holds the kit's xhrpoly flat with temperature: a run of sky130_fd_pr__res_xhigh_po (w = 1, l = 100) gives 2.1189e5 ohm at -40, 27 and 85 C, because its body resistance is an expression of node voltages and ngspice then drops the model's tc1 and tc2. The kit's law (tc1 = -2.47e-3 /K) lowers it 13 % from 27 to 85 C, so every signoff figure at -40 or 85 C sees a kinder UT/R core than the kit describes. ngspice also ignores the n-well model's tref.
      - serious
      - The predictor carries both laws. The sizer must meet the rows under the kit's law, and the gates compare the simulator's law with signoff's figures. The item stands open with a reason that starts with "tool:".
-     - ``tests/test_predict.py::test_resistor_laws_by_hand``, ``tests/flow/test_predictions.py::test_kit_law_against_the_simulators_law``.
+     - ``tests/flow/test_kit_second_source.py::test_ngspice_holds_xhrpoly_flat_with_temperature``, ``tests/test_predict.py::test_resistor_laws_by_hand``, ``tests/flow/test_predictions.py::test_kit_law_against_the_simulators_law``.
      - exists and has run
    * - B6
      - The LVT PMOS carries 3.3 nA/um at VGS = 0 at fs and 85 C, more than a 160 um pair at 0.2 uA a side needs. Its source-gate voltage is negative there, outside tables that started at 0 V, and the prediction of the study circuit stopped at that point.
