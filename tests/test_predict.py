@@ -226,3 +226,10 @@ def test_sigma_of_a_group_by_hand():
 def test_an_unknown_loop_stage_fails():
     with pytest.raises(predict.PredictionError, match="zero"):
         predict.transfer([("zero", 1e6)], 1e6)
+
+
+def test_bleed_halves_of_another_length_are_refused():
+    data = copy.deepcopy(start())
+    data["groups"]["bleed"]["l"] = 8.0
+    with pytest.raises(design.DesignError, match="bleed and bleed_diode form a mirror"):
+        design.from_dict(data, name="broken")

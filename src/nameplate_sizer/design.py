@@ -213,12 +213,16 @@ def load(path):
 
 # Checks
 
-def _ratio(design, output, reference, expected, what):
+def _same_unit(design, output, reference):
     out, ref = design.group(output), design.group(reference)
     if out.device != ref.device or not math.isclose(out.l, ref.l, rel_tol=1e-9):
         raise DesignError(f"{design.name}: {output} and {reference} form a mirror, so they need the same "
                           f"device and L ({out.device} {out.l} um against {ref.device} {ref.l} um)")
-    ratio = out.width / ref.width
+
+
+def _ratio(design, output, reference, expected, what):
+    _same_unit(design, output, reference)
+    ratio = design.group(output).width / design.group(reference).width
     if not math.isclose(ratio, expected, rel_tol=1e-6):
         raise DesignError(f"{design.name}: {output} is {ratio:.4g} times {reference} in width, but {what} "
                           f"asks for {expected:.4g}")
@@ -269,5 +273,4 @@ def check(design):
         bleed_ratio = groups["bleed_diode"].width / groups["bleed"].width
         _ratio(design, "replica", "tail", design.beta / 2 * bleed_ratio, "beta / 2 times the bleed mirror")
     if design.has_bleed:
-        _ratio(design, "bleed", "bleed_diode", groups["bleed"].width / groups["bleed_diode"].width,
-               "the bleed mirror")
+        _same_unit(design, "bleed", "bleed_diode")
