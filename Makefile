@@ -12,10 +12,11 @@ TABLES := $(BUILD)/tables/.done
 PELGROM := $(BUILD)/pelgrom/.done
 PREDICTIONS := $(BUILD)/adaptive_ota/predictions.txt
 DESIGNS := $(wildcard blocks/adaptive_ota/designs/*.yaml)
+SIZING := $(BUILD)/adaptive_ota/feasibility.json
 
-.PHONY: all gds tables pelgrom predict subtractor-doc plots test unit signoff check clean
+.PHONY: all gds tables pelgrom predict size sized subtractor-doc plots test unit signoff check clean
 
-all: gds tables pelgrom predict
+all: gds tables pelgrom predict size
 
 # Python packages, once per machine and again after pyproject.toml changes
 $(DEPS): pyproject.toml
@@ -51,6 +52,18 @@ $(PREDICTIONS): $(TABLES) $(PELGROM) $(SOURCES) $(DESIGNS) blocks/adaptive_ota/s
 	mv $@.part $@
 	cat $@
 
+size: $(SIZING)
+
+# both pair polarities sized; the report, the chosen design and the sizing page go to build/adaptive_ota
+$(SIZING): $(TABLES) $(PELGROM) $(SOURCES) $(DESIGNS) blocks/adaptive_ota/spec.yaml
+	mkdir -p $(dir $@)
+	$(PYTHON) -m nameplate_sizer.cli size blocks/adaptive_ota/spec.yaml --out $(BUILD)/adaptive_ota
+
+# the committed copies of the chosen design and the sizing page; a flow test holds them to the build
+sized: $(SIZING)
+	cp $(BUILD)/adaptive_ota/sized.yaml blocks/adaptive_ota/sized.yaml
+	cp $(BUILD)/adaptive_ota/adaptive_ota_sizing.md doc/adaptive_ota_sizing.md
+
 # the committed derivation in doc/subtractor.md; a unit test compares it with the code
 subtractor-doc: $(DEPS)
 	$(PYTHON) -m nameplate_sizer.cli subtractor --doc
@@ -65,7 +78,7 @@ unit: $(DEPS)
 	$(PYTHON) -m pytest -q tests --ignore=tests/flow
 
 # unit tests and the flow tests, which read the tables and the fit and run ngspice
-test: $(DEPS) $(TABLES) $(PELGROM) $(PREDICTIONS)
+test: $(DEPS) $(TABLES) $(PELGROM) $(PREDICTIONS) $(SIZING)
 	$(PYTHON) -m pytest -q tests
 
 signoff: gds

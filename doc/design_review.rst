@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the design review of the first plan (1 to 15) and the cases of the second review of the plan (S1 to S5). All of them were found by reading the plan and the kit's files before any design work, and nothing was simulated for them. The reviews of the polarity change (P1 to P5) and of the current bleed (BL1, BL2) follow, and the last table holds the changes that runs showed while building (B1 to B9).
+The first table holds the findings of the design review of the first plan (1 to 15) and the cases of the second review of the plan (S1 to S5). All of them were found by reading the plan and the kit's files before any design work, and nothing was simulated for them. The reviews of the polarity change (P1 to P5) and of the current bleed (BL1, BL2) follow, and the last table holds the changes that runs showed while building (B1 to B12).
 
 .. list-table::
    :header-rows: 1
@@ -168,9 +168,9 @@ The plan was changed so that the sizer predicts an NMOS-pair and a PMOS-pair ver
      - With a PMOS pair the tail bounds vcm from above at sf, -40 C and the pair's drain bounds it from below at fs, 85 C. With 2/4 um LVT NMOS loads the window closes, and with nfet_01v8 loads there is none.
      - serious
      - The predictor computes the window at every corner point and names the bound and the corner of each side.
-     - ``tests/flow/test_predictions.py::test_pmos_pair_window_is_bounded_where_the_plan_says`` (the study circuit: 0.838 V from the pair's drain at fs, 85 C against 0.674 V from the tail at sf, -40 C, so no window). The feasibility report and the dc and slew rows at 15 points.
-     - * exists and has run (window)
-       * not built yet (report, rows)
+     - ``tests/flow/test_predictions.py::test_pmos_pair_window_is_bounded_where_the_plan_says`` (the study circuit: 0.838 V from the pair's drain at fs, 85 C against 0.674 V from the tail at sf, -40 C, so no window). The feasibility report of ``make size`` (see B11). The dc and slew rows at 15 points.
+     - * exists and has run (window, report)
+       * not built yet (rows)
    * - P4
      - The slew bench voided a working block. One output's source waits for its feed node to charge, which moves the common mode by about 41 mV during each edge, and at the held level no sense device of one polarity conducts at both outputs.
      - serious
@@ -288,3 +288,21 @@ These cases came up while the tables and the mismatch fit were built, each shown
      - None yet. The case stays in as a listed miss. Extending the VDS grid below 0.1 V would mend it, and the reason for the 0.1 V start (B4) must then be checked again.
      - ``tests/flow/test_predictions.py::test_study_share_with_the_pair_below_the_tables_vds`` (listed miss).
      - exists, fails, listed
+   * - B10
+     - The slew prediction raised the tail in 40 steps 10 % apart and took the largest step that held, so the slew came in steps of 10 %, which leaves a search nothing to climb between steps, and a step that held above one that failed still counted, though the tail stops at the first.
+     - moderate
+     - The tail rises from Ip and stops where the first device leaves saturation, interpolated in log current between 16 steps; a diode that would need more than vdd across it counts as failed at once. Against 40 steps the slew of the starting designs and of two sized designs moves by 0.6 % at most. The starting NMOS design's worst slew went from 2.80 to 2.87 V/us.
+     - ``make predict`` before and after; ``tests/flow/test_sizing.py::test_a_batch_predicts_each_candidate_as_it_would_alone``.
+     - exists and has run
+   * - B11
+     - Sized for its best worst-corner margin, the PMOS pair's vcm window is 13 mV wide or closed: the pair's drain bounds it from below at fs, 85 C and the tail from above at sf, -40 C, as P3 foresaw. A vcm that sits on the edge of a predicted window would leave the pair or the tail out of saturation at one corner after extraction.
+     - serious
+     - The vcm window enters the search's score as a row of its own that must hold 3 % inside its bounds at every corner point, and the report names a closed or missed window as a conflict. The NMOS pair's window is about 280 mV wide.
+     - ``make size`` (feasibility report); ``tests/test_sizer.py::test_a_vcm_outside_its_window_sets_the_score`` and ``test_a_vcm_outside_the_window_is_a_conflict``.
+     - exists and has run
+   * - B12
+     - With a budget of seconds, differential evolution from a plain Latin hypercube of 48 candidates ended far from its best: over four seeds the NMOS pair's smallest margin ranged from +2.7 to +15.3 %, and with the committed seed the polarity that won changed with the budget.
+     - serious
+     - The search starts from the best 48 of a Latin hypercube of 192 candidates judged at all 15 corner points, and after the first round refines with smaller steps. Over the same four seeds the NMOS pair then lands at +13.9 to +17.7 % and is chosen every time, and both polarities are sized in 5.9 to 8.1 s (median 6.9 s over 5 runs) on 8 cores.
+     - ``tests/benchmarks/size_speed.py --seeds 1,2,3`` on 2026-12-23.
+     - exists and has run

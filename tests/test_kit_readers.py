@@ -1,5 +1,6 @@
 import shutil
 
+import numpy as np
 import pytest
 
 from nameplate_sizer import kit
@@ -256,3 +257,40 @@ def test_garbled_corner_parameter_names_its_file(copied_kit):
     with pytest.raises(kit.KitError) as error:
         kit.junction("nfet_01v8", "ss")
     assert "parameters_fet_ss.spice" in str(error.value)
+
+
+@pytest.mark.parametrize("length, inside", [(0.35, True), (0.3449, False)])
+def test_bins_for_arrays_just_at_and_past_the_shortest_length(length, inside):
+    held = kit.in_bins("pfet_01v8_lvt", np.array([1.0, 1.0]), np.array([1.0, length]))
+    assert list(held) == [True, inside]
+
+
+def test_bins_for_arrays_agree_with_check_size():
+    rng = np.random.default_rng(3)
+    widths, lengths = rng.uniform(0.2, 9.0, 300), rng.uniform(0.1, 20.0, 300)
+    held = kit.in_bins("nfet_01v8", widths, lengths)
+    index = kit.bin_index("nfet_01v8", widths, lengths)
+    for w, l, ok, at in zip(widths, lengths, held, index):
+        try:
+            kit.check_size("nfet_01v8", float(w), float(l))
+            expected = True
+        except kit.KitError:
+            expected = False
+        assert bool(ok) is expected, (w, l)
+        assert bool(at >= 0) is expected, (w, l)
+        if expected:
+            lmin, lmax, wmin, wmax = kit.model_bins("nfet_01v8")[at]
+            assert lmin - 1e-6 <= l < lmax and wmin - 1e-6 <= w < wmax
+
+
+def test_an_array_with_one_bad_size_fails_with_the_scalar_message():
+    with pytest.raises(kit.KitError, match="L = 0.1 um has no model bin"):
+        kit.check_sizes("pfet_01v8_lvt", np.array([1.0, 1.0]), np.array([1.0, 0.1]))
+
+
+def test_the_junction_of_a_bin_is_the_junction_of_a_size_in_it():
+    index = int(kit.bin_index("pfet_01v8_lvt", 2.0, 3.3))
+    by_bin = kit.junction_by_bin("pfet_01v8_lvt", "ss", index)
+    by_size = kit.junction("pfet_01v8_lvt", "ss", w=2.0, l=3.3)
+    for name, value in by_bin.items():
+        assert getattr(by_size, name) == value, name

@@ -212,3 +212,29 @@ def test_array_lookup_refuses_an_out_of_bin_size_and_two_biases(root):
 def test_peak_gm_id_is_one_over_n_ut(root):
     peak = lookup.peak_gm_id("nfet_01v8_lvt", "tt", 27, l=np.array([0.5, 4.0]), vds=0.6, root=root)
     assert peak == pytest.approx(1 / (N * UT), rel=0.01)
+
+
+@pytest.mark.parametrize("bad", [1.0, 1e-40, -1e-9, np.nan])
+def test_flag_marks_an_unusable_current_and_keeps_the_rest(root, bad):
+    good = hand_current_per_w(0.47, 0.6, 1.0)
+    points = lookup.lookup_arrays("nfet_01v8_lvt", "tt", 27, l=1.0, vds=0.6, id_per_w=np.array([good, bad]),
+                                  root=root, flag=True)
+    assert list(points["inside"]) == [True, False]
+    assert points["vgs"][0] == pytest.approx(0.47, abs=2e-3)
+    assert np.isfinite(points["vgs"][1])
+
+
+def test_flag_keeps_every_row_of_a_good_batch(root):
+    density = np.array([hand_current_per_w(v, 0.6, 1.0) for v in (0.3, 0.5, 0.7)])
+    flagged = lookup.lookup_arrays("nfet_01v8_lvt", "tt", 27, l=1.0, vds=0.6, id_per_w=density, root=root,
+                                   flag=True)
+    plain = lookup.lookup_arrays("nfet_01v8_lvt", "tt", 27, l=1.0, vds=0.6, id_per_w=density, root=root)
+    assert flagged["inside"].all()
+    for key in plain:
+        assert flagged[key] == pytest.approx(plain[key], rel=1e-12), key
+
+
+def test_a_bad_vgs_is_flagged_too(root):
+    points = lookup.lookup_arrays("nfet_01v8_lvt", "tt", 27, l=1.0, vds=0.6, vgs=np.array([0.5, np.nan]),
+                                  root=root, flag=True)
+    assert list(points["inside"]) == [True, False]

@@ -2,6 +2,7 @@ import copy
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 import yaml
 
@@ -233,3 +234,39 @@ def test_bleed_halves_of_another_length_are_refused():
     data["groups"]["bleed"]["l"] = 8.0
     with pytest.raises(design.DesignError, match="bleed and bleed_diode form a mirror"):
         design.from_dict(data, name="broken")
+
+
+def test_the_sigma_of_a_batch_is_each_candidates_own():
+    fits = {"nfet_01v8_lvt": report("nfet_01v8_lvt", 5.5, 0.4, -0.2)}
+    one = design.from_dict(start(), name="one")
+    other = copy.deepcopy(start())
+    other["groups"]["pair"].update(w=2, l=3, fingers=7)
+    other = design.from_dict(other, name="other")
+    point = predict.Point(design.stack([one, other]), "tt", 27, fits, "build/tables")
+    sigmas = point.sigma(point.design.groups["pair"])
+    assert sigmas[0] == pytest.approx((5.5 + 0.1 - 0.2) / math.sqrt(80.0))
+    assert sigmas[1] == pytest.approx((5.5 + 0.2 - 0.2 / 3) / math.sqrt(2 * 3 * 7))
+
+
+def test_candidates_of_unlike_structure_do_not_share_a_batch():
+    one = design.from_dict(start(), name="one")
+    other = copy.deepcopy(start())
+    other["groups"]["load"]["device"] = "pfet_01v8_lvt" if one.groups["load"].device != "pfet_01v8_lvt" \
+        else "pfet_01v8"
+    other["groups"]["out_load"]["device"] = other["groups"]["load"]["device"]
+    other["groups"]["feed_copy"]["device"] = other["groups"]["load"]["device"]
+    other["groups"]["sub_copy"]["device"] = other["groups"]["load"]["device"]
+    with pytest.raises(design.DesignError, match="differ in structure"):
+        design.stack([one, design.from_dict(other, name="other")])
+    with pytest.raises(design.DesignError, match="no designs"):
+        design.stack([])
+
+
+def test_a_batch_of_loops_gives_each_its_own_crossover_and_nan_below_unity():
+    # 9 uS with B = 1 on 1 pF crosses at 2.86 MHz; a tenth of a uS stays below unity
+    gm = [9e-6, 18e-6, 1e-13]
+    stages = [("integrator", [2 * g for g in gm], 1e-12, 1e-12)]
+    omega = predict.crossover([(kind, np.array(a), b, c) for kind, a, b, c in stages])
+    assert omega[0] / (2 * math.pi) == pytest.approx(2.865e6, rel=1e-3)
+    assert omega[1] == pytest.approx(2 * omega[0], rel=1e-6)
+    assert math.isnan(omega[2])

@@ -291,3 +291,29 @@ def test_write_doc(tmp_path):
 
 def test_committed_doc_is_current():
     assert (ROOT / "doc" / "subtractor.md").read_text() == subtractor.document()
+
+
+def test_the_written_laws_equal_the_derivation_at_random_points():
+    derived = subtractor.derived_laws()
+    rng = np.random.default_rng(7)
+    for name, law in subtractor.LAWS.items():
+        for _ in range(20):
+            # positive arguments in ranges the circuit uses; M k s above 1 so that the pole exists
+            args = {arg: rng.uniform(0.1, 0.9) for arg in subtractor.LAW_ARGUMENTS[name]}
+            if "m" in args:
+                args["m"] = rng.uniform(3.0, 8.0)
+            for arg in ("k", "s"):
+                if arg in args:
+                    args[arg] = rng.uniform(0.6, 1.0)
+            values = [args[arg] for arg in subtractor.LAW_ARGUMENTS[name]]
+            assert law(*values) == pytest.approx(float(derived[name](*values)), rel=1e-12, abs=1e-15), (name, args)
+
+
+@pytest.mark.parametrize("name", ["tail_active", "tail_weak_off", "pole"])
+def test_a_wrong_written_law_is_told_apart(name):
+    derived = subtractor.derived_laws()
+    values = [0.5] * len(subtractor.LAW_ARGUMENTS[name])
+    if name == "pole":
+        values = [0.5, 4.0, 1.0]
+    # the law with its result doubled must not pass the comparison above
+    assert 2 * subtractor.LAWS[name](*values) != pytest.approx(float(derived[name](*values)), rel=1e-6)

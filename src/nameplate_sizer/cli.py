@@ -1,6 +1,7 @@
 """nameplate-sizer STEP: one command for each step of the flow."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -74,6 +75,32 @@ def cmd_predict(args):
     return 0
 
 
+def cmd_size(args):
+    import json
+    import time
+
+    from . import sizer
+
+    start = time.perf_counter()
+    report, chosen, figures, _ = sizer.size(args.spec, workers=args.workers, tables_root=args.tables,
+                                            pelgrom_root=args.pelgrom)
+    took = time.perf_counter() - start
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "sized.yaml").write_text(sizer.sized_yaml(chosen, figures))
+    (out / "adaptive_ota_sizing.md").write_text(sizer.sizing_doc(report))
+    text = sizer.text_report(report)
+    (out / "sizing.txt").write_text(text)
+    # the report last, because make takes it as the sign that the step is done
+    part = out / "feasibility.json.part"
+    part.write_text(json.dumps(report, indent=1) + "\n")
+    part.replace(out / "feasibility.json")
+    sys.stdout.write(text)
+    print(f"(both polarities sized in {took:.1f} s with {args.workers or os.cpu_count()} workers; wrote "
+          f"{out / 'feasibility.json'}, {out / 'sized.yaml'}, {out / 'adaptive_ota_sizing.md'})")
+    return 0
+
+
 def cmd_plots(args):
     from . import plots
 
@@ -109,9 +136,16 @@ def main(argv=None):
     predict.add_argument("--tables", default="build/tables")
     predict.add_argument("--pelgrom", default="build/pelgrom")
     predict.add_argument("--json", default=None, help="also write every figure to this file")
+    size = steps.add_parser("size", help="size both pair polarities and report their worst-corner margins")
+    size.add_argument("spec", nargs="?", default="blocks/adaptive_ota/spec.yaml")
+    size.add_argument("--out", default="build/adaptive_ota")
+    size.add_argument("--workers", type=int, default=None, help="worker processes (default: every core)")
+    size.add_argument("--tables", default="build/tables")
+    size.add_argument("--pelgrom", default="build/pelgrom")
     args = parser.parse_args(argv)
     handlers = {"pair-calc": cmd_pair_calc, "gds": cmd_gds, "tables": cmd_tables, "pelgrom": cmd_pelgrom,
-                "plots": cmd_plots, "subtractor": cmd_subtractor, "predict": cmd_predict}
+                "plots": cmd_plots, "subtractor": cmd_subtractor, "predict": cmd_predict,
+                "size": cmd_size}
     try:
         return handlers[args.step](args)
     except (kit.KitError, ValueError, RuntimeError) as error:

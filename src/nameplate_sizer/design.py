@@ -1,9 +1,10 @@
 """A candidate adaptive_ota: its currents, ratios and device groups, read from YAML and checked."""
 
 import math
-from dataclasses import dataclass, field, fields
+from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
+import numpy as np
 import yaml
 
 from . import kit
@@ -105,10 +106,50 @@ class Design:
 
     @property
     def has_bleed(self):
-        return self.beta > 0
+        return bool(np.all(np.asarray(self.beta) > 0))
+
+    @property
+    def size(self):
+        """1 for one design, the number of candidates for a batch made by `stack`."""
+        return int(np.size(self.ip_ua))
 
     def group(self, name):
         return self.groups.get(name)
+
+
+# Batches
+
+NUMERIC = ("vdd", "vcm", "load_pf", "ip_ua", "beta", "b", "f", "k", "a", "idz_ua", "startup_ua", "diffusion_um")
+
+
+def _structure(design):
+    core = None if design.core is None else (tuple(kind for kind, _ in design.core.resistors), design.core.device)
+    return (design.polarity, design.has_bleed, type(design.cm), design.cm if isinstance(design.cm, IdealCm) else None,
+            core, tuple(sorted((name, group.device, group.separate) for name, group in design.groups.items())))
+
+
+def stack(designs, name="batch"):
+    """One design whose numbers are arrays, one entry per candidate, for the predictor to work on all
+    at once. The candidates must share their structure: polarity, groups and their devices, the
+    common-mode loop, the core's resistor kinds and whether there is a bleed."""
+    designs = list(designs)
+    if not designs:
+        raise DesignError("no designs to stack")
+    first = designs[0]
+    for other in designs[1:]:
+        if _structure(other) != _structure(first):
+            raise DesignError(f"{other.name} and {first.name} differ in structure, so they cannot share a batch")
+    numbers = {key: np.array([getattr(d, key) for d in designs], dtype=float) for key in NUMERIC}
+    groups = {key: Group(group.device, np.array([d.groups[key].w for d in designs], dtype=float),
+                         np.array([d.groups[key].l for d in designs], dtype=float),
+                         np.array([d.groups[key].fingers for d in designs]), group.separate)
+              for key, group in first.groups.items()}
+    core = first.core
+    if core is not None:
+        resistors = tuple((kind, np.array([d.core.resistors[i][1] for d in designs], dtype=float))
+                          for i, (kind, _) in enumerate(core.resistors))
+        core = Core(resistors, core.device, np.array([d.core.current_per_ip for d in designs], dtype=float))
+    return replace(first, name=name, groups=groups, core=core, **numbers)
 
 
 # Reading

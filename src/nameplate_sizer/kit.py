@@ -7,6 +7,8 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
+import numpy as np
+
 KITS = {"sky130": "sky130A", "sky130A": "sky130A"}
 DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8", "nfet_03v3_nvt")
 RESISTORS = {"xhrpoly": ("sky130_fd_pr__res_xhigh_po", "resbody"), "nwell": (None, "rnwell")}
@@ -96,8 +98,11 @@ def _holds(edges, w, l):
     return lmin - 1e-6 <= l < lmax and wmin - 1e-6 <= w < wmax
 
 
+@lru_cache(maxsize=65536, typed=True)
 def check_size(device, w, l, kit="sky130A"):
-    """Refuse a finger width or length that is not a number, not positive, or outside every bin."""
+    """Refuse a finger width or length that is not a number, not positive, or outside every bin.
+
+    Sizes that pass are remembered, so a batch of candidates checks each size once."""
     _device(device)
     for name, value in (("W", w), ("L", l)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -113,6 +118,45 @@ def check_size(device, w, l, kit="sky130A"):
         f"{device}: W = {w} um, L = {l} um has no model bin "
         f"(L {lo_l:.3f} to {hi_l:.3f} um, W {lo_w:.3f} to {hi_w:.3f} um, not every pair)"
     )
+
+
+def in_bins(device, w, l, kit="sky130A"):
+    """Array form of check_size: True where a finger width and length (um) fall in a model bin."""
+    lmin, lmax, wmin, wmax = _bin_edges(device, kit)
+    w, l = np.broadcast_arrays(np.asarray(w, dtype=float), np.asarray(l, dtype=float))
+    flat_w, flat_l = w.reshape(-1, 1), l.reshape(-1, 1)
+    held = np.any((lmin - 1e-6 <= flat_l) & (flat_l < lmax) & (wmin - 1e-6 <= flat_w) & (flat_w < wmax), axis=1)
+    return (held & (flat_w[:, 0] > 0) & (flat_l[:, 0] > 0)).reshape(w.shape)
+
+
+@lru_cache(maxsize=None)
+def _bin_edges(device, kit):
+    edges = np.array(model_bins(device, kit))
+    return tuple(edges[:, i] for i in range(4))
+
+
+def bin_index(device, w, l, kit="sky130A"):
+    """Array form of the bin search: the index into model_bins of the first bin that holds each
+    size, or -1 where none does."""
+    lmin, lmax, wmin, wmax = _bin_edges(device, kit)
+    w, l = np.broadcast_arrays(np.asarray(w, dtype=float), np.asarray(l, dtype=float))
+    flat_w, flat_l = w.reshape(-1, 1), l.reshape(-1, 1)
+    held = (lmin - 1e-6 <= flat_l) & (flat_l < lmax) & (wmin - 1e-6 <= flat_w) & (flat_w < wmax)
+    return np.where(held.any(axis=1), held.argmax(axis=1), -1).reshape(w.shape)
+
+
+def junction_by_bin(device, corner, index, kit="sky130A"):
+    """The junction parameters of the model bin model_bins(device)[index]."""
+    return _junction_values(device, corner, model_bins(device, kit)[index], kit)
+
+
+def check_sizes(device, w, l, kit="sky130A"):
+    """check_size for arrays: the first size outside every bin fails with check_size's message."""
+    w, l = np.broadcast_arrays(np.asarray(w, dtype=float), np.asarray(l, dtype=float))
+    inside = in_bins(device, w, l, kit)
+    if not np.all(inside):
+        index = np.unravel_index(int(np.argmin(inside)), inside.shape) if inside.ndim else ()
+        check_size(device, float(w[index]), float(l[index]), kit)
 
 
 def _global_mm(name, kit_name):
@@ -284,8 +328,9 @@ _TOKEN = re.compile(r"(?P<number>(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(?P<suffix
                     r"|(?P<name>[A-Za-z_]\w*)(?P<call>\s*\()?", re.I)
 
 
+@lru_cache(maxsize=None)
 def _parse(text, source):
-    """A SPICE value as a sympy expression and the kit names it uses.
+    """A SPICE value as a sympy expression and the kit names it uses; each text is parsed once.
 
     Statistical draws (GAUSS, AGAUSS) become one symbol, which the section's switches then zero."""
     import sympy
@@ -320,8 +365,14 @@ def _parse(text, source):
     return expression, {local[symbol]: name for name, symbol in names.items()}
 
 
+_PLAIN = re.compile(r"\s*[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?\s*")
+
+
 def _evaluate(text, scope, source, trail=()):
     """The number a SPICE value comes to, every name it uses looked up in scope."""
+    if _PLAIN.fullmatch(text):
+        # a plain number, the commonest value of a model card, needs no parsing
+        return float(text)
     expression, names = _parse(text, source)
     values = {}
     for symbol, name in names.items():
@@ -465,15 +516,29 @@ class Junction:
     tnom_c: float
 
 
-@lru_cache(maxsize=None)
+@lru_cache(maxsize=65536)
 def junction(device, corner="tt", w=1.0, l=1.0, kit="sky130A"):
     """Source/drain junction parameters of the model card that holds a device of W and L (um)."""
     _device(device)
     if corner not in FET_CORNERS:
         raise KitError(f"unknown corner '{corner}': expected one of {', '.join(FET_CORNERS)}")
-    card = _card(device, w, l, kit)
-    scope = _scope(continuous_file(f"parameters_fet_{corner}.spice", kit), (global_file(kit),), kit)
-    where = f"{device} bin for W = {w}, L = {l} in {model_file(kit)}"
+    check_size(device, w, l, kit)
+    edges = next(edges for edges, _ in _cards(device, kit) if _holds(edges, w, l))
+    return Junction(device, corner, w, l, **_junction_values(device, corner, edges, kit))
+
+
+@lru_cache(maxsize=None)
+def _fet_scope(corner, kit):
+    return _scope(continuous_file(f"parameters_fet_{corner}.spice", kit), (global_file(kit),), kit)
+
+
+@lru_cache(maxsize=None)
+def _junction_values(device, corner, edges, kit):
+    """The junction parameters of one model bin, read once for every size that falls in it."""
+    lmin, lmax, wmin, wmax = edges
+    card = next(card for card_edges, card in _cards(device, kit) if card_edges == edges)
+    scope = _fet_scope(corner, kit)
+    where = f"{device} bin for W {wmin} to {wmax} um, L {lmin} to {lmax} um in {model_file(kit)}"
 
     values = {}
     for field_name, name in (*JUNCTION_NAMES.items(), ("tnom_c", "tnom")):
@@ -485,7 +550,7 @@ def junction(device, corner="tt", w=1.0, l=1.0, kit="sky130A"):
     # ngspice scales instance sizes only, so the card stays in F/m2 and F/m while ad and pd are in um.
     for field_name, power in (("cj", 2), ("cjsw", 1), ("cjswg", 1)):
         values[field_name] *= 1e-6 ** power
-    return Junction(device, corner, w, l, **values)
+    return values
 
 
 def drain_junction_f(device, corner, w, diffusion_um, reverse_v, w_finger=None, l=1.0, kit="sky130A"):

@@ -84,6 +84,7 @@ class Table:
         self.prepared = np.stack([np.log(current) if key == "id" else raw[key] / current if key in RATIOS
                                   else raw[key] for key in GRIDDED], axis=-2)
         self.data = _Quantities(self.prepared, {key: raw[key] for key in NOISE})
+        self.log_widths, self.log_lengths = np.log(self.widths), np.log(self.lengths)
 
     def where(self):
         return f"{self.device} {self.corner} {self.temp:g} C"
@@ -100,14 +101,18 @@ def load(device, corner, temp, root=DEFAULT_ROOT):
 def _fractions(axis, values, name, table, shown=None):
     """Lower grid index and fraction of each value along one axis; a value off the axis fails."""
     values = np.asarray(values, dtype=float)
-    inside = np.isfinite(values) & (values >= axis[0] - 1e-9) & (values <= axis[-1] + 1e-9)
-    if not np.all(inside):
+    # the least and greatest decide; a value that is not a number fails both comparisons
+    if values.size and not (values.min() >= axis[0] - 1e-9 and values.max() <= axis[-1] + 1e-9):
+        inside = np.isfinite(values) & (values >= axis[0] - 1e-9) & (values <= axis[-1] + 1e-9)
         shown = shown or (lambda v: v)
         value = float(values[~inside][0])
         raise TableError(f"{table.where()}: {name} = {shown(value):g} is outside the table "
                          f"({shown(axis[0]):g} to {shown(axis[-1]):g})")
-    index = np.clip(np.searchsorted(axis, values) - 1, 0, axis.size - 2)
-    fraction = np.clip((values - axis[index]) / (axis[index + 1] - axis[index]), 0.0, 1.0)
+    index = np.searchsorted(axis, values) - 1
+    np.clip(index, 0, axis.size - 2, out=index)
+    base = axis[index]
+    fraction = (values - base) / (axis[index + 1] - base)
+    np.clip(fraction, 0.0, 1.0, out=fraction)
     return index, fraction
 
 
@@ -120,32 +125,37 @@ def _curves(table, w, l, vds, vsb, keys=GRIDDED, vgs_index=None):
     log ID, because in weak inversion the current changes about tenfold over one VSB step; gm,
     gds and gmb follow as their ratio to ID, and the capacitances as they are.
     """
-    wi, wf = _fractions(np.log(table.widths), np.log(w), "W", table, shown=math.exp)
-    li, lf = _fractions(np.log(table.lengths), np.log(l), "L", table, shown=math.exp)
+    wi, wf = _fractions(table.log_widths, np.log(w), "W", table, shown=math.exp)
+    li, lf = _fractions(table.log_lengths, np.log(l), "L", table, shown=math.exp)
     di, df = _fractions(table.vds, vds, "VDS", table)
     si, sf = _fractions(table.vsb, vsb, "VSB", table)
     last = np.array(table.prepared.shape[:4]) - 1
+    # an axis on which every row sits on a grid point needs only its lower point
+    steps = [((i, 1 - f), (i + 1, f)) if np.any(f) else ((i, 1 - f),)
+             for i, f in ((wi, wf), (li, lf), (si, sf), (di, df))]
     indices, weights = [], []
-    for a, aw in ((wi, 1 - wf), (wi + 1, wf)):
-        for b, bw in ((li, 1 - lf), (li + 1, lf)):
-            for c, cw in ((si, 1 - sf), (si + 1, sf)):
-                for d, dw in ((di, 1 - df), (di + 1, df)):
+    for a, aw in steps[0]:
+        for b, bw in steps[1]:
+            for c, cw in steps[2]:
+                for d, dw in steps[3]:
                     indices.append((a, b, c, d))
                     weights.append(aw * bw * cw * dw)
+    count = len(indices)
     wanted = ("id",) + tuple(key for key in keys if key != "id")
     columns = [GRIDDED.index(key) for key in wanted]
-    # all sixteen corners of every row in one gather
+    # every corner of every row in one gather from the flat table
     index = [np.minimum(np.concatenate([corner[axis] for corner in indices]), last[axis]) for axis in range(4)]
+    shape = table.prepared.shape
+    cell = (((index[0] * shape[1] + index[1]) * shape[2] + index[2]) * shape[3] + index[3]) * shape[4]
+    flat = table.prepared.reshape(-1)
     if vgs_index is None:
-        block = table.prepared[index[0], index[1], index[2], index[3]]
-        if columns != list(range(len(GRIDDED))):
-            block = block[:, columns]
+        offsets = (np.array(columns) * shape[5])[None, :, None] + np.arange(shape[5])[None, None, :]
+        block = np.take(flat, cell[:, None, None] * shape[5] + offsets)
     else:
-        gate = np.tile(vgs_index, 16)[:, None, None] + np.arange(2)[None, None, :]
-        block = table.prepared[index[0][:, None, None], index[1][:, None, None], index[2][:, None, None],
-                               index[3][:, None, None], np.array(columns)[None, :, None], gate]
-    block = block.reshape(16, w.size, len(columns), block.shape[-1])
-    widths = table.widths[index[0]].reshape(16, w.size)
+        gate = np.tile(vgs_index, count)[:, None, None] + np.arange(2)[None, None, :]
+        block = np.take(flat, (cell[:, None, None] + np.array(columns)[None, :, None]) * shape[5] + gate)
+    block = block.reshape(count, w.size, len(columns), block.shape[-1])
+    widths = table.widths[index[0]].reshape(count, w.size)
     weights = np.array(weights)
     total = np.einsum("cn,cnkv->nkv", weights, block)
     # per um of width: log ID less the weighted log W, capacitances over W
@@ -182,26 +192,33 @@ def _noise(table, w, l, vgs):
 
 
 def _check_sizes(device, w, l):
-    for width, length in set(zip(w.tolist(), l.tolist())):
-        kit.check_size(device, width, length)
+    if np.ndim(w) == 0 and np.ndim(l) == 0:
+        kit.check_size(device, float(w), float(l))
+    else:
+        kit.check_sizes(device, w, l)
 
 
-def _vgs_for_current(table, current, target):
-    """VGS at which each row's current per um reaches its target, in log current."""
+def _vgs_for_current(table, current, target, flag=False):
+    """VGS at which each row's current per um reaches its target, in log current.
+
+    A target outside a row's range fails, or with flag is held at the range's end and marked
+    False in the second array that comes back."""
     rising = np.maximum.accumulate(current, axis=1)
     count = np.sum(rising < target[:, None], axis=1)
     low, high = count == 0, count == table.vgs.size
-    if np.any(low | high):
+    if np.any(low | high) and not flag:
         row = int(np.argmax(low | high))
         edge = "below" if low[row] else "above"
         raise TableError(f"{table.where()}: ID/W = {target[row]:g} A/um is {edge} the table's range "
                          f"({rising[row, 0]:.3g} to {rising[row, -1]:.3g} A/um)")
-    hi = count
+    hi = np.clip(count, 1, table.vgs.size - 1)
     lo = hi - 1
     rows = np.arange(target.size)
     log_lo, log_hi = np.log(rising[rows, lo]), np.log(rising[rows, hi])
-    fraction = (np.log(target) - log_lo) / (log_hi - log_lo)
-    return table.vgs[lo] + fraction * (table.vgs[hi] - table.vgs[lo])
+    with np.errstate(divide="ignore", invalid="ignore"):
+        fraction = np.clip((np.log(target) - log_lo) / (log_hi - log_lo), 0.0, 1.0)
+    vgs = table.vgs[lo] + np.nan_to_num(fraction) * (table.vgs[hi] - table.vgs[lo])
+    return (vgs, ~(low | high)) if flag else vgs
 
 
 def _vgs_for_gm_id(table, ratio, target, l):
@@ -230,7 +247,7 @@ def _vgs_for_gm_id(table, ratio, target, l):
 
 
 def lookup_arrays(device, corner, temp, l, vds, vsb=0.0, vgs=None, id_per_w=None, gm_id=None,
-                  w=5.0, root=DEFAULT_ROOT, noise=False, current_only=False):
+                  w=5.0, root=DEFAULT_ROOT, noise=False, current_only=False, flag=False):
     """Array form of lookup: every argument broadcasts, and the result holds arrays of that shape.
 
     The bias is given by exactly one of VGS, ID/W (A/um, the inverse lookup) or gm/ID (on the
@@ -238,18 +255,24 @@ def lookup_arrays(device, corner, temp, l, vds, vsb=0.0, vgs=None, id_per_w=None
     returns gm, gds, gmb, cgs and cgd per um. The current is interpolated in log ID along VGS,
     and every other quantity as its ratio to ID or, for the capacitances, as it is. With
     current_only, only VGS, ID/W and gm/ID come back, which is all that a bias search needs.
+    With flag, an ID/W outside the table, not positive or not a number does not fail: it is held
+    at the table's end and the result's `inside` array marks it False, so that one bad row of a
+    batch of candidates does not stop the others.
     """
     given = [(name, value) for name, value in (("vgs", vgs), ("id_per_w", id_per_w), ("gm_id", gm_id))
              if value is not None]
     if len(given) != 1:
         raise TableError(f"{device}: give exactly one of VGS, ID/W and gm/ID")
     kind, bias = given[0]
+    _check_sizes(device, w, l)
     arrays = np.broadcast_arrays(*(np.asarray(v, dtype=float) for v in (w, l, vds, vsb, bias)))
     shape = arrays[0].shape
     w, l, vds, vsb, bias = (a.ravel() for a in arrays)
+    unusable = ~np.isfinite(bias) | ((bias <= 0) if kind == "id_per_w" else False)
+    if flag and np.any(unusable):
+        bias = np.where(unusable, 1e-12 if kind == "id_per_w" else 0.0, bias)
     if not np.all(np.isfinite(bias)):
         raise TableError(f"{device} {corner} {temp:g} C: {kind} holds a value that is not a number")
-    _check_sizes(device, w, l)
     table = load(device, corner, temp, root)
     keys = ("id", "gm") if current_only else GRIDDED
     if kind == "vgs":
@@ -259,19 +282,23 @@ def lookup_arrays(device, corner, temp, l, vds, vsb=0.0, vgs=None, id_per_w=None
         curves = _curves(table, w, l, vds, vsb, keys=keys, vgs_index=gi)
         lower, upper = 0, 1
     else:
-        curves = _curves(table, w, l, vds, vsb, keys=keys)
-        current = curves["id"]
+        # the current alone finds VGS; every quantity is then gathered at the two grid points around it
         if kind == "id_per_w":
             if np.any(bias <= 0):
                 raise TableError(f"{table.where()}: ID/W = {bias[bias <= 0][0]:g} A/um is not positive")
-            vgs = _vgs_for_current(table, current, bias)
+            current = _curves(table, w, l, vds, vsb, keys=("id",))["id"]
+            vgs = _vgs_for_current(table, current, bias, flag=flag)
+            if flag:
+                vgs, inside = vgs
+                inside &= ~unusable
         else:
+            curves = _curves(table, w, l, vds, vsb, keys=("id", "gm"))
+            current = curves["id"]
             with np.errstate(divide="ignore", invalid="ignore"):
                 ratio = np.where(current > 0, curves["gm"] / np.where(current > 0, current, 1.0), 0.0)
             vgs = _vgs_for_gm_id(table, ratio, bias, l)
         gi, gf = _fractions(table.vgs, vgs, "VGS", table)
-        rows = np.arange(vgs.size)
-        curves = {key: np.stack([value[rows, gi], value[rows, gi + 1]], axis=1) for key, value in curves.items()}
+        curves = _curves(table, w, l, vds, vsb, keys=keys, vgs_index=gi)
         lower, upper = 0, 1
     current = curves["id"]
 
@@ -285,6 +312,8 @@ def lookup_arrays(device, corner, temp, l, vds, vsb=0.0, vgs=None, id_per_w=None
     drain = np.exp((1 - gf) * np.log(low) + gf * np.log(high))
     if current_only:
         point = {"vgs": vgs, "id_per_w": drain, "gm_id": along(curves["gm"] / current)}
+        if flag:
+            point["inside"] = inside if kind == "id_per_w" else ~unusable
         return {key: value.reshape(shape) for key, value in point.items()}
     per_current = {}
     for key in ("gm", "gds", "gmb"):
@@ -310,15 +339,17 @@ def lookup_arrays(device, corner, temp, l, vds, vsb=0.0, vgs=None, id_per_w=None
         densities = _noise(table, w, l, vgs)
         point["thermal_per_w"] = densities["thermal"]
         point["flicker_1hz_per_w"] = densities["flicker_1hz"]
+    if flag:
+        point["inside"] = inside if kind == "id_per_w" else ~unusable
     return {key: value.reshape(shape) for key, value in point.items()}
 
 
 def peak_gm_id(device, corner, temp, l, vds, vsb=0.0, w=5.0, root=DEFAULT_ROOT):
     """The weak-inversion peak of gm/ID over the table's VGS sweep, 1 / (n UT); arrays broadcast."""
+    _check_sizes(device, w, l)
     arrays = np.broadcast_arrays(*(np.asarray(v, dtype=float) for v in (w, l, vds, vsb)))
     shape = arrays[0].shape
     w, l, vds, vsb = (a.ravel() for a in arrays)
-    _check_sizes(device, w, l)
     table = load(device, corner, temp, root)
     curves = _curves(table, w, l, vds, vsb, keys=("id", "gm"))
     current = curves["id"]

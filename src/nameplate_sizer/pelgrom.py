@@ -112,7 +112,12 @@ def geometry_entry(widths, lengths, sigma):
 
 
 def sigma_vt_mv(report, w, l, fingers=1):
-    """sigma(VT) in mV of one device of `fingers` fingers, each W by L (um), from the geometry fit."""
+    """sigma(VT) in mV of one device of `fingers` fingers, each W by L (um), from the geometry fit.
+
+    w, l and fingers may also be arrays of one shape, one entry for each candidate of a batch."""
+    if any(np.ndim(value) for value in (w, l, fingers)):
+        return _sigma_vt_mv_array(report, np.asarray(w, dtype=float), np.asarray(l, dtype=float),
+                                  np.asarray(fingers))
     device = report.get("device")
     if device is None:
         raise FitError("the mismatch report names no device")
@@ -131,6 +136,21 @@ def sigma_vt_mv(report, w, l, fingers=1):
     if scaled <= 0:
         raise FitError(f"{device}: the geometry fit gives no positive sigma at W = {w} um, L = {l} um")
     return scaled / math.sqrt(w * l * fingers)
+
+
+def _sigma_vt_mv_array(report, w, l, fingers):
+    # the first entry checks the report as the scalar form does, the rest are checked as arrays
+    w, l, fingers = np.broadcast_arrays(w, l, fingers)
+    sigma_vt_mv(report, float(w.flat[0]), float(l.flat[0]), 1)
+    device = report["device"]
+    if not np.all(np.isfinite(fingers)) or np.any(fingers < 1) or np.any(np.mod(fingers, 1) != 0):
+        raise FitError(f"{device}: fingers must be whole numbers of at least 1")
+    kit.check_sizes(device, w, l)
+    a, b, c = (report["geometry_fit"][key] for key in ("a_mv_um", "b_mv_um2", "c_mv_um2"))
+    scaled = a + b / w + c / l
+    if np.any(scaled <= 0):
+        raise FitError(f"{device}: the geometry fit gives no positive sigma at some W and L of the batch")
+    return scaled / np.sqrt(w * l * fingers)
 
 
 def all_geometries(device):

@@ -6,6 +6,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
 import yaml
 
 TOP_KEYS = ("block", "limits", "targets")
@@ -58,6 +59,23 @@ class Target:
     def distance(self, value, low, high, tighten):
         if not is_number(value):
             raise SpecError(f"{self.row}: prediction {shown(value)} is not a finite number")
+        return float(self._nearest_side(value, low, high, tighten))
+
+    def margins(self, values, limit=False):
+        """Array form of target_margin, or of limit_margin with limit; an entry that is not a
+        finite number gets minus infinity."""
+        values = np.asarray(values, dtype=float)
+        if limit:
+            if self.limit_min is None and self.limit_max is None:
+                raise SpecError(f"{self.row}: stretch row, the lock sets no limit")
+            bounds = (self.limit_min, self.limit_max, 0.0)
+        else:
+            bounds = (self.min, self.max, self.margin)
+        finite = np.isfinite(values)
+        result = self._nearest_side(np.where(finite, values, 0.0), *bounds)
+        return np.where(finite, result, -np.inf)
+
+    def _nearest_side(self, value, low, high, tighten):
         sides = []
         if high is not None:
             sides.append((high - tighten * abs(high) - value) / self.scale(high))
@@ -65,7 +83,7 @@ class Target:
             sides.append((value - (low + tighten * abs(low))) / self.scale(low))
         if not sides:
             raise SpecError(f"{self.row}: no bound to hold {shown(value)} against")
-        return min(sides)
+        return np.minimum.reduce(sides) if len(sides) > 1 else sides[0]
 
     def scale(self, bound):
         if bound == 0:

@@ -234,32 +234,50 @@ def derive():
     )
 
 
-@functools.cache
-def _numeric():
+# The closed forms that derive() reaches, written out so that a run of the law does not wait for
+# sympy (the derivation takes seconds). A unit test evaluates each against the lambdified
+# derivation at random points. t = tanh(x / 2), M = A / k.
+LAWS = {
+    "tail_active": lambda t, ip, k, m, idz, s: (idz * m * k - ip) / (m * k * s * t - 1),
+    "tail_weak_off": lambda t, ip, k, m, idz, ib, s: ((2 * ib * m * k + 2 * idz * m * k + ip * m * k * s - ip * m * k
+                                                       - 2 * ip) / (m * k * s * t + m * k * s - 2)),
+    "loop_active": lambda t, k, m, s: m * k * s * t,
+    "loop_weak_off": lambda t, k, m, s: m * k * s * (t + 1) / 2,
+    "i1": lambda t, itail: itail * (t + 1) / 2,
+    "i2": lambda t, itail: -itail * (t - 1) / 2,
+    "load1": lambda i1, ip, ib, s: -ib + ip / 2 + s * (i1 - ip / 2),
+    "load2": lambda i2, ip, ib, s: -ib + ip / 2 + s * (i2 - ip / 2),
+    "output": lambda il1, il2, b: b * (il1 - il2),
+    "pole": lambda k, m, s: np.log((m * k * s + 1) / (m * k * s - 1)),
+    "slope": lambda ip, b, s, n, ut: b * ip * s / (2 * ut * n),
+    "share": lambda gm_load, gds_pair, gds_bleed, gds_load: gm_load / (gds_bleed + gds_load + gds_pair + gm_load),
+}
+LAW_ARGUMENTS = {
+    "tail_active": ("t", "ip", "k", "m", "idz", "s"), "tail_weak_off": ("t", "ip", "k", "m", "idz", "ib", "s"),
+    "loop_active": ("t", "k", "m", "s"), "loop_weak_off": ("t", "k", "m", "s"), "i1": ("t", "itail"),
+    "i2": ("t", "itail"), "load1": ("i1", "ip", "ib", "s"), "load2": ("i2", "ip", "ib", "s"),
+    "output": ("il1", "il2", "b"), "pole": ("k", "m", "s"), "slope": ("ip", "b", "s", "n", "ut"),
+    "share": ("gm_load", "gds_pair", "gds_bleed", "gds_load"),
+}
+
+
+def derived_laws():
+    """The same laws lambdified from the sympy derivation, for the test that holds LAWS to it."""
     d = derive()
     sym = d.symbols
-    t, ip, k, m, idz, ib, s, b = (sym[name] for name in ("t", "ip", "k", "m", "idz", "ib", "s", "b"))
-    i1, i2 = sym["i1"], sym["i2"]
-    itail = sym["itail"]
-    tanh_forms = d.active_tanh
-
-    def build(args, expr):
-        return sp.lambdify(args, expr, modules="numpy")
-
-    return {
-        "tail_active": build((t, ip, k, m, idz, s), tanh_forms["Itail"]),
-        "tail_weak_off": build((t, ip, k, m, idz, ib, s), tanh_forms["weak_off"]["Itail"]),
-        "loop_active": build((t, k, m, s), d.loop_gain["active"]),
-        "loop_weak_off": build((t, k, m, s), d.loop_gain["weak_off"]),
-        "i1": build((t, itail), tanh_forms["split"]["I1"]),
-        "i2": build((t, itail), tanh_forms["split"]["I2"]),
-        "load1": build((i1, ip, ib, s), d.loads[0]),
-        "load2": build((i2, ip, ib, s), d.loads[1]),
-        "output": build((sym["il1"], sym["il2"], b), d.equations["output"].rhs),
-        "pole": build((k, m, s), d.pole),
-        "slope": build((ip, b, s, sym["n"], sym["ut"]), d.slope),
-        "share": build((sym["gm_load"], sym["gds_pair"], sym["gds_bleed"], sym["gds_load"]), d.share),
+    forms = {
+        "tail_active": d.active_tanh["Itail"], "tail_weak_off": d.active_tanh["weak_off"]["Itail"],
+        "loop_active": d.loop_gain["active"], "loop_weak_off": d.loop_gain["weak_off"],
+        "i1": d.active_tanh["split"]["I1"], "i2": d.active_tanh["split"]["I2"],
+        "load1": d.loads[0], "load2": d.loads[1], "output": d.equations["output"].rhs, "pole": d.pole,
+        "slope": d.slope, "share": d.share,
     }
+    return {name: sp.lambdify(tuple(sym[arg] for arg in LAW_ARGUMENTS[name]), expr, modules="numpy")
+            for name, expr in forms.items()}
+
+
+def _numeric():
+    return LAWS
 
 
 def _array(name, value):

@@ -31,7 +31,7 @@ The quiescent point is found first. The load is a diode at Ip / 2 - Ib, the pair
 | ugf | crossover of the open loop, with the load pole and the feed doublet, on 1 pF and the output's own drains and gates |
 | phase_margin | the same loop in unity feedback, where the pair's gates load each output |
 | cm_phase_margin | sense transconductance through the cm mirror node and the feed node into the output |
-| slew_rise, slew_fall | 2 B (Itail - Ib) / C at the largest tail current that keeps the tail, the adaptive mirror, the subtractor copy, the feed copy and both output devices in saturation, with the conducting input 0.3 V from vcm. The conducting pair device may run in triode. |
+| slew_rise, slew_fall | 2 B (Itail - Ib) / C at the tail current where, rising from Ip, the first of the tail, the adaptive mirror, the subtractor copy, the feed copy and the two output devices leaves saturation, with the conducting input 0.3 V from vcm. The current is tried at 16 steps up to 40 Ip and the crossing is interpolated in log current between the last step that holds and the first that fails; a diode that would need more than vdd across it counts as failed at once. The conducting pair device may run in triode. |
 | offset_sigma | the plan's formula, each load diode counted once in each of its two copies, with the share s, the bleed mismatch and the split of the common-mode correction |
 | offset_systematic | zero, because the circuit is symmetric |
 | startup | not predicted. Only the startup bench measures it. |
@@ -65,10 +65,14 @@ Worst points of `make predict` under the kit's resistor law:
 | gain (dB) | 49.4 at fs, 85 C | 53.2 at fs, 85 C |
 | ugf (MHz) | 1.11 at fs, -40 C | 0.67 at fs, -40 C |
 | phase_margin (deg) | 58.6 at ss, -40 C | 57.0 at sf, 27 C |
-| cm_phase_margin (deg) | 89.0 at ff, -40 C | 88.3 at ff, 85 C |
-| slew (V/us) | 2.80 at fs, 85 C | 1.01 at ss, 85 C |
+| cm_phase_margin (deg) | 89.0 at ff, -40 C | 84.0 at ff, 85 C |
+| slew (V/us) | 2.87 at fs, 85 C | 1.12 at ss, 85 C |
 | offset_sigma (mV) | 3.53 at fs, 85 C | 2.52 at ff, 85 C |
 
-Neither starting design meets every row. They are hand-chosen points for the search, which is the next step of the sizer. The PMOS pair's vcm of 0.5 V lies outside its window at several corners, and the notes of the prediction name each one.
+Neither starting design meets every row. They are hand-chosen points that fix the structure of each polarity for the search (see adaptive_ota: sizing both pair polarities). The PMOS design's common-mode diode and copies are 1/8 um, a table width, since the search keeps them as they are. The PMOS pair's vcm of 0.5 V lies outside its window at several corners, and the notes of the prediction name each one.
 
-One full prediction of a starting design (11 rows at 15 corner points) takes 0.40 to 0.44 s on this machine once the tables are loaded, and one of the study circuit 0.15 to 0.21 s (`tests/benchmarks/predict_speed.py`, 5 repeats each). Loading the tables the first time takes about 10 s.
+## Batches
+
+The search predicts a whole population of candidates at once: `design.stack` (or the sizer's own `candidates`) turns them into one design whose numbers are arrays, and `predict.predict_batch` gives every figure as an array with one entry per candidate. A candidate whose bias leaves the tables or does not settle is marked bad with its reason, and the others go on. Each bias pass works only on the candidates that have not settled, so a candidate's figures do not depend on the batch it is in; `predict_point` is a batch of one, and a flow test holds a batch of three designs to their single predictions. The diode curve and the slope factor of each finger size are kept for the life of the process, since a search meets the same sizes again and again.
+
+One full prediction of a starting design (11 rows at 15 corner points) takes 0.36 to 0.42 s on this machine once the tables are loaded, and one of the study circuit 0.19 to 0.23 s (`tests/benchmarks/predict_speed.py` on 2026-12-23, median of 5 repeats each). Loading the tables the first time takes about 6 s. A batch of 48 candidates at one corner point takes about 0.13 s in one process.
