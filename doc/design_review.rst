@@ -297,12 +297,12 @@ These cases came up while the tables and the mismatch fit were built, each shown
    * - B11
      - Sized for its best worst-corner margin, the PMOS pair's vcm window is 13 mV wide or closed: the pair's drain bounds it from below at fs, 85 C and the tail from above at sf, -40 C, as P3 foresaw. A vcm that sits on the edge of a predicted window would leave the pair or the tail out of saturation at one corner after extraction.
      - serious
-     - The vcm window enters the search's score as a row of its own that must hold 3 % inside its bounds at every corner point, and the report names a closed or missed window as a conflict. The NMOS pair's window is about 280 mV wide.
+     - The vcm window enters the search's score as a row of its own that must hold 3 % inside its bounds at every corner point, and the report names a closed or missed window as a conflict. The NMOS pair's window is about 270 mV wide.
      - ``make size`` (feasibility report); ``tests/test_sizer.py::test_a_vcm_outside_its_window_sets_the_score`` and ``test_a_vcm_outside_the_window_is_a_conflict``.
      - exists and has run
    * - B12
      - With a budget of seconds, differential evolution from a plain Latin hypercube of 48 candidates ended far from its best: over four seeds the NMOS pair's smallest margin ranged from +2.7 to +15.3 %, and with the committed seed the polarity that won changed with the budget.
      - serious
-     - The search starts from the best 48 of a Latin hypercube of 192 candidates judged at all 15 corner points, and after the first round refines with smaller steps. Over the same four seeds the NMOS pair then lands at +13.9 to +17.7 % and is chosen every time, and both polarities are sized in 5.9 to 8.1 s (median 6.9 s over 5 runs) on 8 cores.
+     - The search starts from the best 50 of a Latin hypercube of 200 candidates judged at all 15 corner points, and after the first round refines with smaller steps. Over the same four seeds the NMOS pair then lands at +13.5 to +16.5 % and is chosen every time, and both polarities are sized in 7.3 to 8.3 s (median 7.6 s over 5 runs) on 8 cores, with the number of gates on each load node among the parameters.
      - ``tests/benchmarks/size_speed.py --seeds 1,2,3`` on 2026-12-23.
      - exists and has run

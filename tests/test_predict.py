@@ -270,3 +270,21 @@ def test_a_batch_of_loops_gives_each_its_own_crossover_and_nan_below_unity():
     assert omega[0] / (2 * math.pi) == pytest.approx(2.865e6, rel=1e-3)
     assert omega[1] == pytest.approx(2 * omega[0], rel=1e-6)
     assert math.isnan(omega[2])
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"load_gates": 5}, "load_gates = 5"),
+    ({"load_gates": 3}, "need sub_far_copy"),
+])
+def test_load_gates_are_checked(change, message):
+    data = start()
+    data.update(change)
+    with pytest.raises(design.DesignError, match=message):
+        design.from_dict(data, name="gates")
+
+
+def test_a_turn_group_does_not_belong_to_four_gates():
+    data = start()
+    data["groups"]["sub_turn"] = dict(data["groups"]["load"])
+    with pytest.raises(design.DesignError, match="sub_turn does not belong to 4 gates"):
+        design.from_dict(data, name="gates")

@@ -51,6 +51,21 @@ def test_every_ratio_is_a_ratio_of_whole_fingers(start):
     assert np.allclose(2 / numbers["k"], fingers["sub_mirror"] / fingers["sub_diode"])
     assert np.allclose(numbers["beta"], 2 * fingers["replica"] / fingers["tail"])
     assert np.all(numbers["beta"] < 1) and np.all(numbers["beta"] > 0)
+    assert np.allclose(numbers["k"] / numbers["f"], fingers["sub_far_copy"] / fingers["feed_diode"])
+    assert np.all(fingers["sub_turn"] == fingers["sub_turn_diode"])
+    assert set(np.unique(numbers["load_gates"])) == {3, 4}
+
+
+@pytest.mark.parametrize("gates", [3, 4])
+def test_a_candidate_holds_only_the_groups_of_its_load_gates(start, gates):
+    vector = population(start.polarity, count=3)[2]
+    vector[sizer.NAMES.index("load_gates")] = gates
+    mapping = sizer.to_dict(start, vector, "candidate")
+    assert mapping["load_gates"] == gates
+    for count, names in design.OWN_COPY.items():
+        for name in names:
+            assert (name in mapping["groups"]) is (count == gates), name
+    design.from_dict(mapping, name="candidate")
 
 
 def test_each_candidate_is_a_design_that_passes_its_checks(start):

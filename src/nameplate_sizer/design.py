@@ -15,11 +15,17 @@ POLARITIES = ("nmos_pair", "pmos_pair")
 # circuit the X devices are NMOS with their rail at vss and the Y devices PMOS at vdd; the
 # PMOS-pair circuit is the mirror image.
 X_GROUPS = ("pair", "tail", "replica", "feed_diode", "out_feed", "sub_feed_copy", "sub_diode",
-            "sub_mirror")
-Y_GROUPS = ("load", "out_load", "feed_copy", "sub_copy", "bleed_diode", "bleed", "cm_diode", "cm_copy")
+            "sub_mirror", "sub_far_copy")
+Y_GROUPS = ("load", "out_load", "feed_copy", "sub_copy", "bleed_diode", "bleed", "cm_diode", "cm_copy",
+            "sub_turn_diode", "sub_turn")
 ANY_GROUPS = ("cm_sense",)
 REQUIRED = ("pair", "load", "out_load", "feed_copy", "feed_diode", "out_feed")
-SUBTRACTOR = ("sub_copy", "sub_feed_copy", "sub_diode", "sub_mirror")
+SUBTRACTOR = ("sub_feed_copy", "sub_diode", "sub_mirror")
+# Each subtractor takes its copy of its own side's current from one of two places. With four gates
+# on each load node a copy of the load (sub_copy) sources it. With three, the load node keeps only
+# its diode and its two copies: the current is taken from the far feed node (sub_far_copy) and
+# turned round by a diode and its mirror (sub_turn_diode, sub_turn) of the loads' type.
+OWN_COPY = {4: ("sub_copy",), 3: ("sub_far_copy", "sub_turn_diode", "sub_turn")}
 BLEED = ("bleed_diode", "bleed")
 SENSE_CM = ("cm_sense", "cm_diode", "cm_copy")
 
@@ -92,6 +98,7 @@ class Design:
     startup_ua: float     # constant current into each output
     diffusion_um: float   # diffusion beyond the gate, for the drain junctions
     groups: dict
+    load_gates: int = 4   # gates on each load node with subtractors, 4 or 3 (see OWN_COPY)
     core: Core = None
     cm: object = None
     about: str = ""
@@ -119,7 +126,8 @@ class Design:
 
 # Batches
 
-NUMERIC = ("vdd", "vcm", "load_pf", "ip_ua", "beta", "b", "f", "k", "a", "idz_ua", "startup_ua", "diffusion_um")
+NUMERIC = ("vdd", "vcm", "load_pf", "ip_ua", "beta", "b", "f", "k", "a", "idz_ua", "startup_ua", "diffusion_um",
+           "load_gates")
 
 
 def _structure(design):
@@ -208,6 +216,10 @@ def from_dict(data, name="design"):
         values[key] = _number(name, key, data[key], True, False)
     for key in ("beta", "k", "a", "idz_ua", "startup_ua"):
         values[key] = _number(name, key, data[key], True, True)
+    gates = data.get("load_gates", 4)
+    if gates not in OWN_COPY or isinstance(gates, bool):
+        raise DesignError(f"{name}: load_gates = {gates!r} must be one of {', '.join(map(str, OWN_COPY))}")
+    values["load_gates"] = gates
     groups = data.get("groups")
     _keys(f"{name}: groups", groups, X_GROUPS + Y_GROUPS + ANY_GROUPS)
     values["groups"] = {key: _group(f"{name}: group {key}", value) for key, value in groups.items()}
@@ -277,6 +289,15 @@ def check(design):
     present = [name for name in SUBTRACTOR if name in groups]
     if present and len(present) != len(SUBTRACTOR):
         raise DesignError(f"{design.name}: the subtractors need every one of {', '.join(SUBTRACTOR)}")
+    own = OWN_COPY[design.load_gates]
+    other = [name for gates, names in OWN_COPY.items() if gates != design.load_gates for name in names]
+    if present and any(name not in groups for name in own):
+        raise DesignError(f"{design.name}: with {design.load_gates} gates on each load node the subtractors "
+                          f"need {', '.join(own)}")
+    stray = [name for name in other if name in groups]
+    if stray:
+        raise DesignError(f"{design.name}: {stray[0]} does not belong to {design.load_gates} gates on each "
+                          f"load node")
     if not present and design.a:
         raise DesignError(f"{design.name}: a = {design.a} but the design has no subtractor groups")
     if present and (design.k <= 0 or design.a <= 0):
@@ -306,8 +327,12 @@ def check(design):
     _ratio(design, "out_load", "load", design.b, "b")
     _ratio(design, "feed_copy", "load", design.f, "f")
     _ratio(design, "out_feed", "feed_diode", design.b / design.f, "b / f")
-    if present:
+    if present and design.load_gates == 4:
         _ratio(design, "sub_copy", "load", design.k, "k")
+    if present and design.load_gates == 3:
+        _ratio(design, "sub_far_copy", "feed_diode", design.k / design.f, "k / f")
+        _ratio(design, "sub_turn", "sub_turn_diode", 1.0, "a turn of ratio 1")
+    if present:
         _ratio(design, "sub_feed_copy", "feed_diode", design.k / design.f, "k / f")
         _ratio(design, "sub_mirror", "sub_diode", design.a / design.k, "a / k")
     if "replica" in groups:

@@ -642,6 +642,7 @@ def _predict(point, detail):
     startup = design.startup_ua * 1e-6 * bias["ip"] / (design.ip_ua * 1e-6)
     cm_standing = f * startup / b
     subtractors, has_bleed, sensed = design.has_subtractors, design.has_bleed, isinstance(design.cm, SenseCm)
+    near, far = _own_copies(design)
 
     # copies of the load
     out_load = point.copy(groups["out_load"], load, vds=vdd - vcm_u)
@@ -649,14 +650,19 @@ def _predict(point, detail):
     u_feed = feed_diode.vgs
     feed_copy = point.copy(groups["feed_copy"], load, vds=vdd - u_feed)
     out_feed = point.copy(groups["out_feed"], feed_diode, vds=vcm_u)
-    sub_copy = point.copy(groups["sub_copy"], load, vds=vdd / 2) if subtractors else None
+    sub_copy = point.copy(groups["sub_copy"], load, vds=vdd / 2) if "sub_copy" in groups else None
     sub_feed_copy = point.copy(groups["sub_feed_copy"], feed_diode, vds=vdd / 2) if subtractors else None
+    sub_far_copy = sub_turn = turn_diode = None
+    if "sub_far_copy" in groups:
+        turn_diode = point.diode(groups["sub_turn_diode"], k * load_current)
+        sub_far_copy = point.copy(groups["sub_far_copy"], feed_diode, vds=vdd - turn_diode.vgs)
+        sub_turn = point.copy(groups["sub_turn"], turn_diode, vds=vdd / 2)
     bleed = point.copy(groups["bleed"], bias["bleed_ref"], vds=load.vgs) if has_bleed else None
 
     # load node
     pair_reverse = u_load - (u_tail if bias["body_on_source"] else 0.0)
     c_load = (load.cgg + out_load.cgg + feed_copy.cgg + pair.cgd
-              + (sub_copy.cgg if subtractors else 0.0)
+              + (sub_copy.cgg * near if sub_copy is not None else 0.0)
               + point.drain_cap(groups["pair"], pair_reverse)
               + point.drain_cap(groups["load"], vdd - u_load)
               + (point.drain_cap(groups["bleed"], vdd - u_load) if has_bleed else 0.0))
@@ -668,6 +674,7 @@ def _predict(point, detail):
     cm_copy = None
     c_feed = (feed_diode.cgg + out_feed.cgg + feed_copy.cgd
               + (sub_feed_copy.cgg if subtractors else 0.0)
+              + (sub_far_copy.cgg * far if sub_far_copy is not None else 0.0)
               + point.drain_cap(groups["feed_diode"], u_feed)
               + point.drain_cap(groups["feed_copy"], vdd - u_feed))
     g_feed = feed_diode.gm + feed_diode.gds + feed_copy.gds
@@ -730,7 +737,8 @@ def _predict(point, detail):
     other = {"cm": bias["ip"] / 4 + 2 * cm_standing if sensed else 0.0,
              "core": design.core.current_per_ip * bias["ip"] if design.core else 0.0,
              "startup": 2 * startup}
-    copies = b + f + (k if subtractors else 0.0)
+    # the subtractor copies, and with three gates on the load node the branch that turns one round
+    copies = b + f + (k if subtractors else 0.0) + k * far
 
     def supply(tail, bleeds, reference):
         return tail + reference + _lead(copies, np.ndim(tail)) * (tail - bleeds) \
@@ -739,7 +747,8 @@ def _predict(point, detail):
     reference = ib if "replica" in groups else 0.0
     idd = supply(ip_eff, 2 * ib, reference)
     devices = {"out_load": out_load, "feed_copy": feed_copy, "out_feed": out_feed, "feed_diode": feed_diode,
-               "sub_copy": sub_copy, "sub_feed_copy": sub_feed_copy, "bleed": bleed}
+               "sub_copy": sub_copy, "sub_feed_copy": sub_feed_copy, "bleed": bleed,
+               "sub_far_copy": sub_far_copy, "sub_turn": sub_turn}
     samples = _mismatch_samples(point, bias, share, devices, supply)
 
     # slew
@@ -794,8 +803,11 @@ def _predict(point, detail):
                    "bleed_diode": bias["bleed_ref"].current if has_bleed else None,
                    "bleed": bleed.current if has_bleed else None, "load": load_current,
                    "out_load": out_load.current, "feed_copy": feed_copy.current, "feed_diode": feed_diode.current,
-                   "out_feed": out_feed.current, "sub_copy": sub_copy.current if subtractors else None,
+                   "out_feed": out_feed.current, "sub_copy": sub_copy.current if sub_copy is not None else None,
                    "sub_feed_copy": sub_feed_copy.current if subtractors else None,
+                   "sub_far_copy": sub_far_copy.current if sub_far_copy is not None else None,
+                   "sub_turn_diode": turn_diode.current if turn_diode is not None else None,
+                   "sub_turn": sub_turn.current if sub_turn is not None else None,
                    # the subtractors' diodes and mirrors carry only the imbalance, none at zero input
                    "sub_diode": 0.0, "sub_mirror": 0.0,
                    "cm_sense": bias["ip"] / 16 if sensed else None, "cm_diode": cm_diode.current if sensed else None,
@@ -806,6 +818,15 @@ def _predict(point, detail):
             ("pair", pair, 0.0 if bias["body_on_source"] else u_tail), ("load", load, 0.0),
             ("out_load", out_load, 0.0), ("feed_diode", feed_diode, 0.0), ("out_feed", out_feed, 0.0))}
     return figures
+
+
+def _own_copies(design):
+    """Where each candidate's subtractors take their own side's copy: 1.0 for the load node (four
+    gates on it) and for the far feed node (three), as a pair of masks."""
+    gates = np.asarray(design.load_gates, dtype=float)
+    near = (gates == 4).astype(float) if "sub_copy" in design.groups else 0.0 * gates
+    far = (gates == 3).astype(float) if "sub_far_copy" in design.groups else 0.0 * gates
+    return near, far
 
 
 def _bias_record(device, vsb, size):
@@ -827,7 +848,9 @@ def _mismatch_samples(point, bias, share, devices, supply):
     names = ("pair1", "pair2", "load1", "load2", "out_load1", "out_load2", "feed_copy1", "feed_copy2",
              "feed_diode1", "feed_diode2", "out_feed1", "out_feed2", "tail", "tail_ref", "replica",
              "bleed_diode", "bleed1", "bleed2", "sub_copy1", "sub_copy2", "sub_feed_copy1",
-             "sub_feed_copy2")
+             "sub_feed_copy2",
+             # drawn after the rest, so that the draws above stay those of designs without them
+             "sub_far_copy1", "sub_far_copy2", "sub_turn_diode1", "sub_turn_diode2", "sub_turn1", "sub_turn2")
     draw = {name: rng.standard_normal(SAMPLES)[None, :] for name in names}
     column = lambda value: _lead(np.broadcast_to(np.asarray(value, dtype=float), (point.size,)), 2)
 
@@ -868,8 +891,20 @@ def _mismatch_samples(point, bias, share, devices, supply):
     tail = ip.copy()
     if design.has_subtractors:
         errors = []
+        near, far_side = (column(mask) for mask in _own_copies(design))
         for this, other, sign in (("1", "2", 1.0), ("2", "1", -1.0)):
-            own = gm_id["sub_copy"] * (d("load" + this, "load") - d("sub_copy" + this, "sub_copy"))
+            # the copy of this side's current: from its load, or through its feed copy, the far feed
+            # diode, the far copy and the turn
+            own = 0.0
+            if "sub_copy" in groups:
+                own = own + near * gm_id["sub_copy"] * (d("load" + this, "load") - d("sub_copy" + this, "sub_copy"))
+            if "sub_far_copy" in groups:
+                own = own + far_side * (
+                    gm_id["feed_copy"] * (d("load" + this, "load") - d("feed_copy" + this, "feed_copy"))
+                    + gm_id["sub_far_copy"] * (d("feed_diode" + this, "feed_diode")
+                                               - d("sub_far_copy" + this, "sub_far_copy"))
+                    + gm_id["sub_turn"] * (d("sub_turn_diode" + this, "sub_turn_diode")
+                                           - d("sub_turn" + this, "sub_turn")))
             far = gm_id["feed_copy"] * (d("load" + other, "load") - d("feed_copy" + other, "feed_copy")) \
                 + gm_id["sub_feed_copy"] * (d("feed_diode" + other, "feed_diode")
                                             - d("sub_feed_copy" + other, "sub_feed_copy"))
@@ -949,7 +984,14 @@ def _slew(point, bias, capacitance, detail):
         mirror, carried_mirror = point.capped_diode(groups["sub_mirror"], extra)
         margins["adaptive mirror"] = np.where(carried_mirror, source - mirror.vdsat, NOT_CARRIED)
         sub_diode, carried_sub = point.capped_diode(groups["sub_diode"], column(design.k) * load_current)
+        # the copy that sources into the subtractor has the load's current density either way
         margins["subtractor copy"] = np.where(carried_sub, vdd - sub_diode.vgs - load.vdsat, NOT_CARRIED)
+        if "sub_far_copy" in groups:
+            turn, carried_turn = point.capped_diode(groups["sub_turn_diode"], column(design.k) * load_current)
+            far_copy, carried_far = point.capped_diode(groups["feed_diode"], column(design.f) * load_current)
+            turned = np.where(carried_turn & carried_far, vdd - turn.vgs - far_copy.vdsat, NOT_CARRIED)
+            # a design that takes its copy from the load has no turn to hold
+            margins["subtractor turn"] = np.where(column(_own_copies(design)[1]) > 0, turned, 1.0)
     margins["output source"] = vdd - (vcm + SWING) - load.vdsat
     feed, carried_feed = point.capped_diode(groups["feed_diode"], column(design.f) * load_current)
     margins["feed copy"] = np.where(carried_feed, vdd - feed.vgs - load.vdsat, NOT_CARRIED)

@@ -86,6 +86,8 @@ PARAMETERS = (
     Parameter("bleed_l", 2.0, 16.0, "log", "bleed unit length (um)"),
     Parameter("sub_w", 0, len(WIDTHS) - 1, "integer", "subtractor diode and mirror finger width"),
     Parameter("sub_l", 0.5, 8.0, "log", "subtractor diode and mirror length (um)"),
+    Parameter("load_gates", 3, 4, "integer",
+              "gates on each load node: 4 with the subtractor's copy on it, 3 with it taken from the far feed node"),
 )
 # vcm must sit this far inside its window at every corner point, as a fraction of the nearer bound
 # (about 15 mV at 0.5 V), because the window's bounds are predictions too; the report gives the
@@ -117,7 +119,8 @@ def values(population):
     population = np.atleast_2d(np.asarray(population, dtype=float))
     raw = {p.name: (np.exp(population[:, i]) if p.kind == "log" else population[:, i])
            for i, p in enumerate(PARAMETERS)}
-    whole = {name: np.rint(raw[name]).astype(int) for name in NAMES if name.endswith(("_w", "_n", "_j"))}
+    whole = {name: np.rint(raw[name]).astype(int) for name in NAMES
+             if name.endswith(("_w", "_n", "_j")) or name == "load_gates"}
     load_n = whole["load_n"]
     out_n = np.maximum(1, np.rint(raw["b"] * load_n)).astype(int)
     copy_n = np.maximum(1, np.rint(raw["f"] * load_n)).astype(int)
@@ -127,7 +130,7 @@ def values(population):
     replica_n = np.clip(np.rint(raw["beta"] * tail_n / 2), 1, (tail_n - 1) // 2).astype(int)
     j = whole["feed_j"]
     numbers = {
-        "ip_ua": np.round(raw["ip_ua"], 4), "vcm": np.round(raw["vcm"], 3),
+        "ip_ua": np.round(raw["ip_ua"], 4), "vcm": np.round(raw["vcm"], 3), "load_gates": whole["load_gates"],
         "beta": 2 * replica_n / tail_n, "b": out_n / load_n, "f": copy_n / load_n, "k": sub_n / load_n,
         "nwell_share": np.where(raw["nwell_share"] > 0.05, np.round(raw["nwell_share"], 3), 0.0),
     }
@@ -141,6 +144,8 @@ def values(population):
         "load": ("load", load_n), "out_load": ("load", out_n), "feed_copy": ("load", copy_n),
         "sub_copy": ("load", sub_n), "feed_diode": ("feed", j * copy_n), "out_feed": ("feed", j * out_n),
         "sub_feed_copy": ("feed", j * sub_n), "sub_diode": ("sub", sub_n), "sub_mirror": ("sub", 2 * load_n),
+        # with three gates on the load node: the far copy at k / f of the feed diode, and a turn of ratio 1
+        "sub_far_copy": ("feed", j * sub_n), "sub_turn_diode": ("load", sub_n), "sub_turn": ("load", sub_n),
     }
     groups = {name: (unit[kind][0], unit[kind][1], count) for name, (kind, count) in fingers.items()}
     return numbers, groups
@@ -151,16 +156,27 @@ def _outside_bins(device, w, l):
     return ~kit.in_bins(device, w, l)
 
 
+def _structure(start):
+    """The start design's groups with those of both ways of taking the subtractors' own copy, each
+    of the device of the group it copies."""
+    groups = dict(start.groups)
+    for name, like in (("sub_copy", "load"), ("sub_far_copy", "feed_diode"), ("sub_turn_diode", "load"),
+                       ("sub_turn", "load")):
+        groups.setdefault(name, start.groups[like])
+    return groups
+
+
 def candidates(start, population, name="population"):
     """The population as one batch design on the start design's structure, and a mask of the
     candidates with a size outside the model bins; those are given the start design's sizes so
-    that the batch can be predicted, and the mask marks them bad."""
+    that the batch can be predicted, and the mask marks them bad. The batch holds the groups of
+    both ways of taking the subtractors' own copy, and each candidate's load_gates picks one."""
     numbers, groups = values(population)
     size = numbers["ip_ua"].size
     full = lambda value: np.full(size, float(value))
     batch_groups = {}
     invalid = np.zeros(size, dtype=bool)
-    for group_name, group in start.groups.items():
+    for group_name, group in _structure(start).items():
         if group_name in groups:
             w, l, count = groups[group_name]
             w, l = w.astype(float), l.astype(float)
@@ -177,7 +193,8 @@ def candidates(start, population, name="population"):
     batch = replace(start, name=name, ip_ua=numbers["ip_ua"], vcm=numbers["vcm"], beta=numbers["beta"],
                     b=numbers["b"], f=numbers["f"], k=numbers["k"], a=full(2.0), vdd=full(start.vdd),
                     load_pf=full(start.load_pf), idz_ua=full(0.0), startup_ua=full(start.startup_ua),
-                    diffusion_um=full(start.diffusion_um), groups=batch_groups, core=core)
+                    diffusion_um=full(start.diffusion_um), groups=batch_groups, core=core,
+                    load_gates=numbers["load_gates"].astype(float))
     return batch, invalid
 
 
@@ -188,7 +205,8 @@ def to_dict(start, vector, name):
     result = {"name": name, "polarity": start.polarity, "vdd": start.vdd, "vcm": pick(numbers["vcm"]),
               "load_pf": start.load_pf, "ip_ua": pick(numbers["ip_ua"]), "beta": pick(numbers["beta"]),
               "b": pick(numbers["b"]), "f": pick(numbers["f"]), "k": pick(numbers["k"]), "a": 2.0, "idz_ua": 0.0,
-              "startup_ua": start.startup_ua, "diffusion_um": start.diffusion_um}
+              "startup_ua": start.startup_ua, "diffusion_um": start.diffusion_um,
+              "load_gates": pick(numbers["load_gates"])}
     resistors = [["xhrpoly", 1.0]]
     if pick(numbers["nwell_share"]) > 0:
         resistors.append(["nwell", pick(numbers["nwell_share"])])
@@ -198,7 +216,10 @@ def to_dict(start, vector, name):
                                  "fingers": core.device.fingers}}
     result["cm"] = {"kind": "sense"}
     result["groups"] = {}
-    for group_name, group in start.groups.items():
+    unused = [name for gates, names in designs.OWN_COPY.items() if gates != result["load_gates"] for name in names]
+    for group_name, group in _structure(start).items():
+        if group_name in unused:
+            continue
         if group_name in groups:
             w, l, count = groups[group_name]
             entry = {"device": group.device, "w": pick(w), "l": round(pick(l), 3), "fingers": int(count[0])}
@@ -208,7 +229,7 @@ def to_dict(start, vector, name):
     return result
 
 
-# Workers: each owns a fixed share of the corner points
+# Workers: each predicts the population at the corner points it is given
 
 def _worker(connection, points, tables_root, pelgrom_root, resistor_law, devices):
     from concurrent.futures import ThreadPoolExecutor

@@ -160,3 +160,22 @@ def test_a_batch_predicts_each_candidate_as_it_would_alone(fits, tables_root):
             for row in predict.ROWS + ("ip_ua", "share", "vcm_low", "vcm_high", "peak_tail_ua"):
                 assert batch[row][index] == pytest.approx(alone[row], rel=1e-9, abs=1e-12), (variant.name, row)
             assert batch["slew_limit"][index] == alone["slew_limit"]
+
+
+def test_three_gates_take_a_gate_off_the_load_node_and_cost_a_branch(fits, tables_root):
+    start = design.load(ROOT / sizer.STARTS["nmos_pair"])
+    limits, integrality = sizer.bounds("nmos_pair")
+    vector = np.array([(low + high) / 2 for low, high in limits])
+    vector[integrality] = np.rint(vector[integrality])
+    twins = {}
+    for gates in (3, 4):
+        vector[sizer.NAMES.index("load_gates")] = gates
+        twins[gates] = predict.predict_point(design.from_dict(sizer.to_dict(start, vector, f"gates{gates}"),
+                                                              name=f"gates{gates}"), "tt", 27, fits, tables_root)
+    four, three = twins[4], twins[3]
+    # the load node loses the subtractor copy's gate, the feed node gains the far copy's
+    assert three["load_node_ff"] < four["load_node_ff"]
+    assert three["load_pole_mhz"] > four["load_pole_mhz"]
+    # one more branch at k times the load current for each of the two subtractors
+    k = sizer.to_dict(start, vector, "k")["k"]
+    assert three["idd"] - four["idd"] == pytest.approx(2 * k * four["load_current_ua"], rel=0.02)

@@ -44,4 +44,4 @@ After each slew edge, idd must return within 10 % of its operating-point value a
 
 The central cell `adaptive_ota_pair` is built. It holds the input pair as a two-row common-centroid array (ABBA over BAAB) with dummy gates at the row ends, the tail device and one p-tap ring. Its sizes come from the hand calculation in the notes on `adaptive_ota_pair`, which reads the LVT NMOS mismatch parameter from the kit's model file. The gm/ID tables and mismatch fits that the sizer reads are built too (see the notes on the device tables). DRC, LVS and extraction of the cell run with `signoff run signoff/adaptive_ota.toml`.
 
-The sizer's model is built. It reads the design targets in `blocks/adaptive_ota/spec.yaml` against the locked limits, derives the subtractor law in sympy (`doc/subtractor.md`), and predicts every binding row of a candidate design at all 15 corner points for either polarity (notes on the prediction). The search over both polarities is built as well (adaptive_ota: sizing both pair polarities): `make size` sizes each polarity with differential evolution on that model and chooses the one whose smallest worst-corner margin is larger. In the run of `make size` on 2026-12-23 (seed 20261223) that is the NMOS pair, at +14.6 % (gain at fs, 85 C) against +3.3 % for the PMOS pair (phase margin at ss, 85 C), whose vcm window is only 13 mV wide. The chosen devices stand in `blocks/adaptive_ota/sized.yaml`. The rest of the block and its benches are not built yet, so no row of the specification is measured.
+The sizer's model is built. It reads the design targets in `blocks/adaptive_ota/spec.yaml` against the locked limits, derives the subtractor law in sympy (`doc/subtractor.md`), and predicts every binding row of a candidate design at all 15 corner points for either polarity (notes on the prediction). The search over both polarities is built as well (adaptive_ota: sizing both pair polarities): `make size` sizes each polarity with differential evolution on that model and chooses the one whose smallest worst-corner margin is larger. In the run of `make size` on 2026-12-23 (seed 20261223) that is the NMOS pair, at +15.7 % (gain at fs, 85 C). The PMOS pair's best point leaves vcm 0.1 % outside a window only 10 mV wide (fs, 85 C against sf, -40 C), and its smallest margin is +3.7 % at best over the four seeds tried. The chosen devices stand in `blocks/adaptive_ota/sized.yaml`. The rest of the block and its benches are not built yet, so no row of the specification is measured.

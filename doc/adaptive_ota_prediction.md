@@ -15,9 +15,11 @@ Both polarities are worked in one frame. We measure every voltage from the pair'
 | out_load, feed_copy, sub_copy | loads' | copies of the load at B, f and k |
 | feed_diode, out_feed, sub_feed_copy | pair's | the feed diode, the output device it drives (B / f) and the subtractor copy (k / f) |
 | sub_diode, sub_mirror | pair's | the subtractor's diode and its mirror of ratio A / k into the tail node |
+| sub_far_copy | pair's | with `load_gates: 3`, the subtractor's copy of its own side's current (k / f), taken from the far feed node instead of the load node |
+| sub_turn_diode, sub_turn | loads' | with `load_gates: 3`, the diode and mirror of ratio 1 that turn the far copy round into a source |
 | cm_sense, cm_diode, cm_copy | either, loads' | common-mode sense and the copies that steer its correction into the feed diodes |
 
-Mirror ratios come from finger counts, and the loader refuses a design whose fingers do not give the B, f, k and A / k that it states, or whose mirror halves differ in device or L. The study circuit leaves out the tail, core and subtractors and uses an ideal common-mode loop, as in its own simulation.
+A design's `load_gates` (4 unless it says 3) sets how many gates sit on each load node: with 4 the subtractor copies its own side from the load (sub_copy), with 3 it takes that copy from the far feed node and turns it round, which takes a gate off the load node and adds a branch of k times the load current and the errors of three more devices. Mirror ratios come from finger counts, and the loader refuses a design whose fingers do not give the B, f, k and A / k that it states, or whose mirror halves differ in device or L. The study circuit leaves out the tail, core and subtractors and uses an ideal common-mode loop, as in its own simulation.
 
 ## How each row is predicted
 
@@ -75,4 +77,4 @@ Neither starting design meets every row. They are hand-chosen points that fix th
 
 The search predicts a whole population of candidates at once: `design.stack` (or the sizer's own `candidates`) turns them into one design whose numbers are arrays, and `predict.predict_batch` gives every figure as an array with one entry per candidate. A candidate whose bias leaves the tables or does not settle is marked bad with its reason, and the others go on. Each bias pass works only on the candidates that have not settled, so a candidate's figures do not depend on the batch it is in; `predict_point` is a batch of one, and a flow test holds a batch of three designs to their single predictions. The diode curve and the slope factor of each finger size are kept for the life of the process, since a search meets the same sizes again and again.
 
-One full prediction of a starting design (11 rows at 15 corner points) takes 0.36 to 0.42 s on this machine once the tables are loaded, and one of the study circuit 0.19 to 0.23 s (`tests/benchmarks/predict_speed.py` on 2026-12-23, median of 5 repeats each). Loading the tables the first time takes about 6 s. A batch of 48 candidates at one corner point takes about 0.13 s in one process.
+One full prediction of a starting design (11 rows at 15 corner points) takes 0.36 to 0.42 s on this machine once the tables are loaded, and one of the study circuit 0.19 to 0.23 s (`tests/benchmarks/predict_speed.py` on 2026-12-23, median of 5 repeats each). Loading the tables the first time takes about 6 s.

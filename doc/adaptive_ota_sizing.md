@@ -36,6 +36,7 @@ Sizes keep to the rules of the predictor's tables: finger widths are the tables'
 | bleed_l | 2 to 16 (log) | bleed unit length (um) |
 | sub_w | 0 to 4 | subtractor diode and mirror finger width |
 | sub_l | 0.5 to 8 (log) | subtractor diode and mirror length (um) |
+| load_gates | 3 to 4 | gates on each load node: 4 with the subtractor's copy on it, 3 with it taken from the far feed node |
 
 The vcm range is 0.45 to 0.85 V for the NMOS pair and 0.3 to 0.7 V for the PMOS pair. The core's resistor is xhrpoly alone, or xhrpoly in series with an n-well resistor whose share brings the temperature coefficient towards zero (a constant-gm core).
 
@@ -45,26 +46,28 @@ Worst value of each binding row over the 15 corner points, where it falls, and i
 
 | row | limit | nmos_pair: worst | at | margin | pmos_pair: worst | at | margin |
 |---|---|---|---|---|---|---|---|
-| idd | max 3 | 2.065 | fs 85 C | +31.2% | 2.22 | fs 85 C | +26.0% |
-| idd_mc | max 3 | 2.491 | fs 85 C | +17.0% | 2.786 | fs 85 C | +7.1% |
-| idd_floor | min 0.2 | 1.259 | fs -40 C | +529.4% | 1.102 | sf -40 C | +451.1% |
-| gain | min 40 | 45.85 | fs 85 C | +14.6% | 45.5 | fs 85 C | +13.7% |
-| ugf | min 1 | 1.439 | fs -40 C | +43.9% | 1.138 | fs -40 C | +13.8% |
-| phase_margin | min 60 | 68.82 | fs -40 C | +14.7% | 61.97 | ss 85 C | +3.3% |
-| cm_phase_margin | min 45 | 90.37 | fs -40 C | +100.8% | 83.6 | ss 85 C | +85.8% |
-| slew_rise | min 4 | 4.994 | fs 85 C | +24.8% | 7.913 | fs 85 C | +97.8% |
-| slew_fall | min 4 | 4.994 | fs 85 C | +24.8% | 7.913 | fs 85 C | +97.8% |
-| offset_sigma | max 3 | 2.129 | fs 85 C | +29.0% | 2.833 | fs 85 C | +5.6% |
+| idd | max 3 | 1.971 | fs 85 C | +34.3% | 2.322 | fs 85 C | +22.6% |
+| idd_mc | max 3 | 2.378 | sf 85 C | +20.8% | 2.673 | fs 85 C | +10.9% |
+| idd_floor | min 0.2 | 1.267 | fs -40 C | +533.4% | 1.308 | sf -40 C | +554.1% |
+| gain | min 40 | 46.3 | fs 85 C | +15.7% | 48.07 | fs 85 C | +20.2% |
+| ugf | min 1 | 1.483 | fs 85 C | +48.3% | 1.154 | sf -40 C | +15.4% |
+| phase_margin | min 60 | 69.5 | fs -40 C | +15.8% | 61.7 | ss 85 C | +2.8% |
+| cm_phase_margin | min 45 | 88.7 | fs -40 C | +97.1% | 87.56 | ss 85 C | +94.6% |
+| slew_rise | min 4 | 5.128 | sf -40 C | +28.2% | 13.5 | sf -40 C | +237.6% |
+| slew_fall | min 4 | 5.128 | sf -40 C | +28.2% | 13.5 | sf -40 C | +237.6% |
+| offset_sigma | max 3 | 2.227 | fs 85 C | +25.8% | 2.127 | fs -40 C | +29.1% |
 | offset_systematic | min -1 and max 1 | 0 | tt -40 C | +100.0% | 0 | tt -40 C | +100.0% |
 
-**nmos_pair**: smallest margin +14.6% (gain at fs 85 C), least margin to the targets +9.6%. Ip 0.5161 uA at tt 27 C, B = 1, f = 1, k = 0.5, beta = 0.444, vcm 0.571 V inside its window from 0.472 V (tail, fs -40 C) to 0.749 V (output source, fs 85 C); core resistor xhrpoly + 2.033 x nwell.
+**nmos_pair**: smallest margin +15.7% (gain at fs 85 C), least margin to the targets +10.7%. Ip 0.5051 uA at tt 27 C, B = 1, f = 0.75, k = 0.75, beta = 0.462, vcm 0.567 V inside its window from 0.483 V (tail, fs -40 C) to 0.750 V (output source, fs 85 C); core resistor xhrpoly + 2.303 x nwell.
 
-**pmos_pair**: smallest margin +3.3% (phase_margin at ss 85 C), least margin to the targets -1.9%. Ip 0.5034 uA at tt 27 C, B = 1, f = 0.75, k = 0.5, beta = 0.421, vcm 0.55 V inside its window from 0.544 V (pair drain, fs 85 C) to 0.557 V (tail, sf -40 C); core resistor xhrpoly + 0.399 x nwell.
+**pmos_pair**: smallest margin -0.1% (vcm_window at fs 85 C), least margin to the targets -3.1%. Ip 0.5767 uA at tt 27 C, B = 1, f = 1.333, k = 0.6667, beta = 0.625, vcm 0.473 V outside its window from 0.473 V (pair drain, fs 85 C) to 0.483 V (tail, sf -40 C); core resistor xhrpoly + 0.985 x nwell.
+
+Rows that no point of the search meets, at the best compromise: vcm_window 0.473 against min 0.4733 and max 0.4828 at fs 85 C (0.1% beyond).
 
 ## Choice
 
-The block is built with the **nmos_pair**, whose smallest margin, +14.63% (gain at fs 85 C), is larger than the pmos_pair's +3.28% (phase_margin at ss 85 C). Its vcm window, the range that holds at every corner point, is 277 mV wide against 13 mV wide, and vcm sits +21.0% inside it against +1.1%.
+The block is built with the **nmos_pair**, whose smallest margin, +15.74% (gain at fs 85 C), is larger than the pmos_pair's -0.06% (vcm_window at fs 85 C). Its vcm window, the range that holds at every corner point, is 268 mV wide against 10 mV wide, and vcm sits +17.5% inside it against -0.1%.
 
-The search is a fixed budget: 48 candidates, 12 generations in the first round and 6 in each later one, at most 3 rounds, so that both polarities are sized in seconds. Another seed lands elsewhere; the benchmark `tests/benchmarks/size_speed.py --seeds` sizes further seeds to show how far.
+The search is a fixed budget: 50 candidates, 12 generations in the first round and 6 in each later one, at most 3 rounds, so that both polarities are sized in seconds. Another seed lands elsewhere; the benchmark `tests/benchmarks/size_speed.py --seeds` sizes further seeds to show how far.
 
 The sizing time on 8 cores is measured by `tests/benchmarks/size_speed.py` and given in the closing note of the sizing issue.
