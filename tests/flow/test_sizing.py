@@ -121,6 +121,8 @@ def test_an_infeasible_spec_ends_with_its_conflicting_rows_named(tmp_path, table
         missed = {row["row"]: row for row in report[polarity]["missed_targets"]}
         assert "idd" in missed, report[polarity]["missed_targets"]
         assert missed["idd"]["target_margin"] < 0
+        # the rows that the low current gives up are named beside it, each with its amount
+        assert len(missed) >= 2 and all(row["target_margin"] < 0 for row in missed.values())
         assert not report[polarity]["meets_targets"]
     text = (tmp_path / "sizing.txt").read_text()
     assert "rows short of their design targets: " in text and "idd (" in text
