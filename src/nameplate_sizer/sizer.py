@@ -316,15 +316,20 @@ class Evaluator:
                 parent.send((kind, start, population, points))
                 held.update(points)
                 busy.append(parent)
-        replies = {}
+        # every busy worker's reply is read before a failure is raised, so that no worker is left
+        # in the middle of a request when the pool closes
+        replies, failures = {}, []
         for parent in busy:
             try:
                 status, reply = parent.recv()
             except EOFError:
                 status, reply = "error", "the worker ended without a reply"
-            if status != "ok":
-                raise SizingError(f"a sizing worker failed:\n{reply}")
-            replies.update(reply)
+            if status == "ok":
+                replies.update(reply)
+            else:
+                failures.append(reply)
+        if failures:
+            raise SizingError(f"a sizing worker failed:\n{failures[0]}")
         return replies
 
     def close(self):
@@ -333,9 +338,8 @@ class Evaluator:
                 parent.send(None)
             except (BrokenPipeError, OSError):
                 pass
-            process.join(timeout=30)
-            if process.is_alive():
-                process.kill()
+            # an idle worker ends on the message above, and one that has died is already gone
+            process.join()
         self.links = []
 
     def __enter__(self):
