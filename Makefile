@@ -13,10 +13,11 @@ PELGROM := $(BUILD)/pelgrom/.done
 PREDICTIONS := $(BUILD)/adaptive_ota/predictions.txt
 DESIGNS := $(wildcard blocks/adaptive_ota/designs/*.yaml)
 SIZING := $(BUILD)/adaptive_ota/feasibility.json
+NETLIST := blocks/adaptive_ota/adaptive_ota.spice
 
-.PHONY: all gds tables pelgrom predict size sized subtractor-doc plots test unit signoff check clean
+.PHONY: all gds tables pelgrom predict size sized netlist subtractor-check subtractor-doc plots test unit signoff check clean
 
-all: gds tables pelgrom predict size
+all: gds tables pelgrom predict size netlist
 
 # Python packages, once per machine and again after pyproject.toml changes
 $(DEPS): pyproject.toml
@@ -64,6 +65,17 @@ sized: $(SIZING)
 	cp $(BUILD)/adaptive_ota/sized.yaml blocks/adaptive_ota/sized.yaml
 	cp $(BUILD)/adaptive_ota/adaptive_ota_sizing.md doc/adaptive_ota_sizing.md
 
+netlist: $(NETLIST)
+
+# the block's subcircuit, rendered from the committed sized design; a flow test holds that design to the build
+$(NETLIST): blocks/adaptive_ota/sized.yaml src/nameplate_sizer/netlist.py src/nameplate_sizer/templates/adaptive_ota.spice.j2 $(DEPS)
+	$(PYTHON) -m nameplate_sizer.cli netlist blocks/adaptive_ota/sized.yaml --out $@
+
+# DC sweeps of the drawn block against the subtractor law at tt and three temperatures;
+# RECORD=doc/runs also keeps the sweeps that doc/subtractor.md and its plot show
+subtractor-check: $(TABLES) $(PELGROM) $(NETLIST)
+	$(PYTHON) -m nameplate_sizer.cli subtractor-check $(if $(RECORD),--record $(RECORD))
+
 # the committed derivation in doc/subtractor.md; a unit test compares it with the code
 subtractor-doc: $(DEPS)
 	$(PYTHON) -m nameplate_sizer.cli subtractor --doc
@@ -81,10 +93,10 @@ unit: $(DEPS)
 test: $(DEPS) $(TABLES) $(PELGROM) $(PREDICTIONS) $(SIZING)
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds
+signoff: gds $(NETLIST)
 	$(SIGNOFF) run signoff/adaptive_ota.toml
 
-check: test signoff
+check: test subtractor-check signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -117,7 +117,7 @@ def rows_at(values, bad=None, vcm_low=0.4, vcm_high=0.6):
     """Sizer rows for two candidates at one point: every row comfortably met but those given."""
     base = {"idd": 1.0, "idd_mc": 1.5, "idd_floor": 1.0, "gain": 50.0, "ugf": 1.5, "phase_margin": 70.0,
             "cm_phase_margin": 80.0, "slew_rise": 8.0, "slew_fall": 8.0, "offset_sigma": 1.0,
-            "offset_systematic": 0.0}
+            "offset_systematic": 0.0, "startup": 20.0}
     rows = {row: np.array([base[row], base[row]]) for row in predict.ROWS}
     rows.update({row: np.array(value, dtype=float) for row, value in values.items()})
     rows["vcm_low"], rows["vcm_high"] = np.full(2, vcm_low), np.full(2, vcm_high)

@@ -101,12 +101,30 @@ def cmd_size(args):
     return 0
 
 
+def cmd_netlist(args):
+    from . import netlist
+
+    text = netlist.write(args.sized, args.out)
+    count = sum(1 for line in text.splitlines() if line.startswith("X"))
+    print(f"wrote {args.out} ({count} instances)")
+    return 0
+
+
 def cmd_plots(args):
-    from . import plots
+    from . import plots, subtractor_check
 
     for path in plots.make(args.tables, args.out):
         print(f"wrote {path}")
+    path = Path(args.out) / subtractor_check.PLOT.name
+    subtractor_check.plot(subtractor_check.RECORD, path)
+    print(f"wrote {path}")
     return 0
+
+
+def cmd_subtractor_check(args):
+    from . import subtractor_check
+
+    return subtractor_check.main(["--record", args.record] if args.record else [])
 
 
 def main(argv=None):
@@ -142,8 +160,13 @@ def main(argv=None):
     size.add_argument("--workers", type=int, default=None, help="worker processes (default: every core)")
     size.add_argument("--tables", default="build/tables")
     size.add_argument("--pelgrom", default="build/pelgrom")
+    check = steps.add_parser("subtractor-check", help="DC sweeps of the drawn adaptive_ota against the subtractor law")
+    check.add_argument("--record", metavar="DIR", default=None, help="also copy the sweep files to DIR (doc/runs)")
+    net = steps.add_parser("netlist", help="the adaptive_ota subcircuit from a sized design")
+    net.add_argument("sized", nargs="?", default="blocks/adaptive_ota/sized.yaml")
+    net.add_argument("--out", default="blocks/adaptive_ota/adaptive_ota.spice")
     args = parser.parse_args(argv)
-    handlers = {"pair-calc": cmd_pair_calc, "gds": cmd_gds, "tables": cmd_tables, "pelgrom": cmd_pelgrom,
+    handlers = {"netlist": cmd_netlist, "subtractor-check": cmd_subtractor_check, "pair-calc": cmd_pair_calc, "gds": cmd_gds, "tables": cmd_tables, "pelgrom": cmd_pelgrom,
                 "plots": cmd_plots, "subtractor": cmd_subtractor, "predict": cmd_predict,
                 "size": cmd_size}
     try:

@@ -15,10 +15,18 @@ POLARITIES = ("nmos_pair", "pmos_pair")
 # circuit the X devices are NMOS with their rail at vss and the Y devices PMOS at vdd; the
 # PMOS-pair circuit is the mirror image.
 X_GROUPS = ("pair", "tail", "replica", "feed_diode", "out_feed", "sub_feed_copy", "sub_diode",
-            "sub_mirror", "sub_far_copy")
+            "sub_mirror", "sub_far_copy",
+            # bias core, start-up, the bleed's cascode and the common-mode sense
+            "core_diode", "core_mirror", "tail_ref", "startup_cap", "replica_cascode", "cm_tail", "follower_sink")
 Y_GROUPS = ("load", "out_load", "feed_copy", "sub_copy", "bleed_diode", "bleed", "cm_diode", "cm_copy",
-            "sub_turn_diode", "sub_turn")
+            "sub_turn_diode", "sub_turn",
+            "core_load_diode", "core_load", "tail_feed", "out_source", "startup_sense", "startup_kick",
+            "cm_ref_diode", "cm_ref_copy")
 ANY_GROUPS = ("cm_sense",)
+# the averaging followers of the common-mode sense are native devices, whose threshold near zero
+# lets them follow an output anywhere between the rails
+NATIVE_GROUPS = ("follower", "follower_ref")
+RESISTOR_GROUPS = ("core_resistor", "cm_resistor")
 REQUIRED = ("pair", "load", "out_load", "feed_copy", "feed_diode", "out_feed")
 SUBTRACTOR = ("sub_feed_copy", "sub_diode", "sub_mirror")
 # Each subtractor takes its copy of its own side's current from one of two places. With four gates
@@ -77,8 +85,24 @@ class IdealCm:
 
 @dataclass(frozen=True)
 class SenseCm:
-    """Two sense pairs at Ip/8 each whose output-side drains meet in the cm diode; cm copies
-    steer the correction into the two feed diodes."""
+    """Common-mode sense. Without followers: two sense pairs at Ip/8 each whose output-side drains
+    meet in the cm diode. With them: native followers on cmsp and cmsn drive two resistors whose
+    midpoint a single pair compares with a follower on vcm; its two drain currents are subtracted
+    at the cm diode. Either way cm copies steer the correction into the two feed diodes."""
+
+    tail_per_ip: float = 0.25        # the sense pair's tail current over Ip
+    followers_per_ip: float = 0.0    # the three followers' current together over Ip
+
+
+@dataclass(frozen=True)
+class Resistor:
+    """A kit resistor drawn as one body of width w and length l (um); ohm is its value at tt and
+    27 C where a simulation measured it, and 0 where not."""
+
+    kind: str
+    w: float
+    l: float
+    ohm: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -99,6 +123,7 @@ class Design:
     diffusion_um: float   # diffusion beyond the gate, for the drain junctions
     groups: dict
     load_gates: int = 4   # gates on each load node with subtractors, 4 or 3 (see OWN_COPY)
+    resistors: dict = None
     core: Core = None
     cm: object = None
     about: str = ""
@@ -133,7 +158,8 @@ NUMERIC = ("vdd", "vcm", "load_pf", "ip_ua", "beta", "b", "f", "k", "a", "idz_ua
 def _structure(design):
     core = None if design.core is None else (tuple(kind for kind, _ in design.core.resistors), design.core.device)
     return (design.polarity, design.has_bleed, type(design.cm), design.cm if isinstance(design.cm, IdealCm) else None,
-            core, tuple(sorted((name, group.device, group.separate) for name, group in design.groups.items())))
+            core, tuple(sorted((name, group.device, group.separate) for name, group in design.groups.items())),
+            tuple(sorted((name, resistor.kind) for name, resistor in (design.resistors or {}).items())))
 
 
 def stack(designs, name="batch"):
@@ -157,12 +183,20 @@ def stack(designs, name="batch"):
         resistors = tuple((kind, np.array([d.core.resistors[i][1] for d in designs], dtype=float))
                           for i, (kind, _) in enumerate(core.resistors))
         core = Core(resistors, core.device, np.array([d.core.current_per_ip for d in designs], dtype=float))
-    return replace(first, name=name, groups=groups, core=core, **numbers)
+    cm = first.cm
+    if isinstance(cm, SenseCm):
+        cm = SenseCm(*(np.array([getattr(d.cm, key) for d in designs], dtype=float)
+                       for key in ("tail_per_ip", "followers_per_ip")))
+    resistors = {key: Resistor(resistor.kind, *(np.array([getattr(d.resistors[key], field) for d in designs],
+                                                         dtype=float) for field in ("w", "l", "ohm")))
+                 for key, resistor in (first.resistors or {}).items()}
+    return replace(first, name=name, groups=groups, core=core, cm=cm, resistors=resistors, **numbers)
 
 
 # Reading
 
 TOP_KEYS = {f.name for f in fields(Design)}
+RESISTOR_KEYS = {"kind", "w", "l", "ohm"}
 GROUP_KEYS = {f.name for f in fields(Group)}
 CORE_KEYS = {"resistors", "device", "current_per_ip"}
 
@@ -221,8 +255,19 @@ def from_dict(data, name="design"):
         raise DesignError(f"{name}: load_gates = {gates!r} must be one of {', '.join(map(str, OWN_COPY))}")
     values["load_gates"] = gates
     groups = data.get("groups")
-    _keys(f"{name}: groups", groups, X_GROUPS + Y_GROUPS + ANY_GROUPS)
+    _keys(f"{name}: groups", groups, X_GROUPS + Y_GROUPS + ANY_GROUPS + NATIVE_GROUPS)
     values["groups"] = {key: _group(f"{name}: group {key}", value) for key, value in groups.items()}
+    resistors = data.get("resistors") or {}
+    _keys(f"{name}: resistors", resistors, RESISTOR_GROUPS)
+    values["resistors"] = {}
+    for key, value in resistors.items():
+        where = f"{name}: resistor {key}"
+        _keys(where, value, RESISTOR_KEYS)
+        if value.get("kind") not in kit.RESISTORS:
+            raise DesignError(f"{where}: kind {value.get('kind')!r} is not one of {', '.join(kit.RESISTORS)}")
+        values["resistors"][key] = Resistor(value["kind"], _number(where, "w", value.get("w"), True, False),
+                                            _number(where, "l", value.get("l"), True, False),
+                                            _number(where, "ohm", value.get("ohm", 0.0), True))
 
     core = data.get("core")
     if core is not None:
@@ -244,8 +289,9 @@ def from_dict(data, name="design"):
         values["cm"] = IdealCm(_number(name, "cm gm_us", cm.get("gm_us"), True, False),
                                _number(name, "cm pole_hz", cm.get("pole_hz"), True, False))
     elif isinstance(cm, dict) and cm.get("kind") == "sense":
-        _keys(f"{name}: cm", cm, ("kind",))
-        values["cm"] = SenseCm()
+        _keys(f"{name}: cm", cm, ("kind", "tail_per_ip", "followers_per_ip"))
+        values["cm"] = SenseCm(*(_number(name, f"cm {key}", cm.get(key, default), True)
+                                 for key, default in (("tail_per_ip", 0.25), ("followers_per_ip", 0.0))))
     else:
         raise DesignError(f"{name}: cm must be {{kind: ideal, gm_us, pole_hz}} or {{kind: sense}}, got {cm!r}")
     design = Design(**values)
@@ -323,6 +369,11 @@ def check(design):
             raise DesignError(f"{design.name}: {name} must be of the pair's type ({x_kind}fet), not {group.device}")
         if name in Y_GROUPS and group.kind == x_kind:
             raise DesignError(f"{design.name}: {name} must be of the loads' type, not {group.device}")
+        if name in NATIVE_GROUPS and group.device != "nfet_03v3_nvt":
+            raise DesignError(f"{design.name}: {name} must be the native nfet_03v3_nvt, not {group.device}")
+    if any(name in groups for name in NATIVE_GROUPS) and x_kind != "n":
+        raise DesignError(f"{design.name}: the follower sense is drawn for the NMOS-pair circuit only; its "
+                          f"sinks would be of the pair's type")
 
     _ratio(design, "out_load", "load", design.b, "b")
     _ratio(design, "feed_copy", "load", design.f, "f")

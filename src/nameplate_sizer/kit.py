@@ -494,6 +494,23 @@ def series_factor(parts, temp_c):
     return sum(share * part.ohms_factor(temp_c) for part, share in parts) / total
 
 
+def poly_resistor_cap(corner="nom", kit="sky130A"):
+    """Area capacitance of a poly resistor body to the substrate (F/um2), as the kit's resistor
+    models attach it (half at each end)."""
+    if corner not in RESISTOR_CORNERS:
+        raise KitError(f"unknown capacitor corner '{corner}': expected one of {', '.join(RESISTOR_CORNERS)}")
+    models = continuous_file("models_capacitors.spice", kit)
+    found = re.search(r"crpf_precision\s*=\s*([0-9.eE+-]+)", models.read_text())
+    if not found:
+        raise KitError(f"no crpf_precision in {models}")
+    parameters = continuous_file(f"parameters_cap_{corner}.spice", kit)
+    scope = _scope(parameters, (models,), kit)
+    if "sw_fox_poly_cap" not in scope:
+        raise KitError(f"no sw_fox_poly_cap in {parameters}")
+    value, source = scope["sw_fox_poly_cap"]
+    return float(found.group(1)) * 1e-12 * _evaluate(value, scope, source, ("sw_fox_poly_cap",))
+
+
 # junctions
 
 @dataclass(frozen=True)

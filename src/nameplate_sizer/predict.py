@@ -32,9 +32,9 @@ SOURCE_STEPS = 9    # source voltages tried for the conducting pair device in a 
 # "kit" is the temperature law that the kit's model files write down, "ngspice" the one that
 # ngspice applies to them (seen in runs of each resistor from -40 to 85 C)
 RESISTOR_LAWS = ("kit", "ngspice")
-NOT_PREDICTED = {"startup": "the start-up transient is not predicted; only the startup bench measures it"}
+NOT_PREDICTED = {}
 ROWS = ("idd", "idd_mc", "idd_floor", "gain", "ugf", "phase_margin", "cm_phase_margin", "slew_rise",
-        "slew_fall", "offset_sigma", "offset_systematic")
+        "slew_fall", "offset_sigma", "offset_systematic", "startup")
 
 
 class PredictionError(ValueError):
@@ -678,8 +678,12 @@ def _predict(point, detail):
               + point.drain_cap(groups["feed_diode"], u_feed)
               + point.drain_cap(groups["feed_copy"], vdd - u_feed))
     g_feed = feed_diode.gm + feed_diode.gds + feed_copy.gds
-    if sensed:
+    if sensed and "cm_ref_copy" in groups:
+        ref_ratio = groups["cm_ref_copy"].width / groups["cm_ref_diode"].width
+        cm_diode = point.diode(groups["cm_diode"], (1 - ref_ratio) * design.cm.tail_per_ip * bias["ip"] / 2)
+    elif sensed:
         cm_diode = point.diode(groups["cm_diode"], bias["ip"] / 8)
+    if sensed:
         cm_copy = point.copy(groups["cm_copy"], cm_diode, vds=vdd - u_feed)
         c_feed = c_feed + point.drain_cap(groups["cm_copy"], vdd - u_feed)
         g_feed = g_feed + cm_copy.gds
@@ -688,7 +692,15 @@ def _predict(point, detail):
     # outputs
     gm1 = pair.gm
     c_sense = 0.0
-    if sensed:
+    followed = sensed and "follower" in groups
+    if followed:
+        # native followers on the outputs; the sense pair sees their average through the resistors
+        sense_tail = design.cm.tail_per_ip * bias["ip"]
+        sense = point.device(groups["cm_sense"], vds=0.3, current=sense_tail / 2)
+        follower_current = design.cm.followers_per_ip * bias["ip"] / 3
+        follower = point.device(groups["follower"], vds=vdd - vcm_u, vsb=vcm_u, current=follower_current)
+        c_sense = follower.cgg
+    elif sensed:
         sense = point.device(groups["cm_sense"], vds=0.3, current=bias["ip"] / 16)
         c_sense = sense.cgg
     c_out = (design.load_pf * 1e-12 + out_load.cgd + out_feed.cgd + c_sense
@@ -708,6 +720,21 @@ def _predict(point, detail):
     if isinstance(design.cm, IdealCm):
         cm_stages = [("integrator", design.cm.gm_us * 1e-6, g_out, c_out),
                      ("pole", 2 * math.pi * design.cm.pole_hz)]
+    elif followed:
+        # the M-side drain and a copy r of the reference-side drain meet at the cm diode, so a change
+        # of the average moves the cm diode's current (1 + r) times one side's
+        cm_ratio = groups["cm_copy"].width / groups["cm_diode"].width
+        ref_ratio = groups["cm_ref_copy"].width / groups["cm_ref_diode"].width
+        follower_gain = 1 / follower.n
+        c_cm = cm_diode.cgg + 2 * cm_copy.cgg + point.drain_cap(groups["cm_diode"], cm_diode.vgs)
+        pole_cm = (cm_diode.gm + cm_diode.gds) / c_cm
+        average = design.resistors["cm_resistor"]
+        ohms = average.ohm or average.l / average.w * kit.resistor(average.kind, point.resistor_corner,
+                                                                   kit=point.kit_name).sheet_ohm
+        c_mid = sense.cgg + average.w * average.l * kit.poly_resistor_cap(kit=point.kit_name)
+        pole_mid = 2 / (ohms * c_mid)
+        cm_stages = [("integrator", follower_gain * sense.gm / 2 * (1 + ref_ratio) * cm_ratio * b / f, g_out, c_out),
+                     ("pole", pole_cm), ("pole", pole_mid), ("pole", pole_feed)]
     else:
         cm_ratio = groups["cm_copy"].width / groups["cm_diode"].width
         c_cm = cm_diode.cgg + 2 * cm_copy.cgg + point.drain_cap(groups["cm_diode"], cm_diode.vgs)
@@ -734,7 +761,8 @@ def _predict(point, detail):
     terms = {"pair": math.sqrt(2) * sigma(groups["pair"]) + 0 * gm_id1, "mirrors": mirrors, **extra}
 
     # supply current
-    other = {"cm": bias["ip"] / 4 + 2 * cm_standing if sensed else 0.0,
+    other = {"cm": (design.cm.tail_per_ip + design.cm.followers_per_ip) * bias["ip"] + 2 * cm_standing
+             if sensed else 0.0,
              "core": design.core.current_per_ip * bias["ip"] if design.core else 0.0,
              "startup": 2 * startup}
     # the subtractor copies, and with three gates on the load node the branch that turns one round
@@ -754,6 +782,11 @@ def _predict(point, detail):
     # slew
     slew, slew_limit, peak = _slew(point, bias, c_out_loop, detail)
 
+    # start-up: the constant currents alone charge each output and the pair's gates from the pair's
+    # own rail to vcm, because the loads carry nothing until the pair conducts
+    with np.errstate(divide="ignore"):
+        startup_us = np.where(startup > 0, c_out_loop * vcm_u / np.where(startup > 0, startup, 1.0) * 1e6, np.inf)
+
     # vcm window and the load current's tail
     window = _vcm_window(point, bias, out_load, out_feed, detail)
     load_sigma = _load_current_sigma(point, bias, bleed)
@@ -771,6 +804,7 @@ def _predict(point, detail):
         "slew_fall": slew,
         "offset_sigma": offset_sigma,
         "offset_systematic": 0.0 * offset_sigma,
+        "startup": startup_us,
         # figures behind the rows
         "ip_ua": bias["ip"] * 1e6,
         "tail_compression": bias["compression"],
@@ -812,6 +846,19 @@ def _predict(point, detail):
                    "sub_diode": 0.0, "sub_mirror": 0.0,
                    "cm_sense": bias["ip"] / 16 if sensed else None, "cm_diode": cm_diode.current if sensed else None,
                    "cm_copy": cm_copy.current if sensed else None}
+        if "tail_ref" in groups:
+            # the drawn bias core: two branches, the tail's reference and the constant sources
+            reference = bias["ip"] * groups["tail_ref"].width / groups["tail"].width
+            branch = (design.core.current_per_ip * bias["ip"] - reference) / 2
+            carried.update({"core_diode": branch, "core_mirror": branch, "core_load_diode": branch,
+                            "core_load": branch, "tail_feed": reference, "tail_ref": reference,
+                            "out_source": startup, "startup_sense": 0.0, "startup_kick": 0.0, "startup_cap": 0.0,
+                            "replica_cascode": bias["bleed_ref"].current if has_bleed else None})
+        if followed:
+            ref_ratio = groups["cm_ref_copy"].width / groups["cm_ref_diode"].width
+            carried.update({"follower": follower_current, "follower_ref": follower_current,
+                            "follower_sink": follower_current, "cm_sense": sense_tail / 2, "cm_tail": sense_tail,
+                            "cm_ref_diode": sense_tail / 2, "cm_ref_copy": ref_ratio * sense_tail / 2})
         figures["currents_ua"] = {name: np.broadcast_to(np.asarray(value, dtype=float) * 1e6, (size,))
                                   for name, value in carried.items() if name in groups and value is not None}
         figures["devices"] = {name: _bias_record(device, vsb, size) for name, device, vsb in (
@@ -873,12 +920,13 @@ def _mismatch_samples(point, bias, share, devices, supply):
     tail_ref = bias["tail_ref"]
     ip = column(bias["ip_eff"]) * np.ones(SAMPLES)
     if tail_ref is not None:
-        ip = ip * (1 + column(tail_ref.gm_id) * (d("tail_ref", "tail") - d("tail", "tail")))
+        reference_group = "tail_ref" if "tail_ref" in groups else "tail"
+        ip = ip * (1 + column(tail_ref.gm_id) * (d("tail_ref", reference_group) - d("tail", "tail")))
     ib1 = ib2 = column(bias["ib"]) * np.ones(SAMPLES)
     if devices.get("bleed") is not None:
         reference = 1.0
         if "replica" in groups:
-            reference = 1 + column(tail_ref.gm_id) * (d("tail_ref", "tail") - d("replica", "replica"))
+            reference = 1 + column(tail_ref.gm_id) * (d("tail_ref", reference_group) - d("replica", "replica"))
         common = d("bleed_diode", "bleed_diode")
         ib1 = column(bias["ib"]) * reference * (1 + gm_id["bleed"] * (common - d("bleed1", "bleed")))
         ib2 = column(bias["ib"]) * reference * (1 + gm_id["bleed"] * (common - d("bleed2", "bleed")))

@@ -2,7 +2,7 @@
 
 Each polarity starts from its hand-chosen design, which fixes the structure (the device of every
 group, the common-mode loop and the core's device). A vector of free parameters then sets the
-currents, the ratios, vcm, the core's resistor and every group's finger width, finger count and
+currents, the ratios, vcm, the start-up current and every group's finger width, finger count and
 length; `candidates` turns a whole population of such vectors into one batch for the predictor.
 Differential evolution (scipy.optimize, fixed seed, deferred updating) maximises the least
 margin, over every binding row and every corner point, to the row's design target in spec.yaml.
@@ -27,8 +27,8 @@ import numpy as np
 from scipy.optimize import differential_evolution
 
 from . import design as designs
-from . import kit, predict, tables
-from .design import Core, Group
+from . import kit, parts, predict, tables
+from .design import Core, Group, SenseCm
 
 SEED = 20261223
 GRID_UM = 0.005
@@ -62,8 +62,8 @@ class Parameter:
 
 PARAMETERS = (
     Parameter("ip_ua", 0.25, 0.8, "log", "tail current Ip at tt, 27 C and the nominal resistor (uA)"),
-    Parameter("nwell_share", -1.0, 2.5, "linear",
-              "n-well resistance in series with the xhrpoly, as a multiple of it; none at or below 0.05"),
+    Parameter("startup_ua", 0.01, 0.12, "log", "constant current into each output at tt and 27 C (uA), "
+              "rounded to whole fingers of the core's PMOS mirror"),
     Parameter("beta", 0.3, 0.88, "linear", "bleed fraction, rounded to the replica's finger ratio"),
     Parameter("vcm", 0.3, 0.9, "linear", "output common mode (V); each polarity has its own range, below"),
     Parameter("b", 0.5, 1.5, "linear", "output mirror ratio, rounded to the load's fingers"),
@@ -132,8 +132,9 @@ def values(population):
     numbers = {
         "ip_ua": np.round(raw["ip_ua"], 4), "vcm": np.round(raw["vcm"], 3), "load_gates": whole["load_gates"],
         "beta": 2 * replica_n / tail_n, "b": out_n / load_n, "f": copy_n / load_n, "k": sub_n / load_n,
-        "nwell_share": np.where(raw["nwell_share"] > 0.05, np.round(raw["nwell_share"], 3), 0.0),
     }
+    share = parts.fractions(tail_n, numbers["ip_ua"], raw["startup_ua"])
+    numbers.update({key: share[key] for key in ("core_per_ip", "tail_per_ip", "followers_per_ip", "startup_ua")})
     width = lambda name: np.asarray(WIDTHS)[np.clip(whole[name], 0, len(WIDTHS) - 1)]
     unit = {"pair": (width("pair_w"), _snap(raw["pair_l"])), "load": (width("load_w"), _snap(raw["load_l"])),
             "feed": (width("feed_w"), _snap(raw["feed_l"])), "tail": (width("tail_w"), _snap(raw["tail_l"])),
@@ -188,14 +189,23 @@ def candidates(start, population, name="population"):
         else:
             batch_groups[group_name] = Group(group.device, full(group.w), full(group.l), np.full(size, group.fingers),
                                              group.separate)
-    core = Core((("xhrpoly", full(1.0)), ("nwell", numbers["nwell_share"])), start.core.device,
-                full(start.core.current_per_ip))
+    core = Core((("xhrpoly", full(1.0)),), _core_device(start), numbers["core_per_ip"].astype(float))
+    cm = SenseCm(numbers["tail_per_ip"].astype(float), numbers["followers_per_ip"].astype(float))
     batch = replace(start, name=name, ip_ua=numbers["ip_ua"], vcm=numbers["vcm"], beta=numbers["beta"],
                     b=numbers["b"], f=numbers["f"], k=numbers["k"], a=full(2.0), vdd=full(start.vdd),
-                    load_pf=full(start.load_pf), idz_ua=full(0.0), startup_ua=full(start.startup_ua),
-                    diffusion_um=full(start.diffusion_um), groups=batch_groups, core=core,
+                    load_pf=full(start.load_pf), idz_ua=full(0.0), startup_ua=numbers["startup_ua"].astype(float),
+                    diffusion_um=full(start.diffusion_um), groups=batch_groups, core=core, cm=cm,
                     load_gates=numbers["load_gates"].astype(float))
     return batch, invalid
+
+
+def _core_device(start):
+    """The device whose slope factor enters the core's law: the drawn core's diode for the NMOS
+    pair, whose core `parts` draws, and the starting design's for the PMOS pair."""
+    if start.polarity == "nmos_pair":
+        unit = parts.CORE_UNIT
+        return Group(unit["device"], unit["w"], unit["l"], parts.CORE_FINGERS)
+    return start.core.device
 
 
 def to_dict(start, vector, name):
@@ -205,16 +215,13 @@ def to_dict(start, vector, name):
     result = {"name": name, "polarity": start.polarity, "vdd": start.vdd, "vcm": pick(numbers["vcm"]),
               "load_pf": start.load_pf, "ip_ua": pick(numbers["ip_ua"]), "beta": pick(numbers["beta"]),
               "b": pick(numbers["b"]), "f": pick(numbers["f"]), "k": pick(numbers["k"]), "a": 2.0, "idz_ua": 0.0,
-              "startup_ua": start.startup_ua, "diffusion_um": start.diffusion_um,
+              "startup_ua": round(pick(numbers["startup_ua"]), 6), "diffusion_um": start.diffusion_um,
               "load_gates": pick(numbers["load_gates"])}
-    resistors = [["xhrpoly", 1.0]]
-    if pick(numbers["nwell_share"]) > 0:
-        resistors.append(["nwell", pick(numbers["nwell_share"])])
-    core = start.core
-    result["core"] = {"resistors": resistors, "current_per_ip": core.current_per_ip,
-                      "device": {"device": core.device.device, "w": core.device.w, "l": core.device.l,
-                                 "fingers": core.device.fingers}}
-    result["cm"] = {"kind": "sense"}
+    device = _core_device(start)
+    result["core"] = {"resistors": [["xhrpoly", 1.0]], "current_per_ip": round(pick(numbers["core_per_ip"]), 6),
+                      "device": {"device": device.device, "w": device.w, "l": device.l, "fingers": device.fingers}}
+    result["cm"] = {"kind": "sense", "tail_per_ip": round(pick(numbers["tail_per_ip"]), 6),
+                    "followers_per_ip": round(pick(numbers["followers_per_ip"]), 6)}
     result["groups"] = {}
     unused = [name for gates, names in designs.OWN_COPY.items() if gates != result["load_gates"] for name in names]
     for group_name, group in _structure(start).items():
@@ -493,8 +500,10 @@ def with_window(entry, vcm):
 
 
 def size(spec_path, root=".", workers=None, tables_root="build/tables", pelgrom_root="build/pelgrom",
-         resistor_law="kit", seed=SEED, generations=GENERATIONS, rounds=ROUNDS, population_size=POPULATION):
-    """Both polarities sized; returns the report, the chosen design mapping and every figure."""
+         resistor_law="kit", seed=SEED, generations=GENERATIONS, rounds=ROUNDS, population_size=POPULATION,
+         work=None):
+    """Both polarities sized, and the chosen one drawn in full; returns the report, the drawn design
+    mapping, its figures and the searched figures of both polarities."""
     from . import spec as specs
     root = Path(root)
     spec = specs.load(root / spec_path)
@@ -521,12 +530,28 @@ def size(spec_path, root=".", workers=None, tables_root="build/tables", pelgrom_
     ranked = sorted(STARTS, key=lambda pol: report[pol]["smallest"]["margin"], reverse=True)
     chosen = ranked[0]
     report["chosen"] = chosen
-    return report, sized[chosen], chosen_figures[chosen], chosen_figures
+
+    # the parts that the search does not size, drawn and calibrated for the chosen design, which is
+    # then predicted again as drawn
+    if chosen not in parts.POLARITIES:
+        report["drawn"] = {"not drawn": f"the bias core and common-mode sense are drawn for the "
+                                        f"{', '.join(parts.POLARITIES)} only, not the {chosen}"}
+        return report, sized[chosen], chosen_figures[chosen], chosen_figures
+    ip_min = min(float(values["ip_ua"]) for values in chosen_figures[chosen].values())
+    completed, record = parts.complete(sized[chosen], ip_min, Path(work) if work else root / "build/runs/calibration")
+    fits = predict.load_fits(root / pelgrom_root)
+    drawn = designs.from_dict(completed, name=completed["name"])
+    figures = predict.predict(drawn, fits, root / tables_root, resistor_law=resistor_law)
+    entry = with_window(polarity_report(spec, figures), completed["vcm"])
+    entry["calibration"] = record
+    entry["design"] = completed
+    report["drawn"] = entry
+    return report, completed, figures, chosen_figures
 
 
 COMMAND = "nameplate-sizer size blocks/adaptive_ota/spec.yaml"
 GENERATED = f"Generated by {COMMAND} (make size); do not edit, run it again."
-FLAVOURS = {"nfet_01v8_lvt": "lvt", "pfet_01v8_lvt": "lvt", "nfet_01v8": "standard"}
+FLAVOURS = {"nfet_01v8_lvt": "lvt", "pfet_01v8_lvt": "lvt", "nfet_01v8": "standard", "nfet_03v3_nvt": "native"}
 
 
 def _point_name(point):
@@ -584,6 +609,14 @@ def text_report(report):
         missed = ", ".join(f"{row['row']} ({row['target_margin']:+.1%})" for row in entry["missed_targets"])
         lines.append(f"  rows short of their design targets: {missed or 'none'}")
     lines.append(f"\nchosen: {report['chosen']}")
+    drawn = report.get("drawn", {})
+    if "design" in drawn:
+        smallest = drawn["smallest"]
+        missed = ", ".join(f"{row['row']} ({row['target_margin']:+.1%})" for row in drawn["missed_targets"])
+        lines.append(f"drawn in full: smallest margin {smallest['margin']:+.1%} ({smallest['row']}, {smallest['corner']} "
+                     f"{smallest['temp']} C); rows short of their design targets: {missed or 'none'}")
+    elif drawn:
+        lines.append(f"not drawn: {drawn['not drawn']}")
     return "\n".join(lines) + "\n"
 
 
@@ -628,7 +661,8 @@ def sizing_doc(report, seconds_note="the closing note of the sizing issue"):
         "one of the 15 corner points, to the row's design target in `blocks/adaptive_ota/spec.yaml`. Each round "
         "judges the candidates at an active set of corner points (the worst point of each row for the best "
         "candidates) and then judges the round's population at all 15, adding every point that its best "
-        "candidate falls to. Startup is not predicted and has no row here.",
+        "candidate falls to. The startup row is predicted as the time that the constant currents alone take to "
+        "charge each output, with its load and the pair's gates, from the pair's rail to vcm.",
         "",
         "Sizes keep to the rules of the predictor's tables: finger widths are the tables' own widths "
         f"({', '.join(f'{w:g}' for w in WIDTHS)} um), lengths sit on the 5 nm grid, every size lies in a model "
@@ -645,8 +679,10 @@ def sizing_doc(report, seconds_note="the closing note of the sizing issue"):
         "",
         f"The vcm range is {VCM['nmos_pair'][0]:g} to {VCM['nmos_pair'][1]:g} V for the NMOS pair and "
         f"{VCM['pmos_pair'][0]:g} to {VCM['pmos_pair'][1]:g} V for the PMOS pair. The core's resistor is xhrpoly "
-        "alone, or xhrpoly in series with an n-well resistor whose share brings the temperature coefficient "
-        "towards zero (a constant-gm core).",
+        "alone, because Magic extracts no device from an n-well resistor, so a core with one could not be "
+        "matched in LVS. The parts that the search does not size (the bias core, the start-up, the cascode of "
+        "the bleed's replica and the common-mode sense) enter it as currents in proportion to the tail's "
+        "fingers, by the rules that draw them afterwards.",
         "",
         "## Both polarities",
         "",
@@ -678,6 +714,30 @@ def sizing_doc(report, seconds_note="the closing note of the sizing issue"):
                 f"{c['row']} {c['predicted']:.4g} against {_limit_text(c['limit'])} at {c['corner']} {c['temp']} C "
                 f"({-c['margin']:.1%} beyond)" for c in entry["conflicts"]) + ".")
             lines.append("")
+    drawn = report.get("drawn", {})
+    if "design" in drawn:
+        last = drawn["calibration"][-1]
+        design = drawn["design"]
+        lines += [
+            "## The drawn design",
+            "",
+            f"The chosen design is then drawn in full and predicted again as drawn. The core resistor and the "
+            f"common-mode reference ratio are set from operating points of the rendered netlist at tt and "
+            f"27 C ({len(drawn['calibration'])} passes): the tail carries {last['tail_ua']:.4g} uA against "
+            f"Ip = {design['ip_ua']:g} uA with a core resistor {design['resistors']['core_resistor']['l']:g} um "
+            f"long, and the sense pair's sides differ by {abs(last['sense_sides'] - 1):.1%} with r = "
+            f"{last['reference_ratio']}. Worst value of each row of the drawn design:",
+            "",
+            "| row | limit | worst | at | margin | to target |",
+            "|---|---|---|---|---|---|",
+        ]
+        for row in ROWS:
+            values = drawn["rows"][row]
+            lines.append(f"| {row} | {_limit_text(values['limit'])} | {values['predicted']:.4g} | {values['corner']} "
+                         f"{values['temp']} C | {values['margin']:+.1%} | {values['target_margin']:+.1%} |")
+        lines.append("")
+    elif drawn:
+        lines += ["## The drawn design", "", f"Not drawn: {drawn['not drawn']}.", ""]
     lines += [
         "## Choice",
         "",

@@ -517,7 +517,13 @@ and it leaves the dead zone at
 {_block(step["dead_edge"])}
 The active solution meets Ip exactly at that edge, so the tail is continuous and rises from there.
 """
+    # the recorded sweeps of the drawn block against this law
+    from . import subtractor_check
+    text += "\n" + subtractor_check.doc_section(RECORDED)
     return text
+
+
+RECORDED = Path(__file__).resolve().parents[2] / "doc" / "runs"
 
 
 def write_doc(path="doc/subtractor.md"):

@@ -1,0 +1,270 @@
+"""The parts of adaptive_ota that the search does not size: the bias core with its start-up, the
+constant currents into the outputs, the bleed's cascode and the common-mode sense.
+
+Their currents follow the tail's finger count, so the search carries them as fractions of Ip
+(`fractions`); `complete` then draws them for the chosen design and sets the core resistor and the
+common-mode reference ratio from two operating points of the rendered netlist at tt and 27 C.
+"""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import decks, kit, netlist
+from . import design as designs
+
+# every group and resistor that a drawn block has beyond the searched ones
+DRAWN = ("core_diode", "core_mirror", "core_load_diode", "core_load", "tail_feed", "tail_ref", "startup_sense",
+         "startup_kick", "startup_cap", "out_source", "replica_cascode", "follower", "follower_ref",
+         "follower_sink", "cm_sense", "cm_tail", "cm_diode", "cm_copy", "cm_ref_diode", "cm_ref_copy")
+DRAWN_RESISTORS = ("core_resistor", "cm_resistor")
+POLARITIES = ("nmos_pair",)
+
+# Bias core: a beta multiplier whose diode and mirror (K times its width) are standard-threshold
+# NMOS, with an LVT PMOS mirror on top. A copy of the PMOS mirror feeds the tail's reference diode,
+# so the big tail bank hangs on its own node and the core's nodes stay small and start quickly.
+CORE_UNIT = {"device": "nfet_01v8", "w": 1.0, "l": 4.0}
+CORE_FINGERS = 2
+CORE_K = 4
+CORE_LOAD_UNIT = {"device": "pfet_01v8_lvt", "w": 1.0, "l": 8.0}
+CORE_LOAD_FINGERS = 4
+TAIL_FEED_FINGERS = 2
+TAIL_REF_FINGERS = 2
+# Start-up: a copy of the core's PMOS current charges sx, which turns the kicker off; before that
+# the kicker drives the core's diode from vdd. Once the core runs, sx sits at vdd and nothing flows.
+STARTUP_KICK = {"device": "pfet_01v8_lvt", "w": 0.42, "l": 4.0, "fingers": 1}
+STARTUP_CAP = {"device": "nfet_01v8", "w": 2.0, "l": 2.0, "fingers": 2}
+# Common-mode sense: three native followers (cmsp, cmsn, vcm), two resistors that average the first
+# two, and one LVT pair comparing that average with the vcm follower
+FOLLOWER = {"device": "nfet_03v3_nvt", "w": 1.0, "l": 0.9, "fingers": 6}
+CM_SENSE = {"device": "nfet_01v8_lvt", "w": 4.0, "l": 1.0, "fingers": 4}
+CM_MIRROR_UNIT = {"device": "pfet_01v8_lvt", "w": 1.0, "l": 2.0}
+CM_REF_MOST = 8            # fingers of the reference diode at most, which sets how finely r is chosen
+CM_COPY_MOST = 6
+RESISTOR = {"kind": "xhrpoly", "w": 0.35}
+# each follower carries at least twice the averaging current at a full 0.3 V swing of each output
+FOLLOWER_HEADROOM = 2.0
+SWING = 0.3
+CALIBRATION_PASSES = 5
+CURRENT_TOLERANCE = 0.01
+
+
+class PartsError(ValueError):
+    pass
+
+
+def fractions(tail_n, ip_ua, startup_ua):
+    """Currents of the drawn parts as fractions of Ip, for arrays of candidates: the core's
+    branches with the tail's reference, the common-mode sense tail and its followers, the
+    start-up source fingers and the start-up current that they give (uA)."""
+    tail_n = np.asarray(tail_n, dtype=float)
+    reference = TAIL_REF_FINGERS / tail_n
+    core_branch = reference * CORE_LOAD_FINGERS / TAIL_FEED_FINGERS
+    unit = core_branch / CORE_LOAD_FINGERS
+    sources = np.maximum(1, np.rint(np.asarray(startup_ua) / (unit * np.asarray(ip_ua))))
+    cm_tail = np.maximum(1, np.rint(tail_n / 4))
+    followers = np.maximum(1, np.rint(tail_n / 8))
+    return {"core_per_ip": 2 * core_branch + reference, "tail_per_ip": cm_tail / tail_n,
+            "followers_per_ip": 3 * followers / tail_n, "source_fingers": sources.astype(int),
+            "startup_ua": sources * unit * np.asarray(ip_ua), "cm_tail_fingers": cm_tail.astype(int),
+            "follower_fingers": followers.astype(int)}
+
+
+def _unit(spec, fingers):
+    return {**spec, "fingers": int(fingers)}
+
+
+def _best_ratio(value):
+    """Whole fingers a / b, b at most CM_REF_MOST, nearest to value in (0, 1)."""
+    if not 0 < value < 1:
+        raise PartsError(f"the common-mode reference ratio would be {value:.3f}, outside (0, 1)")
+    best = min(((a, b) for b in range(2, CM_REF_MOST + 1) for a in range(1, b)),
+               key=lambda ab: (abs(ab[0] / ab[1] - value), ab[1]))
+    return best
+
+
+def draw(mapping, ip_min_ua):
+    """The chosen design mapping with every drawn part added, before calibration. ip_min_ua is the
+    least Ip over the corner points, which sets the averaging resistors."""
+    if mapping["polarity"] not in POLARITIES:
+        raise PartsError("the bias core and common-mode sense are drawn for the NMOS-pair circuit only")
+    groups = mapping["groups"]
+    tail = groups["tail"]
+    pair = groups["pair"]
+    tail_n = tail["fingers"]
+    share = fractions(tail_n, mapping["ip_ua"], mapping["startup_ua"])
+    tail_unit = {"device": tail["device"], "w": tail["w"], "l": tail["l"]}
+    replica_fingers = max(1, round(pair["fingers"] * mapping["beta"]))
+    added = {
+        "core_diode": _unit(CORE_UNIT, CORE_FINGERS),
+        "core_mirror": _unit(CORE_UNIT, CORE_K * CORE_FINGERS),
+        "core_load_diode": _unit(CORE_LOAD_UNIT, CORE_LOAD_FINGERS),
+        "core_load": _unit(CORE_LOAD_UNIT, CORE_LOAD_FINGERS),
+        "tail_feed": _unit(CORE_LOAD_UNIT, TAIL_FEED_FINGERS),
+        "tail_ref": _unit(tail_unit, TAIL_REF_FINGERS),
+        "startup_sense": _unit(CORE_LOAD_UNIT, 1),
+        "startup_kick": dict(STARTUP_KICK),
+        "startup_cap": dict(STARTUP_CAP),
+        "out_source": _unit(CORE_LOAD_UNIT, int(share["source_fingers"])),
+        # the replica's drain sits a pair VGS below vcm, as the tail node does, when this device
+        # runs at the pair's current density
+        "replica_cascode": {"device": pair["device"], "w": pair["w"], "l": pair["l"], "fingers": replica_fingers},
+        "follower": dict(FOLLOWER),
+        "follower_ref": dict(FOLLOWER),
+        "follower_sink": _unit(tail_unit, int(share["follower_fingers"])),
+        "cm_sense": dict(CM_SENSE),
+        "cm_tail": _unit(tail_unit, int(share["cm_tail_fingers"])),
+        "cm_diode": _unit(CM_MIRROR_UNIT, 1),
+        "cm_copy": _unit(CM_MIRROR_UNIT, 1),
+        "cm_ref_diode": _unit(CM_MIRROR_UNIT, 2),
+        "cm_ref_copy": _unit(CM_MIRROR_UNIT, 1),
+    }
+    result = dict(mapping)
+    result["groups"] = {**groups, **added}
+    result["startup_ua"] = round(float(share["startup_ua"]), 6)
+    result["core"] = {**mapping["core"], "current_per_ip": round(float(share["core_per_ip"]), 6),
+                      "device": _unit(CORE_UNIT, CORE_FINGERS)}
+    result["cm"] = {"kind": "sense", "tail_per_ip": round(float(share["tail_per_ip"]), 6),
+                    "followers_per_ip": round(float(share["followers_per_ip"]), 6)}
+    follower_ua = ip_min_ua * share["follower_fingers"] / tail_n
+    average_ohm = float(FOLLOWER_HEADROOM * SWING / (follower_ua * 1e-6))
+    result["resistors"] = {"core_resistor": {**RESISTOR, "l": 100.0},
+                           "cm_resistor": {**RESISTOR, "l": 100.0}}
+    result["_average_ohm"] = average_ohm
+    return result
+
+
+CALIBRATION = """* adaptive_ota calibration: unity feedback, zero input, tt, 27 C
+{header}
+{netlist}
+Vdd vdd 0 {vdd}
+Vcm vcm 0 {vcm}
+Xdut vdd 0 inp inn outp outn vcm outp outn adaptive_ota
+Vfeedp inp outn 0
+Vfeedn inn outp 0
+Vshort ra 0 0
+XRshort ra rb 0 sky130_fd_pr__res_xhigh_po w={w} l=100
+Vlong la 0 0
+XRlong la lb 0 sky130_fd_pr__res_xhigh_po w={w} l=200
+Vra rb 0 0.1
+Vla lb 0 0.1
+.control
+op
+let tail = @m.xdut.xmtail.msky130_fd_pr__{tail}[id]
+let side_m = @m.xdut.xmcm_sense1.msky130_fd_pr__{sense}[id]
+let side_r = @m.xdut.xmcm_sense2.msky130_fd_pr__{sense}[id]
+let short_ohm = 0.1 / abs(i(vshort))
+let long_ohm = 0.1 / abs(i(vlong))
+print tail side_m side_r short_ohm long_ohm
+.endc
+.end
+"""
+
+
+def _read(log, names):
+    text = log.read_text(errors="replace")
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)", text, re.M)
+        if len(found) != 1:
+            raise PartsError(f"calibration: {name} not printed once in {log}")
+        values[name] = float(found[0])
+    return values
+
+
+def _operating_point(mapping, folder, seed=1):
+    candidate = designs.from_dict(_clean(mapping), name="calibration")
+    text = netlist.render(candidate)
+    groups = mapping["groups"]
+    deck = CALIBRATION.format(header=decks.kit_header("tt", 27), netlist=text, vdd=mapping["vdd"],
+                              vcm=mapping["vcm"], w=RESISTOR["w"], tail=groups["tail"]["device"],
+                              sense=groups["cm_sense"]["device"])
+    run = decks.execute(decks.Run(name="calibration", deck=deck, folder=folder, seed=seed,
+                                  about="adaptive_ota calibration at tt, 27 C"))
+    return _read(run.log, ("tail", "side_m", "side_r", "short_ohm", "long_ohm"))
+
+
+def _clean(mapping):
+    return {key: value for key, value in mapping.items() if not key.startswith("_")}
+
+
+def complete(mapping, ip_min_ua, work):
+    """Draw the parts and calibrate them: the core resistor until the tail carries Ip at tt and
+    27 C, and the reference ratio r until the sense pair's two sides carry equal currents, with
+    the cm diode taking what the loop needs. Returns the mapping and a record of each pass."""
+    result = draw(mapping, ip_min_ua)
+    average_ohm = result.pop("_average_ohm")
+    target = mapping["ip_ua"] * 1e-6
+    work = Path(work)
+    resistors = result["resistors"]
+    record = []
+    core_ohm = None
+    for index in range(CALIBRATION_PASSES):
+        values = _operating_point(result, work / f"pass{index}")
+        per_um = (values["long_ohm"] - values["short_ohm"]) / 100.0
+        head = values["short_ohm"] - 100.0 * per_um
+        drawn_ohm = head + per_um * resistors["core_resistor"]["l"]
+        error = values["tail"] / target - 1
+        ratio = _ratio(result)
+        record.append({"pass": index, "tail_ua": round(values["tail"] * 1e6, 5),
+                       "core_resistor_um": resistors["core_resistor"]["l"],
+                       "cm_resistor_um": resistors["cm_resistor"]["l"],
+                       "reference_ratio": f"{result['groups']['cm_ref_copy']['fingers']}/"
+                                          f"{result['groups']['cm_ref_diode']['fingers']}",
+                       "sense_sides": round(values["side_m"] / values["side_r"], 4)})
+        needed = values["side_m"] - ratio * values["side_r"]
+        copies = needed * _cm_ratio(result)
+        side = (values["side_m"] + values["side_r"]) / 2
+        # the cm copies carry what the loop needs whatever their ratio to the cm diode
+        cm_copy = _copies_for(copies, side)
+        a, b = _best_ratio(1 - copies / cm_copy / side)
+        chosen = (cm_copy, a, b)
+        settled = (index > 0 and abs(error) < CURRENT_TOLERANCE
+                   and chosen == (result["groups"]["cm_copy"]["fingers"], result["groups"]["cm_ref_copy"]["fingers"],
+                                  result["groups"]["cm_ref_diode"]["fingers"]))
+        if settled:
+            break
+        # Ip follows 1 / R closely enough for a few passes
+        core_ohm = drawn_ohm * values["tail"] / target
+        resistors["core_resistor"]["l"] = round(float(max(1.0, (core_ohm - head) / per_um)), 3)
+        resistors["cm_resistor"]["l"] = round(float(max(1.0, (average_ohm - head) / per_um)), 3)
+        result["groups"]["cm_ref_diode"]["fingers"] = b
+        result["groups"]["cm_ref_copy"]["fingers"] = a
+        result["groups"]["cm_copy"]["fingers"] = cm_copy
+    else:
+        raise PartsError(f"calibration: the tail carries {values['tail'] * 1e6:.4f} uA against "
+                         f"{mapping['ip_ua']} uA, or the reference ratio still moves, after "
+                         f"{CALIBRATION_PASSES} passes")
+    for name in DRAWN_RESISTORS:
+        resistors[name]["ohm"] = round(float(head + per_um * resistors[name]["l"]), 1)
+    # The cm diode's standing current flows into both feed diodes through the cm copies, and each
+    # subtractor's feed copy carries k / f of it: a dead zone of that current over f, in pair current
+    if "sub_copy" in result["groups"]:
+        result["idz_ua"] = round(float(copies / mapping["f"] * 1e6), 6)
+    return result, record
+
+
+def _cm_ratio(mapping):
+    groups = mapping["groups"]
+    return groups["cm_copy"]["fingers"] / groups["cm_diode"]["fingers"]
+
+
+def _copies_for(copies, side):
+    """Fingers of each cm copy on a one-finger cm diode: the fewest that leave the diode less than
+    one side's current less the smallest reference copy, because each copy finger adds loop gain."""
+    if copies <= 0:
+        raise PartsError(f"calibration: the cm copies would carry {copies * 1e9:.3g} nA; the loop needs a "
+                         f"standing current to steer")
+    most = side * (1 - 1 / CM_REF_MOST)
+    fingers = max(1, math.ceil(copies / most))
+    if fingers > CM_COPY_MOST:
+        raise PartsError(f"calibration: the cm copies need {copies * 1e9:.3g} nA, more than {CM_COPY_MOST} times "
+                         f"what the sense pair's side can give")
+    return fingers
+
+
+def _ratio(mapping):
+    groups = mapping["groups"]
+    return groups["cm_ref_copy"]["fingers"] / groups["cm_ref_diode"]["fingers"]

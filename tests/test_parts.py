@@ -1,0 +1,50 @@
+import pytest
+import yaml
+from pathlib import Path
+
+from nameplate_sizer import parts
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_fractions_by_hand():
+    # 27 tail fingers: a 2-finger reference, core branches twice it each, a 7-finger sense tail
+    # (27 / 4 rounded) and three followers of 3 fingers (27 / 8 rounded)
+    share = parts.fractions(27, 0.4, 0.03)
+    assert share["core_per_ip"] == pytest.approx((2 * 4 + 2) / 27)
+    assert share["tail_per_ip"] == pytest.approx(7 / 27)
+    assert share["followers_per_ip"] == pytest.approx(9 / 27)
+    # one source finger is a quarter of a core branch: 0.4 uA * 4 / 27 / 4
+    unit = 0.4 * 4 / 27 / 4
+    assert int(share["source_fingers"]) == round(0.03 / unit)
+    assert share["startup_ua"] == pytest.approx(round(0.03 / unit) * unit)
+
+
+def test_fractions_never_round_a_part_to_nothing():
+    share = parts.fractions(3, 0.4, 1e-6)
+    assert share["cm_tail_fingers"] == 1 and share["follower_fingers"] == 1 and share["source_fingers"] == 1
+
+
+@pytest.mark.parametrize("value, expected", [(1 / 6, (1, 6)), (0.5, (1, 2)), (0.74, (3, 4)), (0.26, (1, 4))])
+def test_the_reference_ratio_is_the_nearest_whole_fingers(value, expected):
+    assert parts._best_ratio(value) == expected
+
+
+@pytest.mark.parametrize("value", [0.0, 1.0, -0.2, 1.3])
+def test_a_reference_ratio_outside_zero_to_one_is_refused(value):
+    with pytest.raises(parts.PartsError, match="outside"):
+        parts._best_ratio(value)
+
+
+def test_the_pmos_pair_has_no_drawn_parts():
+    mapping = yaml.safe_load((ROOT / "blocks/adaptive_ota/sized.yaml").read_text())["design"]
+    with pytest.raises(parts.PartsError, match="NMOS-pair"):
+        parts.draw({**mapping, "polarity": "pmos_pair"}, 0.3)
+
+
+def test_the_drawn_design_carries_every_part():
+    mapping = yaml.safe_load((ROOT / "blocks/adaptive_ota/sized.yaml").read_text())["design"]
+    assert set(parts.DRAWN) <= set(mapping["groups"])
+    assert set(parts.DRAWN_RESISTORS) == set(mapping["resistors"])
+    for name in parts.DRAWN_RESISTORS:
+        assert mapping["resistors"][name]["ohm"] > 0

@@ -6,14 +6,14 @@ Every figure here comes from one run of `nameplate-sizer size blocks/adaptive_ot
 
 ## Method
 
-Each polarity keeps the structure of its starting design in `blocks/adaptive_ota/designs/` (the device of every group, the sensed common-mode loop and the core's device). The search sets the free parameters below with differential evolution from scipy.optimize (fixed seed, deferred updating, so the result does not depend on the number of workers) and maximises the least margin, over every binding row and every one of the 15 corner points, to the row's design target in `blocks/adaptive_ota/spec.yaml`. Each round judges the candidates at an active set of corner points (the worst point of each row for the best candidates) and then judges the round's population at all 15, adding every point that its best candidate falls to. Startup is not predicted and has no row here.
+Each polarity keeps the structure of its starting design in `blocks/adaptive_ota/designs/` (the device of every group, the sensed common-mode loop and the core's device). The search sets the free parameters below with differential evolution from scipy.optimize (fixed seed, deferred updating, so the result does not depend on the number of workers) and maximises the least margin, over every binding row and every one of the 15 corner points, to the row's design target in `blocks/adaptive_ota/spec.yaml`. Each round judges the candidates at an active set of corner points (the worst point of each row for the best candidates) and then judges the round's population at all 15, adding every point that its best candidate falls to. The startup row is predicted as the time that the constant currents alone take to charge each output, with its load and the pair's gates, from the pair's rail to vcm.
 
 Sizes keep to the rules of the predictor's tables: finger widths are the tables' own widths (0.42, 1, 2, 4, 8 um), lengths sit on the 5 nm grid, every size lies in a model bin (a candidate outside one scores as failed), and every mirror ratio is a ratio of whole fingers, so B, f, k and beta are rounded to them.
 
 | parameter | range | meaning |
 |---|---|---|
 | ip_ua | 0.25 to 0.8 (log) | tail current Ip at tt, 27 C and the nominal resistor (uA) |
-| nwell_share | -1 to 2.5 | n-well resistance in series with the xhrpoly, as a multiple of it; none at or below 0.05 |
+| startup_ua | 0.01 to 0.12 (log) | constant current into each output at tt and 27 C (uA), rounded to whole fingers of the core's PMOS mirror |
 | beta | 0.3 to 0.88 | bleed fraction, rounded to the replica's finger ratio |
 | vcm | see below | output common mode (V); each polarity has its own range, below |
 | b | 0.5 to 1.5 | output mirror ratio, rounded to the load's fingers |
@@ -38,7 +38,7 @@ Sizes keep to the rules of the predictor's tables: finger widths are the tables'
 | sub_l | 0.5 to 8 (log) | subtractor diode and mirror length (um) |
 | load_gates | 3 to 4 | gates on each load node: 4 with the subtractor's copy on it, 3 with it taken from the far feed node |
 
-The vcm range is 0.45 to 0.85 V for the NMOS pair and 0.3 to 0.7 V for the PMOS pair. The core's resistor is xhrpoly alone, or xhrpoly in series with an n-well resistor whose share brings the temperature coefficient towards zero (a constant-gm core).
+The vcm range is 0.45 to 0.85 V for the NMOS pair and 0.3 to 0.7 V for the PMOS pair. The core's resistor is xhrpoly alone, because Magic extracts no device from an n-well resistor, so a core with one could not be matched in LVS. The parts that the search does not size (the bias core, the start-up, the cascode of the bleed's replica and the common-mode sense) enter it as currents in proportion to the tail's fingers, by the rules that draw them afterwards.
 
 ## Both polarities
 
@@ -46,27 +46,47 @@ Worst value of each binding row over the 15 corner points, where it falls, and i
 
 | row | limit | nmos_pair: worst | at | margin | pmos_pair: worst | at | margin |
 |---|---|---|---|---|---|---|---|
-| idd | max 3 | 1.971 | fs 85 C | +34.3% | 2.322 | fs 85 C | +22.6% |
-| idd_mc | max 3 | 2.378 | sf 85 C | +20.8% | 2.673 | fs 85 C | +10.9% |
-| idd_floor | min 0.2 | 1.267 | fs -40 C | +533.4% | 1.308 | sf -40 C | +554.1% |
-| gain | min 40 | 46.3 | fs 85 C | +15.7% | 48.07 | fs 85 C | +20.2% |
-| ugf | min 1 | 1.483 | fs 85 C | +48.3% | 1.154 | sf -40 C | +15.4% |
-| phase_margin | min 60 | 69.5 | fs -40 C | +15.8% | 61.7 | ss 85 C | +2.8% |
-| cm_phase_margin | min 45 | 88.7 | fs -40 C | +97.1% | 87.56 | ss 85 C | +94.6% |
-| slew_rise | min 4 | 5.128 | sf -40 C | +28.2% | 13.5 | sf -40 C | +237.6% |
-| slew_fall | min 4 | 5.128 | sf -40 C | +28.2% | 13.5 | sf -40 C | +237.6% |
-| offset_sigma | max 3 | 2.227 | fs 85 C | +25.8% | 2.127 | fs -40 C | +29.1% |
+| idd | max 3 | 2.127 | fs 85 C | +29.1% | 2.537 | fs 85 C | +15.4% |
+| idd_mc | max 3 | 2.74 | sf 85 C | +8.7% | 2.985 | fs 85 C | +0.5% |
+| idd_floor | min 0.2 | 0.9806 | fs -40 C | +390.3% | 1.102 | sf -40 C | +451.0% |
+| gain | min 40 | 45.78 | fs 85 C | +14.4% | 47.83 | fs 85 C | +19.6% |
+| ugf | min 1 | 1.185 | fs -40 C | +18.5% | 1.105 | sf -40 C | +10.5% |
+| phase_margin | min 60 | 64.85 | fs -40 C | +8.1% | 60.49 | ss 85 C | +0.8% |
+| cm_phase_margin | min 45 | 91.74 | fs -40 C | +103.9% | 84.3 | ss 85 C | +87.3% |
+| slew_rise | min 4 | 6.109 | sf -40 C | +52.7% | 12.21 | sf -40 C | +205.2% |
+| slew_fall | min 4 | 6.109 | sf -40 C | +52.7% | 12.21 | sf -40 C | +205.2% |
+| offset_sigma | max 3 | 2.757 | fs 85 C | +8.1% | 2.392 | fs 85 C | +20.3% |
 | offset_systematic | min -1 and max 1 | 0 | tt -40 C | +100.0% | 0 | tt -40 C | +100.0% |
+| startup | max 100 | 28.71 | ss -40 C | +71.3% | 39.82 | ff -40 C | +60.2% |
 
-**nmos_pair**: smallest margin +15.7% (gain at fs 85 C), least margin to the targets +10.7%. Ip 0.5051 uA at tt 27 C, B = 1, f = 0.75, k = 0.75, beta = 0.462, vcm 0.567 V inside its window from 0.483 V (tail, fs -40 C) to 0.750 V (output source, fs 85 C); core resistor xhrpoly + 2.303 x nwell.
+**nmos_pair**: smallest margin +8.1% (phase_margin at fs -40 C), least margin to the targets +3.1%. Ip 0.4003 uA at tt 27 C, B = 1, f = 1, k = 0.5, beta = 0.519, vcm 0.55 V inside its window from 0.489 V (tail, fs -40 C) to 0.745 V (output source, fs 85 C); core resistor xhrpoly.
 
-**pmos_pair**: smallest margin -0.1% (vcm_window at fs 85 C), least margin to the targets -3.1%. Ip 0.5767 uA at tt 27 C, B = 1, f = 1.333, k = 0.6667, beta = 0.625, vcm 0.473 V outside its window from 0.473 V (pair drain, fs 85 C) to 0.483 V (tail, sf -40 C); core resistor xhrpoly + 0.985 x nwell.
+**pmos_pair**: smallest margin -2.2% (vcm_window at fs 85 C), least margin to the targets -5.2%. Ip 0.5818 uA at tt 27 C, B = 1, f = 1, k = 0.5, beta = 0.769, vcm 0.579 V outside its window from 0.592 V (pair drain, fs 85 C) to 0.570 V (tail, sf -40 C); core resistor xhrpoly.
 
-Rows that no point of the search meets, at the best compromise: vcm_window 0.473 against min 0.4733 and max 0.4828 at fs 85 C (0.1% beyond).
+Rows that no point of the search meets, at the best compromise: vcm_window 0.579 against min 0.5923 and max 0.57 at fs 85 C (2.2% beyond).
+
+## The drawn design
+
+The chosen design is then drawn in full and predicted again as drawn. The core resistor and the common-mode reference ratio are set from operating points of the rendered netlist at tt and 27 C (2 passes): the tail carries 0.3987 uA against Ip = 0.4003 uA with a core resistor 110.322 um long, and the sense pair's sides differ by 1.3% with r = 1/5. Worst value of each row of the drawn design:
+
+| row | limit | worst | at | margin | to target |
+|---|---|---|---|---|---|
+| idd | max 3 | 2.127 | fs 85 C | +29.1% | +19.1% |
+| idd_mc | max 3 | 2.226 | fs 85 C | +25.8% | +20.8% |
+| idd_floor | min 0.2 | 0.9806 | fs -40 C | +390.3% | +340.3% |
+| gain | min 40 | 45.78 | fs 85 C | +14.4% | +9.4% |
+| ugf | min 1 | 1.187 | fs -40 C | +18.7% | +3.7% |
+| phase_margin | min 60 | 64.82 | fs -40 C | +8.0% | +3.0% |
+| cm_phase_margin | min 45 | 48.76 | ss 85 C | +8.4% | -1.6% |
+| slew_rise | min 4 | 6.119 | sf -40 C | +53.0% | +38.0% |
+| slew_fall | min 4 | 6.119 | sf -40 C | +53.0% | +38.0% |
+| offset_sigma | max 3 | 2.796 | fs 85 C | +6.8% | +1.8% |
+| offset_systematic | min -1 and max 1 | 0 | tt -40 C | +100.0% | +100.0% |
+| startup | max 100 | 28.66 | ss -40 C | +71.3% | +21.3% |
 
 ## Choice
 
-The block is built with the **nmos_pair**, whose smallest margin, +15.74% (gain at fs 85 C), is larger than the pmos_pair's -0.06% (vcm_window at fs 85 C). Its vcm window, the range that holds at every corner point, is 268 mV wide against 10 mV wide, and vcm sits +17.5% inside it against -0.1%.
+The block is built with the **nmos_pair**, whose smallest margin, +8.09% (phase_margin at fs -40 C), is larger than the pmos_pair's -2.25% (vcm_window at fs 85 C). Its vcm window, the range that holds at every corner point, is 256 mV wide against closed (its bounds cross by 22 mV), and vcm sits +12.4% inside it against -2.2%.
 
 The search is a fixed budget: 50 candidates, 12 generations in the first round and 6 in each later one, at most 3 rounds, so that both polarities are sized in seconds. Another seed lands elsewhere; the benchmark `tests/benchmarks/size_speed.py --seeds` sizes further seeds to show how far.
 

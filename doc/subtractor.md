@@ -151,3 +151,143 @@ x = 2*atanh(Idz/(Ip*s))
 ```
 
 The active solution meets Ip exactly at that edge, so the tail is continuous and rises from there.
+
+## DC sweep of the drawn circuit
+
+We hold both outputs of the drawn block (blocks/adaptive_ota/adaptive_ota.spice) at vcm through zero-volt sources, set the input common mode to vcm and sweep the differential input at tt. The tail is the sum of the two pair currents. Iout is the current that the block drives out of outp into its holding source, less its value at zero input, because the constant output sources and the common-mode copies leave a residue of a few nA there. The law is evaluated with Ip measured at zero input, n from the gm/ID tables at the pair's bias, s from the prediction, Ib = beta Ip / 2, and A, k, Idz and B of the sized design. Only points with |Vin| < n UT ln(3) / 2 are judged. There the tail must stay within 0.1 Ip of the law and each output within 0.1 B Ip. The last column shows how far the same sweeps lie from the law with A = 1, which the bound must reject. The sweeps were made by `nameplate-sizer subtractor-check --record /work/main/doc/runs`.
+
+| temperature (C) | n | Ip (nA) | judged window (mV) | judged points | largest error (Ip) | at Vin (mV) | in | result | largest error with A = 1 (Ip) |
+|---|---|---|---|---|---|---|---|---|---|
+| -40 | 1.3312 | 308.7 | 14.7 | 29 | 0.0602 | -14.0 | tail | pass | 0.2871 |
+| 27 | 1.3017 | 398.6 | 18.5 | 37 | 0.0286 | -8.0 | tail | pass | 0.3462 |
+| 85 | 1.2918 | 481.3 | 21.9 | 43 | 0.0339 | -9.0 | tail | pass | 0.3619 |
+
+![Tail and output current against the law at each temperature, judged window shaded](plots/subtractor_sweep.png)
+
+The plot is drawn from the same recorded sweeps by `make plots`.
+
+### -40 C
+
+Ip is 308.7 nA, n is 1.3312 and s is 0.9423, so the window ends at 14.7 mV. The output residue is 5.16 nA. Currents are in nA.
+
+| Vin (mV) | tail | law tail | Iout | law Iout | judged |
+|---|---|---|---|---|---|
+| -60.0 | 6260.48 | runaway | -4250.24 | runaway | no |
+| -56.0 | 5816.69 | runaway | -3794.20 | runaway | no |
+| -52.0 | 5330.21 | runaway | -3324.81 | runaway | no |
+| -48.0 | 4790.17 | runaway | -2842.59 | runaway | no |
+| -44.0 | 4180.39 | runaway | -2347.26 | runaway | no |
+| -40.0 | 3478.50 | runaway | -1838.25 | runaway | no |
+| -36.0 | 2673.96 | runaway | -1323.68 | runaway | no |
+| -32.0 | 1862.58 | runaway | -858.28 | runaway | no |
+| -28.0 | 1251.67 | 2575.85 | -528.69 | -1165.89 | no |
+| -24.0 | 875.87 | 1179.23 | -330.43 | -467.57 | no |
+| -20.0 | 649.09 | 747.60 | -211.32 | -251.76 | no |
+| -16.0 | 505.39 | 539.36 | -135.58 | -147.64 | no |
+| -15.0 | 477.85 | 503.29 | -120.97 | -129.60 | no |
+| -14.0 | 452.85 | 471.44 | -107.69 | -113.68 | yes |
+| -12.0 | 409.41 | 417.82 | -84.45 | -86.87 | yes |
+| -8.0 | 343.09 | 338.89 | -48.21 | -47.40 | yes |
+| -4.0 | 308.79 | 308.72 | -22.06 | -21.71 | yes |
+| 0.0 | 308.72 | 308.72 | 0.00 | 0.00 | yes |
+| 4.0 | 308.79 | 308.72 | 22.08 | 21.71 | yes |
+| 8.0 | 343.09 | 338.89 | 49.03 | 47.40 | yes |
+| 12.0 | 409.41 | 417.82 | 86.92 | 86.87 | yes |
+| 14.0 | 452.85 | 471.44 | 111.30 | 113.68 | yes |
+| 15.0 | 477.85 | 503.29 | 125.26 | 129.60 | no |
+| 16.0 | 505.39 | 539.36 | 140.62 | 147.64 | no |
+| 20.0 | 649.09 | 747.60 | 220.46 | 251.76 | no |
+| 24.0 | 875.87 | 1179.23 | 346.34 | 467.57 | no |
+| 28.0 | 1251.67 | 2575.85 | 556.29 | 1165.89 | no |
+| 32.0 | 1862.58 | runaway | 905.59 | runaway | no |
+| 36.0 | 2673.96 | runaway | 1398.31 | runaway | no |
+| 40.0 | 3478.50 | runaway | 1941.51 | runaway | no |
+| 44.0 | 4180.39 | runaway | 2477.15 | runaway | no |
+| 48.0 | 4790.17 | runaway | 2997.25 | runaway | no |
+| 52.0 | 5330.21 | runaway | 3503.05 | runaway | no |
+| 56.0 | 5816.69 | runaway | 3995.28 | runaway | no |
+| 60.0 | 6260.48 | runaway | 4473.76 | runaway | no |
+
+### 27 C
+
+Ip is 398.6 nA, n is 1.3017 and s is 0.9434, so the window ends at 18.5 mV. The output residue is 1.46 nA. Currents are in nA.
+
+| Vin (mV) | tail | law tail | Iout | law Iout | judged |
+|---|---|---|---|---|---|
+| -60.0 | 7099.92 | runaway | -4312.48 | runaway | no |
+| -56.0 | 6481.27 | runaway | -3769.87 | runaway | no |
+| -52.0 | 5771.33 | runaway | -3201.91 | runaway | no |
+| -48.0 | 4942.35 | runaway | -2605.45 | runaway | no |
+| -44.0 | 3967.72 | runaway | -1981.30 | runaway | no |
+| -40.0 | 2911.66 | runaway | -1372.92 | runaway | no |
+| -36.0 | 2025.34 | 4065.03 | -894.39 | -1874.94 | no |
+| -32.0 | 1437.70 | 1907.01 | -585.30 | -795.92 | no |
+| -28.0 | 1070.26 | 1222.83 | -393.53 | -453.84 | no |
+| -24.0 | 833.25 | 888.74 | -269.90 | -286.79 | no |
+| -20.0 | 672.85 | 691.88 | -185.93 | -188.36 | no |
+| -19.0 | 640.91 | 654.80 | -169.15 | -169.82 | no |
+| -18.0 | 611.54 | 621.23 | -153.68 | -153.04 | yes |
+| -16.0 | 559.50 | 562.86 | -126.18 | -123.85 | yes |
+| -12.0 | 476.88 | 472.31 | -82.01 | -78.58 | yes |
+| -8.0 | 417.06 | 405.67 | -48.44 | -45.26 | yes |
+| -4.0 | 398.62 | 398.61 | -23.29 | -22.31 | yes |
+| 0.0 | 398.61 | 398.61 | 0.00 | 0.00 | yes |
+| 4.0 | 398.62 | 398.61 | 23.30 | 22.31 | yes |
+| 8.0 | 417.06 | 405.67 | 48.56 | 45.26 | yes |
+| 12.0 | 476.88 | 472.31 | 82.53 | 78.58 | yes |
+| 16.0 | 559.50 | 562.86 | 127.46 | 123.85 | yes |
+| 18.0 | 611.54 | 621.23 | 155.53 | 153.04 | yes |
+| 19.0 | 640.91 | 654.80 | 171.34 | 169.82 | no |
+| 20.0 | 672.85 | 691.88 | 188.52 | 188.36 | no |
+| 24.0 | 833.25 | 888.74 | 274.72 | 286.79 | no |
+| 28.0 | 1070.26 | 1222.83 | 402.18 | 453.84 | no |
+| 32.0 | 1437.70 | 1907.01 | 600.70 | 795.92 | no |
+| 36.0 | 2025.34 | 4065.03 | 921.97 | 1874.94 | no |
+| 40.0 | 2911.66 | runaway | 1421.33 | runaway | no |
+| 44.0 | 3967.72 | runaway | 2058.16 | runaway | no |
+| 48.0 | 4942.35 | runaway | 2712.66 | runaway | no |
+| 52.0 | 5771.33 | runaway | 3338.93 | runaway | no |
+| 56.0 | 6481.27 | runaway | 3936.21 | runaway | no |
+| 60.0 | 7099.92 | runaway | 4508.04 | runaway | no |
+
+### 85 C
+
+Ip is 481.3 nA, n is 1.2918 and s is 0.9383, so the window ends at 21.9 mV. The output residue is -1.78 nA. Currents are in nA.
+
+| Vin (mV) | tail | law tail | Iout | law Iout | judged |
+|---|---|---|---|---|---|
+| -60.0 | 6916.48 | runaway | -3826.84 | runaway | no |
+| -56.0 | 6111.36 | runaway | -3236.24 | runaway | no |
+| -52.0 | 5153.76 | runaway | -2605.62 | runaway | no |
+| -48.0 | 4053.42 | runaway | -1952.78 | runaway | no |
+| -44.0 | 2985.71 | 6543.17 | -1365.31 | -3081.32 | no |
+| -40.0 | 2173.28 | 2919.45 | -934.65 | -1269.46 | no |
+| -36.0 | 1628.37 | 1847.57 | -649.83 | -733.52 | no |
+| -32.0 | 1266.66 | 1335.86 | -461.56 | -477.66 | no |
+| -28.0 | 1018.99 | 1037.36 | -332.63 | -328.41 | no |
+| -24.0 | 842.90 | 842.60 | -240.73 | -231.03 | no |
+| -22.0 | 773.44 | 768.79 | -204.35 | -194.13 | no |
+| -21.0 | 742.36 | 736.21 | -188.03 | -177.84 | yes |
+| -20.0 | 713.41 | 706.09 | -172.80 | -162.78 | yes |
+| -16.0 | 615.66 | 605.54 | -121.06 | -112.51 | yes |
+| -12.0 | 540.95 | 528.74 | -80.68 | -74.11 | yes |
+| -8.0 | 488.49 | 481.29 | -48.90 | -45.16 | yes |
+| -4.0 | 481.31 | 481.29 | -24.16 | -22.64 | yes |
+| 0.0 | 481.29 | 481.29 | 0.00 | 0.00 | yes |
+| 4.0 | 481.31 | 481.29 | 24.17 | 22.64 | yes |
+| 8.0 | 488.49 | 481.29 | 48.92 | 45.16 | yes |
+| 12.0 | 540.95 | 528.74 | 80.49 | 74.11 | yes |
+| 16.0 | 615.66 | 605.54 | 120.78 | 112.51 | yes |
+| 20.0 | 713.41 | 706.09 | 172.66 | 162.78 | yes |
+| 21.0 | 742.36 | 736.21 | 187.97 | 177.84 | yes |
+| 22.0 | 773.44 | 768.79 | 204.40 | 194.13 | no |
+| 24.0 | 842.90 | 842.60 | 241.10 | 231.03 | no |
+| 28.0 | 1018.99 | 1037.36 | 334.15 | 328.41 | no |
+| 32.0 | 1266.66 | 1335.86 | 465.28 | 477.66 | no |
+| 36.0 | 1628.37 | 1847.57 | 657.68 | 733.52 | no |
+| 40.0 | 2173.28 | 2919.45 | 950.16 | 1269.46 | no |
+| 44.0 | 2985.71 | 6543.17 | 1394.75 | 3081.32 | no |
+| 48.0 | 4053.42 | runaway | 2004.61 | runaway | no |
+| 52.0 | 5153.76 | runaway | 2685.87 | runaway | no |
+| 56.0 | 6111.36 | runaway | 3346.78 | runaway | no |
+| 60.0 | 6916.48 | runaway | 3968.18 | runaway | no |
