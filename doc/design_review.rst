@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the design review of the first plan (1 to 15) and the cases of the second review of the plan (S1 to S5). All of them were found by reading the plan and the kit's files before any design work, and nothing was simulated for them. The reviews of the polarity change (P1 to P5) and of the current bleed (BL1, BL2) follow, and the last table holds the changes that runs showed while building (B1 to B12).
+The first table holds the findings of the design review of the first plan (1 to 15) and the cases of the second review of the plan (S1 to S5). All of them were found by reading the plan and the kit's files before any design work, and nothing was simulated for them. The reviews of the polarity change (P1 to P5) and of the current bleed (BL1, BL2) follow, and the last table holds the changes that runs showed while building (B1 to B18).
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,8 @@ The first table holds the findings of the design review of the first plan (1 to 
      - serious
      - The common-mode correction is steered into the two NMOS feed diodes only.
      - cm_phase_margin row at all 15 corner points, and the startup bench from outputs at 0 V and at vdd.
-     - not built yet
+     - * built (the correction goes into the feed diodes only)
+       * not built yet (loop and startup benches)
    * - 2
      - The plan predicted the UGF with the single-ended B gm1 / (2 pi CL), while the differential gain is 2 B gm1 / (s CL). The ugf gate would fail everywhere (1.4 MHz predicted against the 2.9 MHz that the bench would read for gm1 = 9 uS), and the phase margin was placed at half the real crossover.
      - serious
@@ -30,31 +31,35 @@ The first table holds the findings of the design review of the first plan (1 to 
      - serious
      - The budget is set at 85 C, the low resistor corner and the worst sample (Ip about 0.4 uA at 27 C). The sizer models the temperature law of the core, and the resistor corners run as crossings.
      - idd and idd_mc rows at 15 points, and the crossing run with the resistor and capacitor corners.
-     - not built yet
+     - * exists and has run (idd and idd_mc on the schematic at 15 points, 40 samples)
+       * not built yet (extracted netlist, crossing run)
    * - 4
      - The dc bench solves for one operating point, and Newton can land on the zero-current state of the self-biased core. The supply current then reads a few nA and passes the idd row, which has only a maximum, at all 600 points.
      - serious
      - The binding idd_floor row asks for at least 0.2 uA. The start-up circuit must leave no DC solution at zero current, and the startup bench compares its final state with the operating point and with 3 uA.
      - idd_floor row and startup row.
-     - not built yet
+     - * exists and has run (idd_floor on the schematic at 15 points; the start-up leaves no zero-current solution, design review B15)
+       * not built yet (startup bench)
    * - 5
      - At zero input the loop balances the output currents but not the subtractor copies. A copy error passes through A = 2 and raises the tail to Ip / (1 - d1 - d2), about 1.3 Ip on a 2-sigma sample with 4 um2 copies, and the mean rises as well.
      - serious
      - The sizer predicts idd on the tail of the sample distribution from the Pelgrom fit. A dead-zone current Idz is allowed and is carried through the derivation.
      - idd_mc row, and the idd prediction gated within 20 %.
-     - not built yet
+     - * exists and has run (idd_mc on the schematic at 15 points and 40 samples)
+       * not built yet (idd gate)
    * - 6
      - The pole of the subtractor law, n UT ln 3, is 31 mV at -40 C and falls inside the planned 30 mV sweep window. Near it the derived current is about 20 Ip and changes sign for a 4 % error in n.
      - serious
      - The DC sweep is judged only where the input is below half the pole voltage at each temperature, and the points beyond are printed.
      - DC-sweep check at -40, 27 and 85 C.
-     - not built yet
+     - exists and has run (``make subtractor-check`` at -40, 27 and 85 C)
    * - 7
      - Half-scale copies feeding a mirror of ratio 2 add only abs(I1 - I2) to the tail, which makes A equal to 1 instead of 2. At 30 mV and 27 C the drawn circuit gives 0.65 B Ip against 1.82 B Ip derived, and the runaway that slewing depends on is lost.
      - serious
      - The subtractor output mirror has ratio A / k, and k stays a separate symbol in the derivation. The curve that is checked is then the one that is drawn.
      - DC-sweep check, and the comparison of the Verilog-A model with the transistors.
-     - not built yet
+     - * exists and has run (``make subtractor-check``: the law with A = 1 lies 0.29 to 0.36 Ip from the sweeps, the drawn A = 2 within 0.06 Ip)
+       * not built yet (Verilog-A comparison)
    * - 8
      - A differential slew of 4 V/us on 1 pF per output needs 2 uA from each output. At ss and sf at -40 C the LVT PMOS threshold is 0.6 to 0.7 V, and loads at gm/ID 10 reach only 0.9 to 1.2 uA within the headroom left by the pair and tail (1.8 to 2.3 V/us).
      - serious
@@ -66,8 +71,8 @@ The first table holds the findings of the design review of the first plan (1 to 
      - serious
      - The NMOS mirrors may use the standard-threshold nfet_01v8 (3.36 mV um). The PMOS loads stay LVT, because the standard-threshold PMOS needs 1.0 to 1.25 V of source-gate voltage at 0.2 uA, and they are pushed towards strong inversion within the headroom. Copies come off the load nodes where possible, and the sizer must show a feasible worst-corner point before layout.
      - Feasibility report of the sizer, and the offset_sigma and phase_margin rows. The factor of two itself is held by ``tests/flow/test_second_sources.py::test_pmos_matches_twice_as_badly_as_nmos`` on our own mismatch fit.
-     - * exists and has run (the fit's factor of two)
-       * not built yet (feasibility report, rows)
+     - * exists and has run (the fit's factor of two, the feasibility report of ``make size``, the offset_sigma row on the schematic)
+       * not built yet (phase_margin row)
    * - 10
      - Faults run side by side with max(1, cores / faults) cores each. At the plan's 3.5 s a run, the two mismatch faults and the gates' own 600 mismatch runs brought CI to about 45 minutes on 8 cores and 109 on 2, against a limit of 60. The 3.5 s turned out to be the cost of loading the kit through ``.lib``, and including the section files costs 0.23 s of CPU a run.
      - serious in the plan as written
@@ -103,13 +108,14 @@ The first table holds the findings of the design review of the first plan (1 to 
      - minor
      - The budget table was rewritten at 85 C and the low resistor corner. No test is needed beyond the idd rows.
      - idd and idd_mc rows.
-     - not built yet
+     - exists and has run (idd and idd_mc on the schematic)
    * - S1
      - With outp wired to inn and outn to inp and everything starting at 0 V, the pair is off, the PMOS output mirrors source nothing, and the common-mode loop can only lower the sinks. Only leakage charges the 1 pF loads, far too slowly for 100 us, and unity feedback built from ideal sources around 0.6 V hides this.
      - serious
      - A small constant PMOS current from the bias core flows into each output and is absorbed by the common-mode loop in normal operation. The startup bench closes unity feedback with direct wires.
      - Startup bench from outputs at 0 V, with direct wires.
-     - not built yet
+     - * built (the core's constant currents into both outputs, design review B16)
+       * not built yet (startup bench)
    * - S2
      - The cm_phase_margin row asks for the common-mode loop that closes inside the cell (outputs, sense devices, NMOS feed diodes, sinks). A probe with common-mode injection in the external output-to-input wires measures the path through the input common mode, the tail and both loads instead, which cancels at each output and has no crossover.
      - serious
@@ -121,7 +127,8 @@ The first table holds the findings of the design review of the first plan (1 to 
      - serious
      - The common-mode sensing must work over the full 0.6 V differential output.
      - Slew bench holding each level for 100 us, with the run void if the output common mode leaves vcm by more than 20 mV.
-     - not built yet
+     - * built (the follower sense, design review B14)
+       * not built yet (slew bench)
    * - S4
      - An operating point returns one solution, so idd_floor can see the running state while a zero-current state also exists. A capacitor-coupled start-up that fires on a 10 us ramp can stay off on a 10 ms ramp or after a short supply dip.
      - serious
@@ -155,8 +162,8 @@ The plan was changed so that the sizer predicts an NMOS-pair and a PMOS-pair ver
      - serious
      - The predictor counts the diode once in each copy, with that copy's gm/ID, and searches the levers named in the plan.
      - ``tests/test_predict.py::test_a_diode_that_drives_two_copies_counts_twice`` and the unequal-sigma cases in both orders. The offset_sigma row at 15 points and 40 samples and the offset gate.
-     - * exists and has run (formula)
-       * not built yet (row, gate)
+     - * exists and has run (formula; the offset_sigma row on the schematic at 15 points and 40 samples)
+       * not built yet (gate)
    * - P2
      - A PMOS pair at -40 C, with a UT/R core at about 0.27 uA of Ip and the LVT PMOS gm/ID at fs of 22 to 26, reaches a UGF of only 0.93 to 1.09 MHz before output parasitics.
      - serious
@@ -169,14 +176,15 @@ The plan was changed so that the sizer predicts an NMOS-pair and a PMOS-pair ver
      - serious
      - The predictor computes the window at every corner point and names the bound and the corner of each side.
      - ``tests/flow/test_predictions.py::test_pmos_pair_window_is_bounded_where_the_plan_says`` (the study circuit: 0.838 V from the pair's drain at fs, 85 C against 0.674 V from the tail at sf, -40 C, so no window). The feasibility report of ``make size`` (see B11). The dc and slew rows at 15 points.
-     - * exists and has run (window, report)
-       * not built yet (rows)
+     - * exists and has run (window, report; the dc rows on the schematic at 15 points)
+       * not built yet (slew rows)
    * - P4
      - The slew bench voided a working block. One output's source waits for its feed node to charge, which moves the common mode by about 41 mV during each edge, and at the held level no sense device of one polarity conducts at both outputs.
      - serious
      - The 20 mV, 10 % and 5 mV tests are judged over the last 10 us of each level, and the common-mode sense is complementary or resistive.
      - Slew bench on the stand-in with a slow common-mode pole (void) and a fast one (valid), and the slew rows at 15 points.
-     - not built yet
+     - * built (the follower sense, design review B14)
+       * not built yet (slew bench and its stand-in test)
    * - P5
      - The slew headroom rule kept the conducting pair device in saturation. At fs, -40 C with vcm 0.48 V its VSD is +0.05 to -0.15 V, yet the tail lifts its source and the edge keeps 91 to 97 % of its current, so the rule would have pushed the sizer to wider loads or a larger B for nothing.
      - serious
@@ -207,15 +215,15 @@ A constant bleed at the pair's drains was added after a study circuit showed tha
      - serious
      - Ib comes from a scaled replica of the tail whose drain sits at the tail node's voltage, so it compresses with the tail. The tail, replica and bleed mirrors are large and strongly inverted. The predictor gives Ip / 2 - Ib at every corner point, with the compression of the tail and of the bleed devices, and on the 4-sigma sample of the tail, replica and bleed mirrors.
      - ``nameplate-sizer predict`` (load current and its 4-sigma sample). The phase_margin, gain and offset rows at 15 points and 40 samples.
-     - * has run (prediction)
-       * not built yet (netlist, rows)
+     - * has run (prediction; the offset rows on the schematic at 15 points and 40 samples)
+       * not built yet (phase_margin and gain rows)
    * - BL2
      - With the bleed the load's gm falls to (1 - beta) of its value while the pair's gds stays, so only a share s of the signal current reaches the load (0.69 at beta = 0.85 in the study). The DC-sweep check would find the slope 31 % under the derived curve.
      - moderate
      - The load node's conductances are symbols of the sympy derivation, and the predictor takes s from the tables at the bias point for gm, UGF and offset.
      - ``tests/test_subtractor.py`` (slope with s), ``tests/flow/test_predictions.py::test_study_share_and_vds_follow_the_bleed`` (s = 0.686 at 0.178 V of VSD). The DC-sweep check at three temperatures and the gm and ugf gates.
-     - * exists and has run (derivation, share)
-       * not built yet (sweep check, gates)
+     - * exists and has run (derivation, share, and the DC-sweep check at three temperatures)
+       * not built yet (gates)
 
 The same reading found sound the half-width fault's shift of n UT ln 2, the double-width tail fault, the zero systematic offset, start-up from either rail, slewing with the weak side off, the common-mode loop's structure, the subtractor arithmetic, the supply rows, noise, and the bleed pair's own mismatch (0.6 to 0.9 mV sigma).
 
@@ -305,4 +313,43 @@ These cases came up while the tables and the mismatch fit were built, each shown
      - serious
      - The search starts from the best 50 of a Latin hypercube of 200 candidates judged at all 15 corner points, and after the first round refines with smaller steps. Over the same four seeds the NMOS pair then lands at +13.5 to +16.5 % and is chosen every time, and both polarities are sized in 7.3 to 8.3 s (median 7.6 s over 5 runs) on 8 cores, with the number of gates on each load node among the parameters.
      - ``tests/benchmarks/size_speed.py --seeds 1,2,3`` on 2026-12-23.
+     - exists and has run
+   * - B13
+     - The sizer put an n-well resistor in series with the core's xhrpoly to make the core nearly constant-gm. Magic extracts no device from an n-well resistor, so the layout of such a core could never be matched in LVS.
+     - serious
+     - The core's resistor is xhrpoly alone, and the sizer no longer searches the n-well share. The search was run again with the supply of every drawn part (B14 to B16).
+     - ``make size`` on 2026-12-23: NMOS pair chosen, smallest margin +8.1 % in the search and +6.8 % as drawn (offset_sigma at fs, 85 C).
+     - exists and has run
+   * - B14
+     - A weak-inversion sense pair is fully switched at 0.3 V from vcm (S3), a resistive average on the outputs would need tens of megohms to keep 40 dB of gain, with a few hundred fF of poly on each output, and at vcm near mid-supply no MOS of either type conducts in strong inversion at both 0.25 and 0.85 V.
+     - serious
+     - Native followers (nfet_03v3_nvt, whose threshold is near zero) copy cmsp, cmsn and vcm, two xhrpoly resistors average the first two, and one LVT pair compares the average with the vcm follower. A copy r of the reference side is subtracted at the cm diode so that the pair stays balanced while the cm copies carry what the loop needs. The followers draw Ip / 3 beside the sense tail of Ip / 4.
+     - Operating points of the schematic with the outputs held 0.6 V apart: the output common mode moves by 2 mV at most over nine corner points, and the supply current by under 0.2 %. The slew bench (S3, P4) is not built yet.
+     - * has run (operating points)
+       * not built yet (slew bench)
+   * - B15
+     - A beta-multiplier core whose diode also fed the tail bank carried about 1.3 pF on that node. It started in about 150 us at tt, 27 C from a two-diode start-up stack and not at all within 200 us at ss, -40 C, where the stack stopped conducting at a few pA. A start-up stack between the core's gates leaks when the core runs at ff, 85 C, where the gap between the two gates reaches 0.40 V.
+     - serious
+     - The core has small devices of its own and feeds the tail's reference diode through a copy of its PMOS mirror. Its start-up is a kicker from vdd into the core's diode, turned off by a copy of the core's current charging a MOS capacitor, so nothing flows once the core runs and the zero-current state has no solution.
+     - Transients from outputs at 0 V, at vdd and at opposite rails with the 10 us ramp: settled in 19 to 37 us at tt 27, ss -40, sf -40 and ff 85 C. The startup bench (S1, S4, S5) is not built yet.
+     - * has run (transients)
+       * not built yet (startup bench)
+   * - B16
+     - From outputs at 0 V the constant currents alone charge each output, whose load is 1 pF plus about 2.8 pF of pair gate, because the pair is off until the outputs near vcm. At 10 nA that takes about 150 us.
+     - serious
+     - The startup row is predicted as that charging time, and the constant current into each output is a parameter of the search (whole fingers of the core's PMOS mirror, 44 nA at tt, 27 C as drawn).
+     - ``nameplate-sizer predict`` and ``make size`` (28.7 us at ss, -40 C, against 34 us settled in the transient above).
+     - * has run (prediction)
+       * not built yet (startup bench)
+   * - B17
+     - With a 1/1 um sense pair the follower sets its gates at vcm less the native's VGS, about 0.47 V at fs, -40 C, where the pair's VGS leaves its tail 21 mV. The tail then carries half its current and the output common mode sits 37 mV above vcm.
+     - serious
+     - The sense pair is 4/1 um with 4 fingers and the followers have 6 fingers, which lowers both VGS. The common mode then lies within -2.5 and +8 mV of vcm at nine corner points.
+     - Operating points of the schematic at nine corner points.
+     - has run
+   * - B18
+     - ngspice printed an error from the xhrpoly model's voltage law on one mismatch sample of the dc bench: a plain first Newton pass threw a resistor body far enough that the law overflowed, and signoff voids a run with an error in its log.
+     - minor
+     - The dc bench goes straight to gmin stepping (``.option noopiter``).
+     - ``signoff sim signoff/adaptive_ota.toml dc --schematic``: 615 runs without an error.
      - exists and has run

@@ -4,6 +4,7 @@ from dataclasses import replace
 from pathlib import Path
 
 import pytest
+import yaml
 
 from nameplate_sizer import design, kit, netlist
 
@@ -107,3 +108,18 @@ def test_the_dc_bench_uses_the_designs_vcm(sized):
     bench = (ROOT / "benches/adaptive_ota/dc.spice").read_text()
     found = re.search(r"^\.param vcm = ([0-9.]+)$", bench, re.M)
     assert found and float(found.group(1)) == pytest.approx(sized.vcm)
+
+
+def test_the_device_table_of_the_block_document_is_the_sized_design(sized):
+    data = yaml.safe_load(SIZED.read_text())
+    text = (ROOT / "doc/adaptive_ota.md").read_text()
+    rows = {}
+    for line in text.splitlines():
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) == 7 and cells[0] in sized.groups:
+            rows[cells[0]] = cells
+    assert set(rows) == set(sized.groups)
+    for name, (_, _, device, w, l, fingers, current) in rows.items():
+        group = sized.groups[name]
+        assert (device, float(w), float(l), int(fingers)) == (group.device, group.w, group.l, group.fingers), name
+        assert float(current) == pytest.approx(data["devices"][name]["current_ua"] * 1000, abs=0.05), name

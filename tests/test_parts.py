@@ -48,3 +48,43 @@ def test_the_drawn_design_carries_every_part():
     assert set(parts.DRAWN_RESISTORS) == set(mapping["resistors"])
     for name in parts.DRAWN_RESISTORS:
         assert mapping["resistors"][name]["ohm"] > 0
+
+
+def fake_point(tail_of_ohm, side_m=50e-9, side_r=50e-9):
+    """An operating point whose tail follows the drawn core resistor, with xhrpoly of 7 kohm/um."""
+    def point(mapping, folder, seed=1):
+        ohm = 2000 + 7000 * mapping["resistors"]["core_resistor"]["l"]
+        return {"tail": tail_of_ohm(ohm), "side_m": side_m, "side_r": side_r,
+                "short_ohm": 2000 + 7000 * 100, "long_ohm": 2000 + 7000 * 200}
+    return point
+
+
+def sized_mapping():
+    return yaml.safe_load((ROOT / "blocks/adaptive_ota/sized.yaml").read_text())["design"]
+
+
+def test_calibration_sets_the_core_resistor_for_ip(monkeypatch, tmp_path):
+    mapping = sized_mapping()
+    target = mapping["ip_ua"] * 1e-6
+    # the tail follows 1 / R exactly, so the second pass lands on Ip
+    monkeypatch.setattr(parts, "_operating_point", fake_point(lambda ohm: target * 7e5 / ohm))
+    done, record = parts.complete(mapping, 0.3, tmp_path)
+    assert record[-1]["tail_ua"] == pytest.approx(mapping["ip_ua"], rel=parts.CURRENT_TOLERANCE)
+    assert done["resistors"]["core_resistor"]["ohm"] == pytest.approx(7e5, rel=1e-3)
+
+
+def test_calibration_that_never_settles_fails(monkeypatch, tmp_path):
+    mapping = sized_mapping()
+    # a tail that ignores the resistor can never be brought to Ip
+    monkeypatch.setattr(parts, "_operating_point", fake_point(lambda ohm: 2 * mapping["ip_ua"] * 1e-6))
+    with pytest.raises(parts.PartsError, match="after"):
+        parts.complete(mapping, 0.3, tmp_path)
+
+
+def test_calibration_refuses_a_loop_with_no_standing_current(monkeypatch, tmp_path):
+    mapping = sized_mapping()
+    target = mapping["ip_ua"] * 1e-6
+    # the average side carries less than r times the reference side: the cm diode would carry nothing
+    monkeypatch.setattr(parts, "_operating_point", fake_point(lambda ohm: target * 7e5 / ohm, 5e-9, 95e-9))
+    with pytest.raises(parts.PartsError, match="standing current"):
+        parts.complete(mapping, 0.3, tmp_path)

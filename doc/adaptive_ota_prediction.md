@@ -18,6 +18,9 @@ Both polarities are worked in one frame. We measure every voltage from the pair'
 | sub_far_copy | pair's | with `load_gates: 3`, the subtractor's copy of its own side's current (k / f), taken from the far feed node instead of the load node |
 | sub_turn_diode, sub_turn | loads' | with `load_gates: 3`, the diode and mirror of ratio 1 that turn the far copy round into a source |
 | cm_sense, cm_diode, cm_copy | either, loads' | common-mode sense and the copies that steer its correction into the feed diodes |
+| follower, follower_ref, follower_sink, cm_ref_diode, cm_ref_copy, cm_tail | native, pair's, loads' | the drawn common-mode sense: native followers on cmsp, cmsn and vcm, the average through two resistors, and the reference side's copy subtracted at the cm diode |
+| core_diode, core_mirror, core_load_diode, core_load, tail_feed, tail_ref | pair's, loads' | the drawn bias core and the tail's reference, fed by a copy of the core's PMOS mirror |
+| startup_sense, startup_kick, startup_cap, out_source, replica_cascode | loads', pair's | the start-up, the constant currents into the outputs, and the cascode that holds the replica's drain at the tail node |
 
 A design's `load_gates` (4 unless it says 3) sets how many gates sit on each load node: with 4 the subtractor copies its own side from the load (sub_copy), with 3 it takes that copy from the far feed node and turns it round, which takes a gate off the load node and adds a branch of k times the load current and the errors of three more devices. Mirror ratios come from finger counts, and the loader refuses a design whose fingers do not give the B, f, k and A / k that it states, or whose mirror halves differ in device or L. The study circuit leaves out the tail, core and subtractors and uses an ideal common-mode loop, as in its own simulation.
 
@@ -27,16 +30,16 @@ The quiescent point is found first. The load is a diode at Ip / 2 - Ib, the pair
 
 | row | prediction |
 |---|---|
-| idd, idd_floor | tail, bleed reference, every copy of the loads (B + f + k), the constant start-up currents, the common-mode branch at Ip / 4 and the core |
+| idd, idd_floor | tail, bleed reference, every copy of the loads (B + f + k), the constant currents into the outputs and the standing correction that absorbs them, the common-mode sense tail and its followers, and the core with the tail's reference branch, each as the design's own fraction of Ip |
 | idd_mc | worst of 40 fixed-seed samples of every matched device. The loop balances the outputs, so the subtractor copies see their own errors at zero input, and A passes the positive part into the tail. |
 | gain | 2 B s gm1 over the output conductance of both output devices |
 | ugf | crossover of the open loop, with the load pole and the feed doublet, on 1 pF and the output's own drains and gates |
 | phase_margin | the same loop in unity feedback, where the pair's gates load each output |
-| cm_phase_margin | sense transconductance through the cm mirror node and the feed node into the output |
+| cm_phase_margin | sense transconductance through the cm mirror node and the feed node into the output; with the drawn sense, the followers' gain, the (1 + r) of the subtracted reference copy and the pole of the averaging node (half the resistor with the poly's own capacitance and the sense gates) |
 | slew_rise, slew_fall | 2 B (Itail - Ib) / C at the tail current where, rising from Ip, the first of the tail, the adaptive mirror, the subtractor copy, the feed copy and the two output devices leaves saturation, with the conducting input 0.3 V from vcm. The current is tried at 16 steps up to 40 Ip and the crossing is interpolated in log current between the last step that holds and the first that fails; a diode that would need more than vdd across it counts as failed at once. The conducting pair device may run in triode. |
 | offset_sigma | the plan's formula, each load diode counted once in each of its two copies, with the share s, the bleed mismatch and the split of the common-mode correction |
 | offset_systematic | zero, because the circuit is symmetric |
-| startup | not predicted. Only the startup bench measures it. |
+| startup | the time that the constant currents alone take to charge each output, with its load, its drains and the pair's gates, from the pair's rail to vcm, because the loads carry nothing until the pair conducts. It takes the pair's gate capacitance at its quiescent bias, above its value while the pair is off, so it errs long (28.7 us predicted against 19.8 us in a transient at ss, -40 C, `tests/flow/test_startup_charge.py`) |
 
 The share s is gm of the load over all conductance on the load node (load, pair, bleed), taken at the pair's own VDS. The load pole counts the gates of every copy on the node and the drain junctions of the pair, the bleed and the load, from the kit's junction parameters with 0.29 um of diffusion beyond the gate. Threshold mismatch comes from our own fit with its geometry term (see the notes on the device tables).
 
