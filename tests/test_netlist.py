@@ -123,3 +123,15 @@ def test_the_device_table_of_the_block_document_is_the_sized_design(sized):
         group = sized.groups[name]
         assert (device, float(w), float(l), int(fingers)) == (group.device, group.w, group.l, group.fingers), name
         assert float(current) == pytest.approx(data["devices"][name]["current_ua"] * 1000, abs=0.05), name
+
+
+def test_the_polarity_swaps_the_rails_of_every_device_but_the_natives(sized):
+    # the PMOS-pair circuit is the mirror image: the pair's own rail is vdd and its pair sits in a
+    # well tied to the tail; the native followers stay on the substrate
+    mirrored = replace(sized, polarity="pmos_pair")
+    nodes = {instance.name: instance.nodes for _, entries in netlist.instances(mirrored) for instance in entries}
+    plain = {instance.name: instance.nodes for _, entries in netlist.instances(sized) for instance in entries}
+    assert plain["XMtail"][2] == "vss" and nodes["XMtail"][2] == "vdd"
+    assert plain["XMload1"][2] == "vdd" and nodes["XMload1"][2] == "vss"
+    assert nodes["XMpair1"][3] == "tail"
+    assert nodes["XMfollower1"][3] == "vss"

@@ -274,7 +274,7 @@ def test_the_check_cannot_run_without_a_sized_design(tmp_path, capsys):
 def test_the_doc_section_is_rendered_from_the_recorded_sweeps(tmp_path, recorded):
     shutil.copyfile(CASE, tmp_path / check.sweep_name(27))
     text = check.doc_section(tmp_path, temps=(27,))
-    assert f"`nameplate-sizer subtractor-check --record {tmp_path}`" in text
+    assert "`nameplate-sizer subtractor-check --record doc/runs`" in text
     assert "### 27 C" in text
     rows = [line for line in text.splitlines() if line.startswith("| ") and line.endswith(("yes |", "no |"))]
     assert any(line.endswith("yes |") for line in rows) and any(line.endswith("no |") for line in rows)

@@ -493,10 +493,11 @@ def _load_recorded(folder, temps):
     return [compare(read_sweep(Path(folder) / sweep_name(temp))) for temp in temps]
 
 
-def doc_section(folder=RECORD, temps=TEMPS):
-    """The section of the subtractor document that shows the recorded sweeps against the law."""
+def doc_section(folder=RECORD, temps=TEMPS, shown=RECORD):
+    """The section of the subtractor document that shows the recorded sweeps against the law; the
+    command is printed with the folder `shown`, as it is typed from the project's root."""
     verdicts = _load_recorded(folder, temps)
-    commands = " and ".join(f"`{command} --record {folder}`"
+    commands = " and ".join(f"`{command} --record {shown}`"
                             for command in sorted({verdict.sweep.made_by for verdict in verdicts}))
     netlists = sorted({verdict.sweep.netlist for verdict in verdicts})
     summary_rows = []

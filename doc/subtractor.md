@@ -154,7 +154,7 @@ The active solution meets Ip exactly at that edge, so the tail is continuous and
 
 ## DC sweep of the drawn circuit
 
-We hold both outputs of the drawn block (blocks/adaptive_ota/adaptive_ota.spice) at vcm through zero-volt sources, set the input common mode to vcm and sweep the differential input at tt. The tail is the sum of the two pair currents. Iout is the current that the block drives out of outp into its holding source, less its value at zero input, because the constant output sources and the common-mode copies leave a residue of a few nA there. The law is evaluated with Ip measured at zero input, n from the gm/ID tables at the pair's bias, s from the prediction, Ib = beta Ip / 2, and A, k, Idz and B of the sized design. Only points with |Vin| < n UT ln(3) / 2 are judged. There the tail must stay within 0.1 Ip of the law and each output within 0.1 B Ip. The last column shows how far the same sweeps lie from the law with A = 1, which the bound must reject. The sweeps were made by `nameplate-sizer subtractor-check --record /work/main/doc/runs`.
+We hold both outputs of the drawn block (blocks/adaptive_ota/adaptive_ota.spice) at vcm through zero-volt sources, set the input common mode to vcm and sweep the differential input at tt. The tail is the sum of the two pair currents. Iout is the current that the block drives out of outp into its holding source, less its value at zero input, because the constant output sources and the common-mode copies leave a residue of a few nA there. The law is evaluated with Ip measured at zero input, n from the gm/ID tables at the pair's bias, s from the prediction, Ib = beta Ip / 2, and A, k, Idz and B of the sized design. Only points with |Vin| < n UT ln(3) / 2 are judged. There the tail must stay within 0.1 Ip of the law and each output within 0.1 B Ip. The last column shows how far the same sweeps lie from the law with A = 1, which the bound must reject. The sweeps were made by `nameplate-sizer subtractor-check --record doc/runs`.
 
 | temperature (C) | n | Ip (nA) | judged window (mV) | judged points | largest error (Ip) | at Vin (mV) | in | result | largest error with A = 1 (Ip) |
 |---|---|---|---|---|---|---|---|---|---|
