@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the design review of the first plan (1 to 15) and the cases of the second review of the plan (S1 to S5). All of them were found by reading the plan and the kit's files before any design work, and nothing was simulated for them. The reviews of the polarity change (P1 to P5) and of the current bleed (BL1, BL2) follow, and the last table holds the changes that runs showed while building (B1 to B18).
+The first table holds the findings of the design review of the first plan (1 to 15) and the cases of the second review of the plan (S1 to S5). All of them were found by reading the plan and the kit's files before any design work, and nothing was simulated for them. The reviews of the polarity change (P1 to P5) and of the current bleed (BL1, BL2) follow, and the last table holds the changes that runs showed while building (B1 to B19).
 
 .. list-table::
    :header-rows: 1
@@ -19,13 +19,14 @@ The first table holds the findings of the design review of the first plan (1 to 
      - The common-mode correction is steered into the two NMOS feed diodes only.
      - cm_phase_margin row at all 15 corner points, and the startup bench from outputs at 0 V and at vdd.
      - * built (the correction goes into the feed diodes only)
-       * not built yet (loop and startup benches)
+       * has run (cm_phase_margin on the schematic at 15 points, 54.6 deg at worst; the startup bench from outputs at 0 V and at vdd)
    * - 2
      - The plan predicted the UGF with the single-ended B gm1 / (2 pi CL), while the differential gain is 2 B gm1 / (s CL). The ugf gate would fail everywhere (1.4 MHz predicted against the 2.9 MHz that the bench would read for gm1 = 9 uS), and the phase margin was placed at half the real crossover.
      - serious
      - The sizer and the Verilog-A model use the differential formula. The phase margin is predicted at the differential crossover and includes the extra pole of the sink path.
      - gm and ugf gates at 15 points, and a gate unit test with a prediction off by a factor of 2.
-     - not built yet
+     - * has run (the ugf row on the schematic at 15 points; the ac bench's UGF is held to the stand-in's differential figure within 2 %)
+       * not built yet (gates)
    * - 3
      - Ip of a beta-multiplier core follows UT / R, and the xhrpoly resistor falls with temperature, so Ip grows 1.38 times from 27 to 85 C. The 2.3 uA budget at 27 C became 3.17 uA at 85 C before mismatch, and the low resistor corner adds about 15 %.
      - serious
@@ -38,8 +39,7 @@ The first table holds the findings of the design review of the first plan (1 to 
      - serious
      - The binding idd_floor row asks for at least 0.2 uA. The start-up circuit must leave no DC solution at zero current, and the startup bench compares its final state with the operating point and with 3 uA.
      - idd_floor row and startup row.
-     - * exists and has run (idd_floor on the schematic at 15 points; the start-up leaves no zero-current solution, design review B15)
-       * not built yet (startup bench)
+     - exists and has run (idd_floor and startup on the schematic at 15 points; the start-up leaves no zero-current solution, design review B15)
    * - 5
      - At zero input the loop balances the output currents but not the subtractor copies. A copy error passes through A = 2 and raises the tail to Ip / (1 - d1 - d2), about 1.3 Ip on a 2-sigma sample with 4 um2 copies, and the mean rises as well.
      - serious
@@ -65,14 +65,15 @@ The first table holds the findings of the design review of the first plan (1 to 
      - serious
      - Large-signal slew at ss and sf at -40 C is a sizer constraint, solved together with offset and phase margin. It is met with a larger load W/L or with B = 2, and the extra current is charged to the budget.
      - slew_rise and slew_fall rows at 15 points, and the slew prediction gated within 20 %.
-     - not built yet
+     - * exists, fails, listed (both slew rows miss on the schematic at every point, 0.80 V/us at sf, -40 C)
+       * not built yet (gate)
    * - 9
      - The LVT PMOS mismatch in the kit is 10.89 mV um, twice that of the LVT NMOS. A PMOS unit small enough for 60 deg at the differential crossover (about 2.7 um2) leaves about 6 mV of offset sigma, and the 34 um2 needed for 1.5 mV puts the mirror pole near 0.8 MHz.
      - serious
      - The NMOS mirrors may use the standard-threshold nfet_01v8 (3.36 mV um). The PMOS loads stay LVT, because the standard-threshold PMOS needs 1.0 to 1.25 V of source-gate voltage at 0.2 uA, and they are pushed towards strong inversion within the headroom. Copies come off the load nodes where possible, and the sizer must show a feasible worst-corner point before layout.
      - Feasibility report of the sizer, and the offset_sigma and phase_margin rows. The factor of two itself is held by ``tests/flow/test_second_sources.py::test_pmos_matches_twice_as_badly_as_nmos`` on our own mismatch fit.
      - * exists and has run (the fit's factor of two, the feasibility report of ``make size``, the offset_sigma row on the schematic)
-       * not built yet (phase_margin row)
+       * exists, fails, listed (phase_margin misses on the schematic at every point, 51.98 deg at fs, 27 C)
    * - 10
      - Faults run side by side with max(1, cores / faults) cores each. At the plan's 3.5 s a run, the two mismatch faults and the gates' own 600 mismatch runs brought CI to about 45 minutes on 8 cores and 109 on 2, against a limit of 60. The 3.5 s turned out to be the cost of loading the kit through ``.lib``, and including the section files costs 0.23 s of CPU a run.
      - serious in the plan as written
@@ -115,32 +116,32 @@ The first table holds the findings of the design review of the first plan (1 to 
      - A small constant PMOS current from the bias core flows into each output and is absorbed by the common-mode loop in normal operation. The startup bench closes unity feedback with direct wires.
      - Startup bench from outputs at 0 V, with direct wires.
      - * built (the core's constant currents into both outputs, design review B16)
-       * not built yet (startup bench)
+       * has run (startup bench at 15 points, 39.4 us at worst)
    * - S2
      - The cm_phase_margin row asks for the common-mode loop that closes inside the cell (outputs, sense devices, NMOS feed diodes, sinks). A probe with common-mode injection in the external output-to-input wires measures the path through the input common mode, the tail and both loads instead, which cancels at each output and has no crossover.
      - serious
      - The common-mode sense inputs come out as two pins (cmsp, cmsn), wired to outp and outn outside the cell. The common-mode probe is placed in those wires.
      - Loop bench (cm_pm_deg).
-     - not built yet
+     - has run (cm_phase_margin on the schematic at 15 points)
    * - S3
      - A weak-inversion differential-pair sensor at Ip / 4 is fully switched when a 0.6 V differential step leaves the outputs 0.3 V either side of vcm. Its transconductance falls to about 0.1 %, and a 5 % source-to-sink error then walks the common mode off by 100 mV or more, which none of the slew, cm_phase_margin and startup rows would show.
      - serious
      - The common-mode sensing must work over the full 0.6 V differential output.
      - Slew bench holding each level for 100 us, with the run void if the output common mode leaves vcm by more than 20 mV.
      - * built (the follower sense, design review B14)
-       * not built yet (slew bench)
+       * has run (slew bench at 15 points: the common mode stays within 8.4 mV of vcm over the held levels)
    * - S4
      - An operating point returns one solution, so idd_floor can see the running state while a zero-current state also exists. A capacitor-coupled start-up that fires on a 10 us ramp can stay off on a 10 ms ramp or after a short supply dip.
      - serious
      - The startup bench adds a 10 ms ramp and a supply dip with recovery at every corner and temperature.
      - Startup bench printing settle_us once (the worst case), and only if every case settles.
-     - not built yet
+     - has run (every case settles at 15 points)
    * - S5
      - No figure checks that the adaptive current falls back after a step. The startup bench starts symmetric and never fires the subtractors, and the slew bench prints only 10 to 90 % rates, so a block that keeps oscillating at high current after the first edge passes.
      - serious
      - After each slew edge, idd must return within 10 % of its operating-point value and the differential output within 5 mV of its final value, or the run is void. A startup case begins with the outputs at opposite rails.
      - Slew bench with the idd-return and settling void, and the startup case from opposite rails.
-     - not built yet
+     - has run (slew bench at 15 points: idd within 0.25 % and the differential output within 0.1 uV over the held levels; startup from opposite rails)
 
 Review of the polarity change
 -----------------------------
@@ -169,29 +170,29 @@ The plan was changed so that the sizer predicts an NMOS-pair and a PMOS-pair ver
      - serious
      - The UGF is predicted at every corner point with each polarity's own pair gm/ID and the core's temperature law.
      - ``nameplate-sizer predict`` (ugf row of both starting designs). The ugf row at 15 points and the ugf gate.
-     - * has run (prediction)
-       * not built yet (row, gate)
+     - * has run (prediction; the ugf row on the schematic at 15 points, 1.175 MHz at sf, -40 C)
+       * not built yet (gate)
    * - P3
      - With a PMOS pair the tail bounds vcm from above at sf, -40 C and the pair's drain bounds it from below at fs, 85 C. With 2/4 um LVT NMOS loads the window closes, and with nfet_01v8 loads there is none.
      - serious
      - The predictor computes the window at every corner point and names the bound and the corner of each side.
      - ``tests/flow/test_predictions.py::test_pmos_pair_window_is_bounded_where_the_plan_says`` (the study circuit: 0.838 V from the pair's drain at fs, 85 C against 0.674 V from the tail at sf, -40 C, so no window). The feasibility report of ``make size`` (see B11). The dc and slew rows at 15 points.
      - * exists and has run (window, report; the dc rows on the schematic at 15 points)
-       * not built yet (slew rows)
+       * exists, fails, listed (slew rows on the schematic at 15 points)
    * - P4
      - The slew bench voided a working block. One output's source waits for its feed node to charge, which moves the common mode by about 41 mV during each edge, and at the held level no sense device of one polarity conducts at both outputs.
      - serious
      - The 20 mV, 10 % and 5 mV tests are judged over the last 10 us of each level, and the common-mode sense is complementary or resistive.
      - Slew bench on the stand-in with a slow common-mode pole (void) and a fast one (valid), and the slew rows at 15 points.
      - * built (the follower sense, design review B14)
-       * not built yet (slew bench and its stand-in test)
+       * exists and has run (``tests/flow/test_standin.py::test_slew_is_void_when_a_slow_common_mode_loop_lets_the_held_level_drift`` and ``test_slew_is_valid_with_the_same_edge_glitch_and_a_fast_common_mode_loop``; no slew run on the schematic was void)
    * - P5
      - The slew headroom rule kept the conducting pair device in saturation. At fs, -40 C with vcm 0.48 V its VSD is +0.05 to -0.15 V, yet the tail lifts its source and the edge keeps 91 to 97 % of its current, so the rule would have pushed the sizer to wider loads or a larger B for nothing.
      - serious
      - The slew prediction holds the tail, the adaptive mirrors, the subtractor copies and the output devices in saturation and lets the conducting pair device run in triode.
      - ``nameplate-sizer predict`` (slew rows and the limiting device at each point). The slew prediction against the slew bench at the slow corners at -40 C, and the slew gate.
-     - * has run (prediction)
-       * not built yet (bench, gate)
+     - * has run (prediction; against the slew bench it is 3.2 to 10 times high at every point, listed under gates)
+       * not built yet (gate)
 
 The same reading found no fault in the 2.32 uA budget sum, start-up with the constant current from either rail, the PMOS pair's n-well tied to its source, or the common-mode loop broken at cmsp and cmsn.
 
@@ -215,8 +216,8 @@ A constant bleed at the pair's drains was added after a study circuit showed tha
      - serious
      - Ib comes from a scaled replica of the tail whose drain sits at the tail node's voltage, so it compresses with the tail. The tail, replica and bleed mirrors are large and strongly inverted. The predictor gives Ip / 2 - Ib at every corner point, with the compression of the tail and of the bleed devices, and on the 4-sigma sample of the tail, replica and bleed mirrors.
      - ``nameplate-sizer predict`` (load current and its 4-sigma sample). The phase_margin, gain and offset rows at 15 points and 40 samples.
-     - * has run (prediction; the offset rows on the schematic at 15 points and 40 samples)
-       * not built yet (phase_margin and gain rows)
+     - * has run (prediction; the offset and gain rows on the schematic at 15 points and 40 samples)
+       * exists, fails, listed (phase_margin on the schematic at 15 points)
    * - BL2
      - With the bleed the load's gm falls to (1 - beta) of its value while the pair's gds stays, so only a share s of the signal current reaches the load (0.69 at beta = 0.85 in the study). The DC-sweep check would find the slope 31 % under the derived curve.
      - moderate
@@ -324,23 +325,20 @@ These cases came up while the tables and the mismatch fit were built, each shown
      - A weak-inversion sense pair is fully switched at 0.3 V from vcm (S3), a resistive average on the outputs would need tens of megohms to keep 40 dB of gain, with a few hundred fF of poly on each output, and at vcm near mid-supply no MOS of either type conducts in strong inversion at both 0.25 and 0.85 V.
      - serious
      - Native followers (nfet_03v3_nvt, whose threshold is near zero) copy cmsp, cmsn and vcm, two xhrpoly resistors average the first two, and one LVT pair compares the average with the vcm follower. A copy r of the reference side is subtracted at the cm diode so that the pair stays balanced while the cm copies carry what the loop needs. The followers draw Ip / 3 beside the sense tail of Ip / 4.
-     - Operating points of the schematic with the outputs held 0.6 V apart: the output common mode moves by 2 mV at most over nine corner points, and the supply current by under 0.2 %. The slew bench (S3, P4) is not built yet.
-     - * has run (operating points)
-       * not built yet (slew bench)
+     - Operating points of the schematic with the outputs held 0.6 V apart: the output common mode moves by 2 mV at most over nine corner points, and the supply current by under 0.2 %. The slew bench (S3, P4) at 15 points.
+     - has run (operating points; slew bench, with the common mode within 8.4 mV of vcm over the held levels)
    * - B15
      - A beta-multiplier core whose diode also fed the tail bank carried about 1.3 pF on that node. It started in about 150 us at tt, 27 C from a two-diode start-up stack and not at all within 200 us at ss, -40 C, where the stack stopped conducting at a few pA. A start-up stack between the core's gates leaks when the core runs at ff, 85 C, where the gap between the two gates reaches 0.40 V.
      - serious
      - The core has small devices of its own and feeds the tail's reference diode through a copy of its PMOS mirror. Its start-up is a kicker from vdd into the core's diode, turned off by a copy of the core's current charging a MOS capacitor, so nothing flows once the core runs and the zero-current state has no solution.
-     - Transients from outputs at 0 V, at vdd and at opposite rails with the 10 us ramp: settled in 19 to 37 us at tt 27, ss -40, sf -40 and ff 85 C. The startup bench (S1, S4, S5) is not built yet.
-     - * has run (transients)
-       * not built yet (startup bench)
+     - Transients from outputs at 0 V, at vdd and at opposite rails with the 10 us ramp: settled in 19 to 37 us at tt 27, ss -40, sf -40 and ff 85 C. The startup bench (S1, S4, S5) at 15 points.
+     - has run (transients; startup bench, 39.4 us at worst)
    * - B16
      - From outputs at 0 V the constant currents alone charge each output, whose load is 1 pF plus about 2.8 pF of pair gate, because the pair is off until the outputs near vcm. At 10 nA that takes about 150 us.
      - serious
      - The startup row is predicted as that charging time, and the constant current into each output is a parameter of the search (whole fingers of the core's PMOS mirror, 44 nA at tt, 27 C as drawn).
-     - ``nameplate-sizer predict`` and ``make size`` (28.7 us at ss, -40 C, against 34 us settled in the transient above).
-     - * has run (prediction)
-       * not built yet (startup bench)
+     - ``nameplate-sizer predict`` and ``make size`` (28.7 us at ss, -40 C, against 34 us settled in the transient above). The startup bench.
+     - has run (prediction; startup bench, 39.4 us at sf, -40 C against 28.6 us predicted there)
    * - B17
      - With a 1/1 um sense pair the follower sets its gates at vcm less the native's VGS, about 0.47 V at fs, -40 C, where the pair's VGS leaves its tail 21 mV. The tail then carries half its current and the output common mode sits 37 mV above vcm.
      - serious
@@ -352,4 +350,10 @@ These cases came up while the tables and the mismatch fit were built, each shown
      - minor
      - The dc bench goes straight to gmin stepping (``.option noopiter``).
      - ``signoff sim signoff/adaptive_ota.toml dc --schematic``: 615 runs without an error.
+     - exists and has run
+   * - B19
+     - On the 10 ms ramp from outputs at opposite rails, the startup bench at tt, 85 C timed the settling at 500 us, the rest of the ramp. Under the trapezoidal rule the current of every capacitance on the ramping supply rang from one time point to the next, and idd read 1.0 and 2.8 uA in turn about its true 1.9 uA, so it never stayed within 10 % of the operating point while the supply moved.
+     - serious
+     - The slew and startup benches integrate with Gear's method.
+     - ``signoff sim signoff/adaptive_ota.toml startup --schematic --corner tt``: every case settles in 5 to 30 us at tt.
      - exists and has run

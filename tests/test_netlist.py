@@ -104,10 +104,16 @@ def test_a_group_with_no_place_in_the_netlist_is_refused(sized):
         netlist.instances(spare)
 
 
-def test_the_dc_bench_uses_the_designs_vcm(sized):
-    bench = (ROOT / "benches/adaptive_ota/dc.spice").read_text()
-    found = re.search(r"^\.param vcm = ([0-9.]+)$", bench, re.M)
-    assert found and float(found.group(1)) == pytest.approx(sized.vcm)
+@pytest.mark.parametrize("bench", ["dc", "ac", "loop", "slew", "startup"])
+def test_every_bench_uses_the_designs_vcm(sized, bench):
+    text = (ROOT / f"benches/adaptive_ota/{bench}.spice").read_text()
+    found = re.findall(r"^\.param vcm = ([0-9.]+)$", text, re.M)
+    assert len(found) == 1 and float(found[0]) == pytest.approx(sized.vcm)
+
+
+def test_the_sized_file_loads_as_its_design(sized):
+    loaded = design.load(SIZED)
+    assert loaded.groups == sized.groups and loaded.vcm == sized.vcm and loaded.ip_ua == sized.ip_ua
 
 
 def test_the_device_table_of_the_block_document_is_the_sized_design(sized):

@@ -62,7 +62,7 @@ def cmd_predict(args):
     for path in args.designs or predict.DESIGNS:
         candidate = design.load(path)
         start = time.perf_counter()
-        figures = predict.predict(candidate, fits, root=Path(args.tables))
+        figures = predict.predict(candidate, fits, root=Path(args.tables), resistor_law=args.resistor_law)
         took = time.perf_counter() - start
         sys.stdout.write(predict.report(candidate, figures, targets))
         print(f"({len(figures)} corner points in {took:.2f} s)\n")
@@ -154,6 +154,8 @@ def main(argv=None):
     predict.add_argument("--tables", default="build/tables")
     predict.add_argument("--pelgrom", default="build/pelgrom")
     predict.add_argument("--json", default=None, help="also write every figure to this file")
+    predict.add_argument("--resistor-law", default="kit", choices=("kit", "ngspice"),
+                         help="the resistors' temperature law: the kit's, or the flat one that ngspice simulates")
     size = steps.add_parser("size", help="size both pair polarities and report their worst-corner margins")
     size.add_argument("spec", nargs="?", default="blocks/adaptive_ota/spec.yaml")
     size.add_argument("--out", default="build/adaptive_ota")

@@ -307,6 +307,9 @@ def load(path):
         data = yaml.safe_load(path.read_text())
     except yaml.YAMLError as error:
         raise DesignError(f"{path}: not readable YAML ({error})") from error
+    # a sized file of make size carries its design under one key
+    if isinstance(data, dict) and "design" in data and "devices" in data:
+        data = data["design"]
     return from_dict(data, name=path.stem)
 
 

@@ -82,24 +82,43 @@ Currents are those of the prediction at tt and 27 C, for one instance of the gro
 
 ## Measured on the schematic
 
-`signoff run signoff/adaptive_ota.toml` on 2026-12-23 judged the five rows of the dc bench on this schematic at all 15 corner points, the mismatch rows on 40 samples each. The block has no layout yet, so no row is judged on an extracted netlist. The predictions are those of `make size` (seed 20261223) as drawn, with the kit's own resistor law.
+`signoff run signoff/adaptive_ota.toml` on 2026-12-23 judged every binding row on this schematic at all 15 corner points, the mismatch rows on 40 samples each. The block has no layout yet, so no row is judged on an extracted netlist. The predictions are those of `make size` (seed 20261223) as drawn, with the kit's own resistor law, as `blocks/adaptive_ota/sized.yaml` holds them.
 
 | row | limit | measured, worst | at | predicted there | predicted, worst |
 |---|---|---|---|---|---|
 | idd | at most 3 uA | 2.254 uA | fs, 85 C | 2.127 uA | 2.127 uA at fs, 85 C |
 | idd_mc | at most 3 uA | 2.602 uA | fs, 85 C, sample 14 | 2.226 uA | 2.226 uA at fs, 85 C |
 | idd_floor | at least 0.2 uA | 1.028 uA | sf, -40 C | 0.994 uA | 0.981 uA at fs, -40 C |
+| gain | at least 40 dB | 47.15 dB | sf, -40 C | 47.34 dB | 45.78 dB at fs, 85 C |
+| ugf | at least 1 MHz | 1.175 MHz | sf, -40 C | 1.241 MHz | 1.187 MHz at fs, -40 C |
+| phase_margin | at least 60 deg | 51.98 deg | fs, 27 C | 65.45 deg | 64.82 deg at fs, -40 C |
+| cm_phase_margin | at least 45 deg | 54.64 deg | fs, 85 C | 48.81 deg | 48.76 deg at ss, 85 C |
+| slew_rise | at least 4 V/us | 0.808 V/us | sf, -40 C | 6.119 V/us | 6.119 V/us at sf, -40 C |
+| slew_fall | at least 4 V/us | 0.796 V/us | sf, -40 C | 6.119 V/us | 6.119 V/us at sf, -40 C |
 | offset_sigma | at most 3 mV | 1.922 mV | sf, 85 C | 2.490 mV | 2.796 mV at fs, 85 C |
 | offset_systematic | within 1 mV | below 1e-7 mV | every point | 0 | 0 |
+| startup | at most 100 us | 39.40 us | sf, -40 C | 28.62 us | 28.66 us at ss, -40 C |
 
-The offset prediction is 28 to 51 % above the measurement over the 15 points, and the supply current prediction is 34 % low at fs, -40 C, where the drawn core carries more than its law says. ngspice holds xhrpoly flat with temperature, while the kit's law that the sizer uses lets it fall (design review B5), which accounts for part of the supply current's error; with the simulator's law only fs, -40 C stays beyond 20 %. The comparisons stand in `signoff/pending` under `gates:`.
+Two rows miss on the schematic. The phase margin lies between 51.98 and 54.26 deg at all 15 points, where the sizer predicts 64.8 to 70.2 deg. Our tables and predictor do not carry the pair's cdg yet, and its right-half-plane zero lags the load node, as the first sized schematic showed while planning. Both slew rates lie between 0.80 and 1.78 V/us against 4 V/us, where the sizer predicts 6.1 to 12.5 V/us. The predictor takes the peak tail current that the subtractor law allows, but at the start of an edge the subtractor diodes sit in their dead zone with no current, and the adaptive current only builds up once the sub-mirror gates have charged. At tt, 27 C the supply current stays near 2.2 uA for the first 0.3 us of the edge and peaks at 13.8 uA afterwards, and by then most of the step is done. About 0.18 V of the 0.6 V step appears at once, because the step source charges the pair's gates, about 0.5 pF on each output, from the load capacitors the moment it switches.
 
-The dc bench (`benches/adaptive_ota/dc.spice`) closes unity feedback by direct wires and reads the offset as the differential output over the closed-loop gain, which `.tf` gives from a zero-volt source in the inp wire. A copy of the bench with 5 mV in that source reads back 5.00 mV (`tests/flow/test_dc_bench.py`).
+We compared the predictions with the simulator's resistor law (`nameplate-sizer predict blocks/adaptive_ota/sized.yaml --resistor-law ngspice`) against these measurements point by point. They differ by more than the gates will allow (gm and UGF 20 %, offset sigma 35 %, idd and slew 20 %, gain 3 dB, phase margin 10 degrees) for ugf at 2 points, phase_margin at all 15, cm_phase_margin at 1, both slew rows at all 15, and the dc rows named before. Each stands in `signoff/pending` under `gates:` with both figures. The UGF's spread over the process corners (1.18 to 1.77 MHz measured) is wider than the predicted one (1.34 to 1.59 MHz). The start-up settles later than predicted at 13 of the 15 points, by up to 10.8 us (sf, -40 C), because the prediction counts only the charging of the outputs and not their approach to vcm through the common-mode loop. No gate bounds that row.
 
-## Rules for the parts not built yet
+## Benches
 
-The startup bench closes unity feedback with direct wires (outp to inn, outn to inp). Ideal sources around vcm must not be used there, because they hide the state in which the outputs rest at 0 V with the pair off. It runs the 10 us supply ramp, a 10 ms ramp and a supply dip with recovery, from outputs at 0 V, at vdd and at opposite rails, and prints settle_us once, as the worst case, and only when every case settles.
+Each bench is a plain ngspice deck in `benches/adaptive_ota/` that signoff runs at every corner point. All of them load each output with 1 pF, take vcm from the sized design (a test holds the five decks to it), and keep their ideal elements in the deck.
 
-cmsp and cmsn are wired to outp and outn outside the cell, and the loop bench places its common-mode probe in those two wires. A probe in the output-to-input wires would measure the path through the input common mode, the tail and both loads, which cancels at each output and has no crossover.
+| bench | figures | how |
+|---|---|---|
+| dc | idd_ua, vos_mv | operating point in unity feedback by direct wires; the offset is the differential output over the closed-loop gain that `.tf` gives from a zero-volt source in the inp wire |
+| ac | gain_db, ugf_mhz | open loop, with 1 TH inductors in the feedback wires holding the unity-feedback operating point and 1 F capacitors bringing the differential input in; the gain is read at 1 Hz |
+| loop | pm_deg, cm_pm_deg | double injection (a series voltage and a shunt current), differential in the output-to-input wires and common mode in the cmsp and cmsn wires, four AC runs |
+| slew | sr_rise, sr_fall | 0.6 V differential step up and back in unity feedback, half of it in series with each wire, each level held 100 us; 10 to 90 % of the differential output step |
+| startup | settle_us | unity feedback by direct wires, nine cases, the worst one printed |
 
-The slew bench holds each level for 100 us and voids the run if, over the last 10 us of either level, the output common mode leaves vcm by more than 20 mV, idd is not within 10 % of its operating-point value, or the differential output is not within 5 mV of its final value.
+The loop bench forms the return ratio from the two injections. With vx and vy the return and forward sides under a unit voltage injection and i the current into the forward side under a unit current injection, Middlebrook's (Tv Ti - 1) / (Tv + Ti + 2) becomes T = (i - vx) / (vy - i), which stays finite where the forward side draws no current. The phase margin is 180 deg plus the phase of T where its magnitude falls through 1. In unity feedback each output also carries the other side's pair gates (about 0.5 pF), so the loop crosses near 1 MHz while the open-loop UGF of the ac bench is about 1.5 MHz at tt, 27 C.
+
+The slew run is void, and prints no rate, if over the last 10 us of either level the output common mode is more than 20 mV from vcm, idd is more than 10 % from its operating point, or the differential output moves by more than 5 mV. It prints the three held figures (cm_held_mv, idd_held_pct, vod_held_mv) in every run. The common mode may move during an edge.
+
+The startup bench runs three supplies (a 10 us ramp, a 10 ms ramp, and a dip from vdd to a third of it for 20 us with a 10 us recovery) from three starts (outputs at 0 V, at vdd, and at opposite rails). A switch holds each output at its start until the supply passes 95 % of vdd, and settling is timed from that instant. A case has settled once idd lies within 10 % of its operating point and under 3 uA, the output common mode within 20 mV of vcm, and the differential output within 5 mV of its last value, and it stays so to the end of the run. The time is read where the largest of the four margins last falls through zero, between time points. A case that is still outside its bounds in the last 100 us of its run has not settled, and then no settle_us is printed. The transient benches use Gear integration, because under the trapezoidal rule the current of every capacitance on a ramping supply rings from one time point to the next (idd read 1.0 and 2.8 uA in turn at tt, 85 C).
+
+Each bench is tested on a behavioural stand-in (`tests/cases/standin/adaptive_ota.spice`): a fully differential transconductor with set gm, output resistance, second pole, a tanh current limit of its own on each edge, offset, supply current and a common-mode loop of set gain and pole. `tests/flow/test_standin.py` compares every printed figure with its value worked from the stand-in's parameters within 2 % (gain, UGF, both phase margins, both slew rates, offset, idd and settling time). It also runs the slew bench with a slow common-mode loop and a source-to-sink error, which must void the run, and with a fast one and the same edge glitch, which must not. Every bound of the slew and startup benches is tried just inside and just outside, on either level or case.
