@@ -1,6 +1,8 @@
 # nameplate-sizer: `make` builds the default block as far as it exists, `make check` signs it off.
 
 PYTHON ?= python3
+# the layout check runs on KLayout's Python module, which the EDA tools' own Python carries
+PYTHON_EXE ?= $(PYTHON)
 SIGNOFF ?= signoff
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
@@ -15,7 +17,7 @@ DESIGNS := $(wildcard blocks/adaptive_ota/designs/*.yaml)
 SIZING := $(BUILD)/adaptive_ota/feasibility.json
 NETLIST := blocks/adaptive_ota/adaptive_ota.spice
 
-.PHONY: all gds tables pelgrom predict size sized netlist subtractor-check subtractor-doc plots test unit signoff check clean
+.PHONY: all gds tables pelgrom predict size sized netlist check-layout subtractor-check subtractor-doc plots test unit signoff check clean
 
 all: gds tables pelgrom predict size netlist
 
@@ -31,6 +33,10 @@ gds: $(GDS)
 
 $(GDS) &: $(DEPS) $(SOURCES)
 	$(PYTHON) -m nameplate_sizer.cli gds --out $(BUILD)/gds
+
+# common centroid, dummies and closed tap rings of every drawn cell, read from its GDS
+check-layout: $(GDS)
+	$(PYTHON_EXE) -m nameplate_sizer.cli check-layout $(GDS) --out $(BUILD)
 
 tables: $(TABLES)
 
@@ -96,7 +102,7 @@ test: $(DEPS) $(TABLES) $(PELGROM) $(PREDICTIONS) $(SIZING)
 signoff: gds $(NETLIST)
 	$(SIGNOFF) run signoff/adaptive_ota.toml
 
-check: test subtractor-check signoff
+check: test check-layout subtractor-check signoff
 
 clean:
 	rm -rf $(BUILD)

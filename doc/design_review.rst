@@ -77,9 +77,10 @@ The first table holds the findings of the design review of the first plan (1 to 
    * - 10
      - Faults run side by side with max(1, cores / faults) cores each. At the plan's 3.5 s a run, the two mismatch faults and the gates' own 600 mismatch runs brought CI to about 45 minutes on 8 cores and 109 on 2, against a limit of 60. The 3.5 s turned out to be the cost of loading the kit through ``.lib``, and including the section files costs 0.23 s of CPU a run.
      - serious in the plan as written
-     - The two circuit faults use the nominal idd and offset_systematic rows (15 runs each), and the offset gate reads the per-point values that signoff writes. Our own decks include the section files as signoff does, and CI prints its own wall time.
-     - CI wall time printed on every run, and ``tests/test_decks.py::test_header_includes_the_section_files_and_no_lib_line``.
-     - exists and has run (both)
+     - The two circuit faults use the nominal idd and offset_systematic rows (15 runs each), and the offset gate reads the per-point values that signoff writes. The layout faults run one check each: ring_gap the layout check (``make check-layout``, which must say "ring open") and centroid_spacing the kit's DRC. Our own decks include the section files as signoff does, and CI prints its own wall time.
+     - CI wall time printed on every run, and ``tests/test_decks.py::test_header_includes_the_section_files_and_no_lib_line``. ``signoff run signoff/adaptive_ota.toml --only faults``: ring_gap and centroid_spacing caught in 8 s together on 8 cores.
+     - * exists and has run (CI time, deck loader, the two layout faults)
+       * not built yet (the circuit faults)
    * - 11
      - Half width on one input device shifts the mean offset by n UT ln 2 (20 to 25 mV) but raises sigma only 1.22 times, so the offset_sigma row may well pass.
      - serious

@@ -121,6 +121,29 @@ def cmd_plots(args):
     return 0
 
 
+def cmd_check_layout(args):
+    from .layout import check
+
+    failed = 0
+    for gds in args.gds:
+        try:
+            report = check.check(gds, kit_name=args.kit)
+        except check.LayoutCheckError as error:
+            print(f"check-layout: {error}")
+            failed += 1
+            continue
+        path = check.write(report, args.out)
+        for _, text in report.findings:
+            print(f"check-layout: {text}")
+        groups = ", ".join(f"{g['name']} ({g['centroid_error_um'] * 1e3:.1f} nm)" for g in report.groups) or "none"
+        dummies = sum(row[end].startswith("dummy") for row in report.rows for end in row if end in check.ENDS)
+        print(f"check-layout: {report.cell}: {'pass' if report.passed else 'FAIL'}; matched groups {groups}; "
+              f"{len(report.rows)} rows of matched arrays with {dummies} dummies; {len(report.rings)} tap rings; "
+              f"wrote {path}")
+        failed += not report.passed
+    return 1 if failed else 0
+
+
 def cmd_subtractor_check(args):
     from . import subtractor_check
 
@@ -164,11 +187,15 @@ def main(argv=None):
     size.add_argument("--pelgrom", default="build/pelgrom")
     check = steps.add_parser("subtractor-check", help="DC sweeps of the drawn adaptive_ota against the subtractor law")
     check.add_argument("--record", metavar="DIR", default=None, help="also copy the sweep files to DIR (doc/runs)")
+    layout_check = steps.add_parser("check-layout", help="common centroid, dummies and closed tap rings, read from GDS")
+    layout_check.add_argument("gds", nargs="+")
+    layout_check.add_argument("--out", default="build", help="each cell's layout_check.json goes to OUT/CELL/")
+    layout_check.add_argument("--kit", default="sky130A")
     net = steps.add_parser("netlist", help="the adaptive_ota subcircuit from a sized design")
     net.add_argument("sized", nargs="?", default="blocks/adaptive_ota/sized.yaml")
     net.add_argument("--out", default="blocks/adaptive_ota/adaptive_ota.spice")
     args = parser.parse_args(argv)
-    handlers = {"netlist": cmd_netlist, "subtractor-check": cmd_subtractor_check, "pair-calc": cmd_pair_calc, "gds": cmd_gds, "tables": cmd_tables, "pelgrom": cmd_pelgrom,
+    handlers = {"check-layout": cmd_check_layout, "netlist": cmd_netlist, "subtractor-check": cmd_subtractor_check, "pair-calc": cmd_pair_calc, "gds": cmd_gds, "tables": cmd_tables, "pelgrom": cmd_pelgrom,
                 "plots": cmd_plots, "subtractor": cmd_subtractor, "predict": cmd_predict,
                 "size": cmd_size}
     try:

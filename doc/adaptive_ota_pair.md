@@ -55,6 +55,18 @@ Sources and drains drop in met1 to met2 lines in the channel between the rows, t
 
 Rule values come from the table in `src/nameplate_sizer/layout/rules.py`, each with the rule's name in the kit's KLayout deck or Magic's tech file, and unit tests compare every value with the deck it names.
 
+## Layout check
+
+RC extraction cannot see a missing ring or a lopsided array, so `make check-layout` (`nameplate-sizer check-layout`, on KLayout's Python module) reads each drawn cell's GDS and nothing else. It finds every gate as poly over diffusion, takes its type from the implants and the n-well and its W and L from the gate's shape, and traces the gate, source and drain nets through poly, licon, li, mcon, met1, via and met2, naming them from the labels in the top cell. A net that reaches a tap is a rail. Devices of equal units that share a source net other than a rail form a pair, and devices on one gate net that share a source form a mirror. The check then asks three things:
+
+* The centroids of every device in a matched group agree within one grid step (5 nm) in x and in y.
+* Each row of a matched array ends in a dummy at both ends, and every dummy's gate sits on a rail.
+* Every tap that bends is one closed loop (a merged tap polygon with exactly one hole), every gate lies inside a closed p-tap ring, and every PMOS gate inside a closed n-tap ring as well. An open ring is reported with the words "ring open".
+
+It writes `build/CELL/layout_check.json` (groups with their centroids, rows with their end fingers, rings, the findings and the verdict) and prints one line for each finding, the worst centroid first. On this cell it finds one pair on the tail, whose devices inp/d1 and inn/d2 each have 8 fingers in 4 units with their centroids both at (14.295, -1.850) um, two rows with a dummy on vss at each end, and one p-tap ring with all 22 gates inside. It passes `primitive_samples` too, with its p-tap ring and the n-tap ring around the PMOS devices. The tests in `tests/test_layout_check.py` draw small cells from this generator at run time and change one thing in each (a unit moved by one and by two grid steps of centroid, a dummy taken away at either end, a dummy gate cut off its rail, a ring split by one grid step, a device outside the ring).
+
+Two planted faults guard it in `signoff run`. ring_gap leaves out the tap of the ring's right side, and the layout check must say "ring open". centroid_spacing draws the second unit of the upper row 40 nm closer to the first, and the kit's DRC must fail (Magic reports licon.11, diffusion contact to gate).
+
 ## Sign-off
 
 `signoff run signoff/adaptive_ota.toml` checks the cell with the kit's KLayout deck and Magic's full rules, extracts it with Magic and matches it with netgen. The first complete drawing of the cell had no marker on either deck and matched its schematic once the dummies were in the schematic. That run gave a cell area of 507 um2.
