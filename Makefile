@@ -16,6 +16,7 @@ PREDICTIONS := $(BUILD)/adaptive_ota/predictions.txt
 DESIGNS := $(wildcard blocks/adaptive_ota/designs/*.yaml)
 SIZING := $(BUILD)/adaptive_ota/feasibility.json
 NETLIST := blocks/adaptive_ota/adaptive_ota.spice
+BENCHES := $(wildcard benches/adaptive_ota/*.spice)
 
 .PHONY: all gds tables pelgrom predict size sized netlist check-layout subtractor-check subtractor-doc plots test unit signoff check clean
 
@@ -61,10 +62,11 @@ $(PREDICTIONS): $(TABLES) $(PELGROM) $(SOURCES) $(DESIGNS) blocks/adaptive_ota/s
 
 size: $(SIZING)
 
-# both pair polarities sized; the report, the chosen design and the sizing page go to build/adaptive_ota
-$(SIZING): $(TABLES) $(PELGROM) $(SOURCES) $(DESIGNS) blocks/adaptive_ota/spec.yaml
+# both pair polarities sized and drawn, their dc rows and loop simulated on the schematic; the report,
+# the chosen design, both drawn designs and the sizing page go to build/adaptive_ota
+$(SIZING): $(TABLES) $(PELGROM) $(SOURCES) $(DESIGNS) blocks/adaptive_ota/spec.yaml $(BENCHES)
 	mkdir -p $(dir $@)
-	$(PYTHON) -m nameplate_sizer.cli size blocks/adaptive_ota/spec.yaml --out $(BUILD)/adaptive_ota
+	$(PYTHON) -m nameplate_sizer.cli size blocks/adaptive_ota/spec.yaml --out $(BUILD)/adaptive_ota --simulate
 
 # the committed copies of the chosen design and the sizing page; a flow test holds them to the build
 sized: $(SIZING)
@@ -102,7 +104,8 @@ test: $(DEPS) $(TABLES) $(PELGROM) $(PREDICTIONS) $(SIZING)
 signoff: gds $(NETLIST)
 	$(SIGNOFF) run signoff/adaptive_ota.toml
 
-check: test check-layout subtractor-check signoff
+# the DC-sweep check of the subtractor law runs in the flow tests, one case for each temperature
+check: test check-layout signoff
 
 clean:
 	rm -rf $(BUILD)

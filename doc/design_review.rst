@@ -19,7 +19,7 @@ The first table holds the findings of the design review of the first plan (1 to 
      - The common-mode correction is steered into the two NMOS feed diodes only.
      - cm_phase_margin row at all 15 corner points, and the startup bench from outputs at 0 V and at vdd.
      - * built (the correction goes into the feed diodes only)
-       * has run (cm_phase_margin on the schematic at 15 points, 54.6 deg at worst; the startup bench from outputs at 0 V and at vdd)
+       * has run (cm_phase_margin on the schematic at 15 points, 57.8 deg at worst; the startup bench from outputs at 0 V and at vdd)
    * - 2
      - The plan predicted the UGF with the single-ended B gm1 / (2 pi CL), while the differential gain is 2 B gm1 / (s CL). The ugf gate would fail everywhere (1.4 MHz predicted against the 2.9 MHz that the bench would read for gm1 = 9 uS), and the phase margin was placed at half the real crossover.
      - serious
@@ -32,7 +32,7 @@ The first table holds the findings of the design review of the first plan (1 to 
      - serious
      - The budget is set at 85 C, the low resistor corner and the worst sample (Ip about 0.4 uA at 27 C). The sizer models the temperature law of the core, and the resistor corners run as crossings.
      - idd and idd_mc rows at 15 points, and the crossing run with the resistor and capacitor corners.
-     - * exists and has run (idd and idd_mc on the schematic at 15 points, 40 samples)
+     - * exists and has run (idd and idd_mc on the schematic at 15 points, 40 samples; idd_mc misses with 3.37 uA at fs, 85 C, listed)
        * not built yet (extracted netlist, crossing run)
    * - 4
      - The dc bench solves for one operating point, and Newton can land on the zero-current state of the self-biased core. The supply current then reads a few nA and passes the idd row, which has only a maximum, at all 600 points.
@@ -45,7 +45,7 @@ The first table holds the findings of the design review of the first plan (1 to 
      - serious
      - The sizer predicts idd on the tail of the sample distribution from the Pelgrom fit. A dead-zone current Idz is allowed and is carried through the derivation.
      - idd_mc row, and the idd prediction gated within 20 %.
-     - * exists and has run (idd_mc on the schematic at 15 points and 40 samples)
+     - * exists, fails, listed (idd_mc on the schematic at 15 points and 40 samples: 3.37 uA at fs, 85 C)
        * not built yet (idd gate)
    * - 6
      - The pole of the subtractor law, n UT ln 3, is 31 mV at -40 C and falls inside the planned 30 mV sweep window. Near it the derived current is about 20 Ip and changes sign for a 4 % error in n.
@@ -65,7 +65,7 @@ The first table holds the findings of the design review of the first plan (1 to 
      - serious
      - Large-signal slew at ss and sf at -40 C is a sizer constraint, solved together with offset and phase margin. It is met with a larger load W/L or with B = 2, and the extra current is charged to the budget.
      - slew_rise and slew_fall rows at 15 points, and the slew prediction gated within 20 %.
-     - * exists, fails, listed (both slew rows miss on the schematic at every point, 0.80 V/us at sf, -40 C)
+     - * exists, fails, listed (both slew rows miss on the schematic at every point, 0.27 V/us at sf, -40 C)
        * not built yet (gate)
    * - 9
      - The LVT PMOS mismatch in the kit is 10.89 mV um, twice that of the LVT NMOS. A PMOS unit small enough for 60 deg at the differential crossover (about 2.7 um2) leaves about 6 mV of offset sigma, and the 34 um2 needed for 1.5 mV puts the mirror pole near 0.8 MHz.
@@ -73,7 +73,7 @@ The first table holds the findings of the design review of the first plan (1 to 
      - The NMOS mirrors may use the standard-threshold nfet_01v8 (3.36 mV um). The PMOS loads stay LVT, because the standard-threshold PMOS needs 1.0 to 1.25 V of source-gate voltage at 0.2 uA, and they are pushed towards strong inversion within the headroom. Copies come off the load nodes where possible, and the sizer must show a feasible worst-corner point before layout.
      - Feasibility report of the sizer, and the offset_sigma and phase_margin rows. The factor of two itself is held by ``tests/flow/test_second_sources.py::test_pmos_matches_twice_as_badly_as_nmos`` on our own mismatch fit.
      - * exists and has run (the fit's factor of two, the feasibility report of ``make size``, the offset_sigma row on the schematic)
-       * exists, fails, listed (phase_margin misses on the schematic at every point, 51.98 deg at fs, 27 C)
+       * exists, fails, listed (phase_margin misses on the schematic at every point, 51.8 deg at fs, -40 C)
    * - 10
      - Faults run side by side with max(1, cores / faults) cores each. At the plan's 3.5 s a run, the two mismatch faults and the gates' own 600 mismatch runs brought CI to about 45 minutes on 8 cores and 109 on 2, against a limit of 60. The 3.5 s turned out to be the cost of loading the kit through ``.lib``, and including the section files costs 0.23 s of CPU a run.
      - serious in the plan as written
@@ -110,14 +110,14 @@ The first table holds the findings of the design review of the first plan (1 to 
      - minor
      - The budget table was rewritten at 85 C and the low resistor corner. No test is needed beyond the idd rows.
      - idd and idd_mc rows.
-     - exists and has run (idd and idd_mc on the schematic)
+     - exists and has run (idd and idd_mc on the schematic; idd_mc misses, listed)
    * - S1
      - With outp wired to inn and outn to inp and everything starting at 0 V, the pair is off, the PMOS output mirrors source nothing, and the common-mode loop can only lower the sinks. Only leakage charges the 1 pF loads, far too slowly for 100 us, and unity feedback built from ideal sources around 0.6 V hides this.
      - serious
      - A small constant PMOS current from the bias core flows into each output and is absorbed by the common-mode loop in normal operation. The startup bench closes unity feedback with direct wires.
      - Startup bench from outputs at 0 V, with direct wires.
      - * built (the core's constant currents into both outputs, design review B16)
-       * has run (startup bench at 15 points, 39.4 us at worst)
+       * has run (startup bench at 15 points, 48.6 us at worst)
    * - S2
      - The cm_phase_margin row asks for the common-mode loop that closes inside the cell (outputs, sense devices, NMOS feed diodes, sinks). A probe with common-mode injection in the external output-to-input wires measures the path through the input common mode, the tail and both loads instead, which cancels at each output and has no crossover.
      - serious
@@ -130,7 +130,7 @@ The first table holds the findings of the design review of the first plan (1 to 
      - The common-mode sensing must work over the full 0.6 V differential output.
      - Slew bench holding each level for 100 us, with the run void if the output common mode leaves vcm by more than 20 mV.
      - * built (the follower sense, design review B14)
-       * has run (slew bench at 15 points: the common mode stays within 8.4 mV of vcm over the held levels)
+       * has run (slew bench at 15 points: the common mode stays within 6.1 mV of vcm over the held levels)
    * - S4
      - An operating point returns one solution, so idd_floor can see the running state while a zero-current state also exists. A capacitor-coupled start-up that fires on a 10 us ramp can stay off on a 10 ms ramp or after a short supply dip.
      - serious
@@ -142,7 +142,7 @@ The first table holds the findings of the design review of the first plan (1 to 
      - serious
      - After each slew edge, idd must return within 10 % of its operating-point value and the differential output within 5 mV of its final value, or the run is void. A startup case begins with the outputs at opposite rails.
      - Slew bench with the idd-return and settling void, and the startup case from opposite rails.
-     - has run (slew bench at 15 points: idd within 0.25 % and the differential output within 0.1 uV over the held levels; startup from opposite rails)
+     - has run (slew bench at 15 points: idd within 6 % and the differential output within 0.1 uV over the held levels; startup from opposite rails)
 
 Review of the polarity change
 -----------------------------
@@ -171,7 +171,7 @@ The plan was changed so that the sizer predicts an NMOS-pair and a PMOS-pair ver
      - serious
      - The UGF is predicted at every corner point with each polarity's own pair gm/ID and the core's temperature law.
      - ``nameplate-sizer predict`` (ugf row of both starting designs). The ugf row at 15 points and the ugf gate.
-     - * has run (prediction; the ugf row on the schematic at 15 points, 1.175 MHz at sf, -40 C)
+     - * has run (prediction; the ugf row on the schematic at 15 points, 1.038 MHz at sf, -40 C)
        * not built yet (gate)
    * - P3
      - With a PMOS pair the tail bounds vcm from above at sf, -40 C and the pair's drain bounds it from below at fs, 85 C. With 2/4 um LVT NMOS loads the window closes, and with nfet_01v8 loads there is none.
@@ -192,7 +192,7 @@ The plan was changed so that the sizer predicts an NMOS-pair and a PMOS-pair ver
      - serious
      - The slew prediction holds the tail, the adaptive mirrors, the subtractor copies and the output devices in saturation and lets the conducting pair device run in triode.
      - ``nameplate-sizer predict`` (slew rows and the limiting device at each point). The slew prediction against the slew bench at the slow corners at -40 C, and the slew gate.
-     - * has run (prediction; against the slew bench it is 3.2 to 10 times high at every point, listed under gates)
+     - * has run (prediction; against the slew bench it is 12 to 54 times high at every point, listed under gates)
        * not built yet (gate)
 
 The same reading found no fault in the 2.32 uA budget sum, start-up with the constant current from either rail, the PMOS pair's n-well tied to its source, or the common-mode loop broken at cmsp and cmsn.
@@ -327,19 +327,19 @@ These cases came up while the tables and the mismatch fit were built, each shown
      - serious
      - Native followers (nfet_03v3_nvt, whose threshold is near zero) copy cmsp, cmsn and vcm, two xhrpoly resistors average the first two, and one LVT pair compares the average with the vcm follower. A copy r of the reference side is subtracted at the cm diode so that the pair stays balanced while the cm copies carry what the loop needs. The followers draw Ip / 3 beside the sense tail of Ip / 4.
      - Operating points of the schematic with the outputs held 0.6 V apart: the output common mode moves by 2 mV at most over nine corner points, and the supply current by under 0.2 %. The slew bench (S3, P4) at 15 points.
-     - has run (operating points; slew bench, with the common mode within 8.4 mV of vcm over the held levels)
+     - has run (operating points; slew bench, with the common mode within 6.1 mV of vcm over the held levels)
    * - B15
      - A beta-multiplier core whose diode also fed the tail bank carried about 1.3 pF on that node. It started in about 150 us at tt, 27 C from a two-diode start-up stack and not at all within 200 us at ss, -40 C, where the stack stopped conducting at a few pA. A start-up stack between the core's gates leaks when the core runs at ff, 85 C, where the gap between the two gates reaches 0.40 V.
      - serious
      - The core has small devices of its own and feeds the tail's reference diode through a copy of its PMOS mirror. Its start-up is a kicker from vdd into the core's diode, turned off by a copy of the core's current charging a MOS capacitor, so nothing flows once the core runs and the zero-current state has no solution.
      - Transients from outputs at 0 V, at vdd and at opposite rails with the 10 us ramp: settled in 19 to 37 us at tt 27, ss -40, sf -40 and ff 85 C. The startup bench (S1, S4, S5) at 15 points.
-     - has run (transients; startup bench, 39.4 us at worst)
+     - has run (transients; startup bench, 48.6 us at worst)
    * - B16
      - From outputs at 0 V the constant currents alone charge each output, whose load is 1 pF plus about 2.8 pF of pair gate, because the pair is off until the outputs near vcm. At 10 nA that takes about 150 us.
      - serious
      - The startup row is predicted as that charging time, and the constant current into each output is a parameter of the search (whole fingers of the core's PMOS mirror, 44 nA at tt, 27 C as drawn).
      - ``nameplate-sizer predict`` and ``make size`` (28.7 us at ss, -40 C, against 34 us settled in the transient above). The startup bench.
-     - has run (prediction; startup bench, 39.4 us at sf, -40 C against 28.6 us predicted there)
+     - has run (prediction; startup bench, 48.6 us at sf, -40 C against 47.4 us predicted there)
    * - B17
      - With a 1/1 um sense pair the follower sets its gates at vcm less the native's VGS, about 0.47 V at fs, -40 C, where the pair's VGS leaves its tail 21 mV. The tail then carries half its current and the output common mode sits 37 mV above vcm.
      - serious
@@ -356,5 +356,5 @@ These cases came up while the tables and the mismatch fit were built, each shown
      - On the 10 ms ramp from outputs at opposite rails, the startup bench at tt, 85 C timed the settling at 500 us, the rest of the ramp. Under the trapezoidal rule the current of every capacitance on the ramping supply rang from one time point to the next, and idd read 1.0 and 2.8 uA in turn about its true 1.9 uA, so it never stayed within 10 % of the operating point while the supply moved.
      - serious
      - The slew and startup benches integrate with Gear's method.
-     - ``signoff sim signoff/adaptive_ota.toml startup --schematic --corner tt``: every case settles in 5 to 30 us at tt.
+     - ``signoff sim signoff/adaptive_ota.toml startup --schematic --corner tt`` on the first sizing: every case settled in 5 to 30 us at tt.
      - exists and has run

@@ -22,7 +22,8 @@ DEFAULTS = {
     "si_iq": 1.5e-6, "si_idd_step": 0.0, "si_idd_from": 0.0, "si_idd_to": 0.0, "si_iadapt": 0.0,
 }
 VDD = 1.2
-VCM = 0.55
+# the benches' own vcm, which follows the sized design
+VCM = float(re.search(r"^\.param vcm = ([0-9.]+)$", (BENCHES / "dc.spice").read_text(), re.M).group(1))
 CLOAD = 1e-12
 
 

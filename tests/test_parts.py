@@ -36,10 +36,34 @@ def test_a_reference_ratio_outside_zero_to_one_is_refused(value):
         parts._best_ratio(value)
 
 
-def test_the_pmos_pair_has_no_drawn_parts():
+def test_an_unknown_polarity_has_no_drawn_parts():
     mapping = yaml.safe_load((ROOT / "blocks/adaptive_ota/sized.yaml").read_text())["design"]
-    with pytest.raises(parts.PartsError, match="NMOS-pair"):
-        parts.draw({**mapping, "polarity": "pmos_pair"}, 0.3)
+    with pytest.raises(parts.PartsError, match="cmos_pair"):
+        parts.draw({**mapping, "polarity": "cmos_pair"}, 0.3)
+
+
+def test_pmos_pair_fractions_by_hand():
+    # 27 tail fingers: the core branch is 4 / 27 Ip and each finger of the core's NMOS diode, of
+    # which the branch has two, carries 2 / 27 Ip; a follower of 2 fingers (Ip / 8 over 2 / 27,
+    # 1.69, rounded) and the sources in the same fingers
+    share = parts.fractions(27, 0.4, 0.03, "pmos_pair")
+    unit = 2 / 27
+    assert share["core_per_ip"] == pytest.approx((2 * 4 + 2) / 27)
+    assert int(share["follower_fingers"]) == 2
+    assert share["followers_per_ip"] == pytest.approx(3 * 2 * unit)
+    assert int(share["source_fingers"]) == max(1, round(0.03 / (0.4 * unit)))
+    assert share["startup_ua"] == pytest.approx(int(share["source_fingers"]) * 0.4 * unit)
+
+
+def test_the_pmos_pair_draws_its_own_parts():
+    mapping = yaml.safe_load((ROOT / "tests/cases/sized_pmos_pair.yaml").read_text())["design"]
+    drawn = parts.draw(mapping, 0.3)["groups"]
+    assert drawn["core_diode"]["device"] == parts.CORE_UNIT["device"]
+    for name in ("tail_feed", "out_source", "follower_sink"):
+        assert {key: drawn[name][key] for key in ("device", "w", "l")} == parts.CORE_UNIT, name
+    assert drawn["tail_ref"]["device"] == mapping["groups"]["tail"]["device"] == "pfet_01v8_lvt"
+    assert drawn["cm_sense"]["device"] == "pfet_01v8_lvt"
+    assert {drawn[name]["device"] for name in ("cm_diode", "cm_copy", "cm_ref_diode", "cm_ref_copy")} == {"nfet_01v8"}
 
 
 def test_the_drawn_design_carries_every_part():

@@ -162,6 +162,11 @@ def test_the_committed_designs_load():
     (lambda d: d.pop("ip_ua"), "missing ip_ua"),
     (lambda d: d.update(cm={"kind": "magic"}), "cm must be"),
     (lambda d: d["groups"]["load"].update(device="nfet_05v0_nvt"), "nfet_05v0_nvt"),
+    # the core and its start-up are the same circuit with either pair
+    (lambda d: d["groups"].update(core_diode={"device": "pfet_01v8_lvt", "w": 1, "l": 4, "fingers": 2}),
+     "core_diode must be nfet with either pair"),
+    (lambda d: d["groups"].update(startup_kick={"device": "nfet_01v8", "w": 1, "l": 4, "fingers": 1}),
+     "startup_kick must be pfet with either pair"),
 ])
 def test_a_bad_design_is_refused(change, message):
     data = copy.deepcopy(start())

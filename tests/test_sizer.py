@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 import yaml
 
-from nameplate_sizer import design, kit, predict, sizer, spec
+from nameplate_sizer import design, kit, netlist, predict, sizer, spec
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -197,3 +197,56 @@ def test_the_sized_yaml_is_generated_readable_and_a_design(targets, start):
 def test_a_missing_spec_fails_before_any_worker_starts(tmp_path):
     with pytest.raises(spec.SpecError):
         sizer.size("no_such_spec.yaml", root=ROOT, workers=1)
+
+
+# mirror flavours
+
+@pytest.mark.parametrize("judged, chosen", [({"lvt": 0.12, "standard": 0.05}, "lvt"),
+                                            ({"lvt": 0.05, "standard": 0.12}, "standard"),
+                                            ({"lvt": 0.05, "standard": 0.05}, "standard")])
+def test_the_better_flavour_is_picked_in_either_order(judged, chosen):
+    assert sizer.pick_flavour(judged, "standard") == chosen
+
+
+class FakeEvaluator:
+    """Hands the design back as its rows, so that a patched score can read its devices."""
+    points = (("tt", 27),)
+
+    def ask(self, kind, design, population, wanted):
+        return design
+
+
+@pytest.mark.parametrize("lvt_better", [True, False])
+def test_each_two_flavour_unit_is_judged_in_both_and_keeps_the_better(monkeypatch, lvt_better):
+    start = design.load(ROOT / "blocks/adaptive_ota/designs/start_nmos_pair.yaml")
+    # the feed unit gains 0.1 in LVT or loses it; nothing else moves the score
+    def fake_scores(spec, candidate, vcm):
+        lvt = candidate.groups["feed_diode"].device == "nfet_01v8_lvt"
+        return np.array([0.2 + (0.1 if lvt == lvt_better else 0.0)])
+    monkeypatch.setattr(sizer, "scores", fake_scores)
+    vector = np.array([(p.low + p.high) / 2 for p in sizer.PARAMETERS])
+    chosen, score, record = sizer.choose_flavours(start, vector, None, FakeEvaluator())
+    assert set(record) == {"tail", "feed", "sub"}     # the NMOS units of the NMOS pair
+    assert record["feed"]["lvt"] == pytest.approx(0.3 if lvt_better else 0.2)
+    assert record["feed"]["standard"] == pytest.approx(0.2 if lvt_better else 0.3)
+    assert record["feed"]["chosen"] == ("lvt" if lvt_better else "standard")
+    feed = {chosen.groups[name].device for name in ("feed_diode", "out_feed", "sub_feed_copy")}
+    assert feed == {"nfet_01v8_lvt" if lvt_better else "nfet_01v8"}
+    assert score == pytest.approx(0.3)
+
+
+def test_a_flavour_without_tables_and_the_kit_nokit_are_refused():
+    assert sizer.flavour_of("nfet_01v8") == "standard"
+    with pytest.raises(sizer.SizingError, match="no tables of pfet_01v8"):
+        sizer.flavour_of("pfet_01v8")
+    with pytest.raises(kit.KitError, match="nokit"):
+        sizer.flavour_of("nfet_01v8", kit_name="nokit")
+
+
+def test_a_sized_file_naming_a_flavour_the_tables_lack_is_refused(tmp_path):
+    data = yaml.safe_load((ROOT / "blocks/adaptive_ota/sized.yaml").read_text())
+    data["devices"]["load"]["flavour"] = "hvt"
+    path = tmp_path / "sized.yaml"
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    with pytest.raises(netlist.NetlistError, match="hvt flavour of pfet_01v8_lvt"):
+        netlist.load_sized(path)

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 import sympy as sp
 
-from nameplate_sizer import subtractor
+from nameplate_sizer import subtractor, subtractor_doc
 
 ROOT = __import__("pathlib").Path(__file__).resolve().parents[1]
 LN2 = math.log(2)
@@ -278,7 +278,7 @@ def test_garbled_scalar_input_fails(call):
 # document
 
 def test_write_doc(tmp_path):
-    path = subtractor.write_doc(tmp_path / "doc" / "subtractor.md")
+    path = subtractor_doc.write_doc(tmp_path / "doc" / "subtractor.md")
     text = path.read_text()
     first = text.splitlines()[0]
     assert "nameplate-sizer subtractor --doc" in first
@@ -290,7 +290,7 @@ def test_write_doc(tmp_path):
 
 
 def test_committed_doc_is_current():
-    assert (ROOT / "doc" / "subtractor.md").read_text() == subtractor.document()
+    assert (ROOT / "doc" / "subtractor.md").read_text() == subtractor_doc.document()
 
 
 def test_the_written_laws_equal_the_derivation_at_random_points():

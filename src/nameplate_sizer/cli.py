@@ -40,12 +40,12 @@ def cmd_pelgrom(args):
 
 
 def cmd_subtractor(args):
-    from . import subtractor
+    from . import subtractor_doc
 
     if not args.doc:
         print("nameplate-sizer subtractor: nothing to do (give --doc)", file=sys.stderr)
         return 2
-    subtractor.write_doc(args.out)
+    subtractor_doc.write_doc(args.out)
     print(f"wrote {args.out}")
     return 0
 
@@ -81,13 +81,23 @@ def cmd_size(args):
 
     from . import sizer
 
+    from . import confirm
+
     start = time.perf_counter()
-    report, chosen, figures, _ = sizer.size(args.spec, workers=args.workers, tables_root=args.tables,
-                                            pelgrom_root=args.pelgrom)
+    report, chosen, figures, drawn = sizer.size(args.spec, workers=args.workers, tables_root=args.tables,
+                                                pelgrom_root=args.pelgrom)
     took = time.perf_counter() - start
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "sized.yaml").write_text(sizer.sized_yaml(chosen, figures))
+
+    # each polarity's drawn design, rendered with the benches at its vcm; with --simulate its dc
+    # rows and loop are measured on that schematic
+    for polarity, (mapping, polarity_figures) in drawn.items():
+        (out / f"sized_{polarity}.yaml").write_text(sizer.sized_yaml(mapping, polarity_figures))
+        confirm.prepare(mapping, out / polarity)
+        if args.simulate:
+            report[polarity]["simulated"] = confirm.first_look(mapping, polarity_figures, out / polarity)
     (out / "adaptive_ota_sizing.md").write_text(sizer.sizing_doc(report))
     text = sizer.text_report(report)
     (out / "sizing.txt").write_text(text)
@@ -185,6 +195,9 @@ def main(argv=None):
     size.add_argument("--workers", type=int, default=None, help="worker processes (default: every core)")
     size.add_argument("--tables", default="build/tables")
     size.add_argument("--pelgrom", default="build/pelgrom")
+    size.add_argument("--simulate", action="store_true",
+                      help="also run the dc bench at every corner point and the loop bench at three on both "
+                           "drawn designs (signoff sim --schematic)")
     check = steps.add_parser("subtractor-check", help="DC sweeps of the drawn adaptive_ota against the subtractor law")
     check.add_argument("--record", metavar="DIR", default=None, help="also copy the sweep files to DIR (doc/runs)")
     layout_check = steps.add_parser("check-layout", help="common centroid, dummies and closed tap rings, read from GDS")

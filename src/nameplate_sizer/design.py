@@ -10,18 +10,23 @@ import yaml
 from . import kit
 
 POLARITIES = ("nmos_pair", "pmos_pair")
+# the threshold flavour that each device stands for in a sized design
+FLAVOURS = {"nfet_01v8_lvt": "lvt", "pfet_01v8_lvt": "lvt", "nfet_01v8": "standard", "nfet_03v3_nvt": "native"}
 
 # Groups on the pair's side of the rails (X) and on the loads' side (Y). In the NMOS-pair
 # circuit the X devices are NMOS with their rail at vss and the Y devices PMOS at vdd; the
 # PMOS-pair circuit is the mirror image.
 X_GROUPS = ("pair", "tail", "replica", "feed_diode", "out_feed", "sub_feed_copy", "sub_diode",
             "sub_mirror", "sub_far_copy",
-            # bias core, start-up, the bleed's cascode and the common-mode sense
-            "core_diode", "core_mirror", "tail_ref", "startup_cap", "replica_cascode", "cm_tail", "follower_sink")
+            # the tail's reference, the bleed's cascode and the common-mode sense's tail
+            "tail_ref", "replica_cascode", "cm_tail")
 Y_GROUPS = ("load", "out_load", "feed_copy", "sub_copy", "bleed_diode", "bleed", "cm_diode", "cm_copy",
             "sub_turn_diode", "sub_turn",
-            "core_load_diode", "core_load", "tail_feed", "out_source", "startup_sense", "startup_kick",
-            "cm_ref_diode", "cm_ref_copy")
+            "tail_feed", "out_source", "cm_ref_diode", "cm_ref_copy")
+# The bias core and its start-up are the same circuit for either pair, and so are the followers'
+# sinks, which hang on the core's NMOS diode or on an NMOS tail bank.
+N_GROUPS = ("core_diode", "core_mirror", "startup_cap", "follower_sink")
+P_GROUPS = ("core_load_diode", "core_load", "startup_sense", "startup_kick")
 ANY_GROUPS = ("cm_sense",)
 # the averaging followers of the common-mode sense are native devices, whose threshold near zero
 # lets them follow an output anywhere between the rails
@@ -255,7 +260,7 @@ def from_dict(data, name="design"):
         raise DesignError(f"{name}: load_gates = {gates!r} must be one of {', '.join(map(str, OWN_COPY))}")
     values["load_gates"] = gates
     groups = data.get("groups")
-    _keys(f"{name}: groups", groups, X_GROUPS + Y_GROUPS + ANY_GROUPS + NATIVE_GROUPS)
+    _keys(f"{name}: groups", groups, X_GROUPS + Y_GROUPS + N_GROUPS + P_GROUPS + ANY_GROUPS + NATIVE_GROUPS)
     values["groups"] = {key: _group(f"{name}: group {key}", value) for key, value in groups.items()}
     resistors = data.get("resistors") or {}
     _keys(f"{name}: resistors", resistors, RESISTOR_GROUPS)
@@ -374,9 +379,9 @@ def check(design):
             raise DesignError(f"{design.name}: {name} must be of the loads' type, not {group.device}")
         if name in NATIVE_GROUPS and group.device != "nfet_03v3_nvt":
             raise DesignError(f"{design.name}: {name} must be the native nfet_03v3_nvt, not {group.device}")
-    if any(name in groups for name in NATIVE_GROUPS) and x_kind != "n":
-        raise DesignError(f"{design.name}: the follower sense is drawn for the NMOS-pair circuit only; its "
-                          f"sinks would be of the pair's type")
+        for fixed, kind in ((N_GROUPS, "n"), (P_GROUPS, "p")):
+            if name in fixed and group.kind != kind:
+                raise DesignError(f"{design.name}: {name} must be {kind}fet with either pair, not {group.device}")
 
     _ratio(design, "out_load", "load", design.b, "b")
     _ratio(design, "feed_copy", "load", design.f, "f")

@@ -6,7 +6,7 @@ from pathlib import Path
 import yaml
 
 from . import design as designs
-from . import decks
+from . import decks, tables
 
 PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "cmsp", "cmsn")
 TEMPLATE = "adaptive_ota.spice.j2"
@@ -25,6 +25,12 @@ class Instance:
     model: str
     parameters: str
 
+
+# every group and resistor that a drawn block has beyond the searched ones
+DRAWN = ("core_diode", "core_mirror", "core_load_diode", "core_load", "tail_feed", "tail_ref", "startup_sense",
+         "startup_kick", "startup_cap", "out_source", "replica_cascode", "follower", "follower_ref",
+         "follower_sink", "cm_sense", "cm_tail", "cm_diode", "cm_copy", "cm_ref_diode", "cm_ref_copy")
+DRAWN_RESISTORS = ("core_resistor", "cm_resistor")
 
 # Connections in the NMOS-pair frame: "low" is the pair's own rail and "high" the loads'. Each entry
 # is (group, instance suffix, drain, gate, source). Bodies follow the rail of each device's type.
@@ -101,12 +107,37 @@ SECTIONS = (
         ("cm_copy", "2", "fd2", "cmd", "high"),
     )),
 )
+# With a PMOS pair the bias core, its start-up and the follower sense stay as they are, with the
+# core's NMOS diode feeding the PMOS tail bank and sinking the constant currents and the followers'
+# currents; the sense pair turns to LVT PMOS on the PMOS tail bank, with NMOS mirrors below it.
+PMOS_PAIR_PARTS = {
+    ("core_diode", ""): ("nc", "nc", "vss"),
+    ("core_mirror", ""): ("pb", "nc", "rs"),
+    ("core_load_diode", ""): ("pb", "pb", "vdd"),
+    ("core_load", ""): ("nc", "pb", "vdd"),
+    ("tail_feed", ""): ("nb", "nc", "vss"),
+    ("startup_sense", ""): ("sx", "pb", "vdd"),
+    ("startup_kick", ""): ("nc", "sx", "vdd"),
+    ("startup_cap", ""): ("vss", "sx", "vss"),
+    ("out_source", "1"): ("outp", "nc", "vss"),
+    ("out_source", "2"): ("outn", "nc", "vss"),
+    ("follower", "1"): ("vdd", "cmsp", "fp"),
+    ("follower", "2"): ("vdd", "cmsn", "fn"),
+    ("follower_ref", ""): ("vdd", "vcm", "fr"),
+    ("follower_sink", "1"): ("fp", "nc", "vss"),
+    ("follower_sink", "2"): ("fn", "nc", "vss"),
+    ("follower_sink", "3"): ("fr", "nc", "vss"),
+}
+# devices whose body is their own source: the pair's n-well on the tail, and with a PMOS pair the
+# replica's cascode and the sense pair, each in a well of its own
+OWN_WELL = {"pmos_pair": ("pair", "replica_cascode", "cm_sense")}
 RESISTORS = (
-    ("bias core", ("core_resistor", "", "rs", "low")),
+    ("bias core", ("core_resistor", "", "rs", "vss")),
     ("common-mode sense and feedback", ("cm_resistor", "1", "fp", "mid")),
     ("common-mode sense and feedback", ("cm_resistor", "2", "mid", "fn")),
 )
 RESISTOR_MODELS = {"xhrpoly": "sky130_fd_pr__res_xhigh_po"}
+SMALLEST_FINGER = 0.42
 
 
 def _rails(polarity):
@@ -123,6 +154,15 @@ def _diffusion(w, fingers, beyond):
 
 def _length(value):
     return f"{round(value, 3):g}"
+
+
+def _total_width(group):
+    total = group.w * group.fingers
+    # ngspice in hsa mode divides W by nf to just under 0.42 um for some finger counts (4.2 um in
+    # 10 fingers) and then finds no model bin; 0.1 nm more on the whole device keeps it inside
+    if group.fingers > 1 and group.w <= SMALLEST_FINGER:
+        return f"{total + 1e-4:.6g}"
+    return f"{total:.4g}"
 
 
 def instances(design):
@@ -142,17 +182,18 @@ def instances(design):
             if group is None:
                 continue
             used.add(group_name)
+            if design.polarity == "pmos_pair" and (group_name, suffix) in PMOS_PAIR_PARTS:
+                drain, gate, source = PMOS_PAIR_PARTS[(group_name, suffix)]
+            drain, gate, source = node(drain), node(gate), node(source)
             if group.device == "nfet_03v3_nvt":
                 body = "vss"
-            elif group_name == "pair" and design.polarity == "pmos_pair":
-                # the PMOS pair sits in its own n-well, tied to its common source
-                body = "tail"
+            elif group_name in OWN_WELL.get(design.polarity, ()):
+                body = source
             else:
                 body = "vss" if group.kind == "n" else "vdd"
-            parameters = (f"W={group.w * group.fingers:.4g} L={_length(group.l)} nf={group.fingers} "
+            parameters = (f"W={_total_width(group)} L={_length(group.l)} nf={group.fingers} "
                           + _diffusion(group.w, group.fingers, design.diffusion_um))
-            entries.append(Instance(f"XM{group_name}{suffix}", group_name,
-                                    (node(drain), node(gate), node(source), body),
+            entries.append(Instance(f"XM{group_name}{suffix}", group_name, (drain, gate, source, body),
                                     f"sky130_fd_pr__{group.device}", parameters))
         for resistor_title, (name, suffix, first, second) in RESISTORS:
             if resistor_title != title:
@@ -177,9 +218,8 @@ def instances(design):
 
 def check_complete(design):
     """The groups and resistors that a drawn block needs beyond what the search sizes."""
-    from . import parts
-    missing = [name for name in parts.DRAWN if name not in design.groups]
-    missing += [name for name in parts.DRAWN_RESISTORS if name not in (design.resistors or {})]
+    missing = [name for name in DRAWN if name not in design.groups]
+    missing += [name for name in DRAWN_RESISTORS if name not in (design.resistors or {})]
     if missing:
         raise NetlistError(f"{design.name}: the design lacks {', '.join(missing)}; run `make size`, which adds "
                            f"the bias core, start-up and common-mode sense")
@@ -202,6 +242,11 @@ def load_sized(path):
         raise NetlistError(f"{path}: not readable YAML ({error})") from error
     if not isinstance(data, dict) or "design" not in data:
         raise NetlistError(f"{path}: no design section")
+    for name, entry in (data.get("devices") or {}).items():
+        device, flavour = entry.get("device"), entry.get("flavour")
+        if device not in tables.DEVICES or designs.FLAVOURS.get(device) != flavour:
+            raise NetlistError(f"{path}: group {name} names the {flavour} flavour of {device}, which the tables "
+                               f"do not hold")
     return designs.from_dict(data["design"], name=path.stem)
 
 

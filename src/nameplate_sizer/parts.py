@@ -14,13 +14,9 @@ import numpy as np
 
 from . import decks, kit, netlist
 from . import design as designs
+from .netlist import DRAWN, DRAWN_RESISTORS
 
-# every group and resistor that a drawn block has beyond the searched ones
-DRAWN = ("core_diode", "core_mirror", "core_load_diode", "core_load", "tail_feed", "tail_ref", "startup_sense",
-         "startup_kick", "startup_cap", "out_source", "replica_cascode", "follower", "follower_ref",
-         "follower_sink", "cm_sense", "cm_tail", "cm_diode", "cm_copy", "cm_ref_diode", "cm_ref_copy")
-DRAWN_RESISTORS = ("core_resistor", "cm_resistor")
-POLARITIES = ("nmos_pair",)
+POLARITIES = ("nmos_pair", "pmos_pair")
 
 # Bias core: a beta multiplier whose diode and mirror (K times its width) are standard-threshold
 # NMOS, with an LVT PMOS mirror on top. A copy of the PMOS mirror feeds the tail's reference diode,
@@ -37,10 +33,14 @@ TAIL_REF_FINGERS = 2
 STARTUP_KICK = {"device": "pfet_01v8_lvt", "w": 0.42, "l": 4.0, "fingers": 1}
 STARTUP_CAP = {"device": "nfet_01v8", "w": 2.0, "l": 2.0, "fingers": 2}
 # Common-mode sense: three native followers (cmsp, cmsn, vcm), two resistors that average the first
-# two, and one LVT pair comparing that average with the vcm follower
+# two, and one LVT pair comparing that average with the vcm follower. With a PMOS pair the sense pair
+# is LVT PMOS on the PMOS tail bank, its mirrors are NMOS, and the followers' sinks and the constant
+# currents into the outputs are copies of the core's NMOS diode, because the tail bank is PMOS there.
 FOLLOWER = {"device": "nfet_03v3_nvt", "w": 1.0, "l": 0.9, "fingers": 6}
-CM_SENSE = {"device": "nfet_01v8_lvt", "w": 4.0, "l": 1.0, "fingers": 4}
-CM_MIRROR_UNIT = {"device": "pfet_01v8_lvt", "w": 1.0, "l": 2.0}
+CM_SENSE = {"nmos_pair": {"device": "nfet_01v8_lvt", "w": 4.0, "l": 1.0, "fingers": 4},
+            "pmos_pair": {"device": "pfet_01v8_lvt", "w": 4.0, "l": 1.0, "fingers": 4}}
+CM_MIRROR_UNIT = {"nmos_pair": {"device": "pfet_01v8_lvt", "w": 1.0, "l": 2.0},
+                  "pmos_pair": {"device": "nfet_01v8", "w": 1.0, "l": 2.0}}
 CM_REF_MOST = 8            # fingers of the reference diode at most, which sets how finely r is chosen
 CM_COPY_MOST = 6
 RESISTOR = {"kind": "xhrpoly", "w": 0.35}
@@ -55,25 +55,60 @@ class PartsError(ValueError):
     pass
 
 
-def fractions(tail_n, ip_ua, startup_ua):
+def fractions(tail_n, ip_ua, startup_ua, polarity="nmos_pair"):
     """Currents of the drawn parts as fractions of Ip, for arrays of candidates: the core's
     branches with the tail's reference, the common-mode sense tail and its followers, the
     start-up source fingers and the start-up current that they give (uA)."""
     tail_n = np.asarray(tail_n, dtype=float)
     reference = TAIL_REF_FINGERS / tail_n
     core_branch = reference * CORE_LOAD_FINGERS / TAIL_FEED_FINGERS
-    unit = core_branch / CORE_LOAD_FINGERS
-    sources = np.maximum(1, np.rint(np.asarray(startup_ua) / (unit * np.asarray(ip_ua))))
     cm_tail = np.maximum(1, np.rint(tail_n / 4))
-    followers = np.maximum(1, np.rint(tail_n / 8))
+    if polarity == "nmos_pair":
+        # sources are fingers of the core's PMOS mirror, followers' sinks fingers of the tail bank
+        unit = core_branch / CORE_LOAD_FINGERS
+        followers = np.maximum(1, np.rint(tail_n / 8))
+        follower_unit = 1 / tail_n
+    else:
+        # both are fingers of the core's NMOS diode, aimed at the same Ip / 8 for each follower
+        unit = core_branch / CORE_FINGERS
+        followers = np.maximum(1, np.rint(1 / 8 / unit))
+        follower_unit = unit
+    sources = np.maximum(1, np.rint(np.asarray(startup_ua) / (unit * np.asarray(ip_ua))))
     return {"core_per_ip": 2 * core_branch + reference, "tail_per_ip": cm_tail / tail_n,
-            "followers_per_ip": 3 * followers / tail_n, "source_fingers": sources.astype(int),
+            "followers_per_ip": 3 * followers * follower_unit, "source_fingers": sources.astype(int),
             "startup_ua": sources * unit * np.asarray(ip_ua), "cm_tail_fingers": cm_tail.astype(int),
             "follower_fingers": followers.astype(int)}
 
 
 def _unit(spec, fingers):
     return {**spec, "fingers": int(fingers)}
+
+
+def cold_ip(ip_ua, kit_name="sky130A"):
+    """Ip at -40 C under the kit's xhrpoly law, UT over R, for the averaging resistors in the search,
+    where the corner figures are not known yet."""
+    resistor = kit.resistor(RESISTOR["kind"], kit=kit_name)
+    return np.asarray(ip_ua) * (233.15 / 300.15) * resistor.ohms_factor(27) / resistor.ohms_factor(-40)
+
+
+def sense_groups(polarity, tail_n, ip_ua, startup_ua, size):
+    """The common-mode sense as `draw` adds it, for a batch of `size` candidates in the search:
+    its groups (before the reference ratio is calibrated) and the averaging resistor of each
+    candidate (kind, w, l um, ohm)."""
+    share = fractions(tail_n, ip_ua, startup_ua, polarity)
+    full = lambda value: np.full(size, float(value))
+    units = {"follower": (FOLLOWER, FOLLOWER["fingers"]), "follower_ref": (FOLLOWER, FOLLOWER["fingers"]),
+             "cm_sense": (CM_SENSE[polarity], CM_SENSE[polarity]["fingers"])}
+    mirror = CM_MIRROR_UNIT[polarity]
+    for name, fingers in (("cm_diode", 1), ("cm_copy", 1), ("cm_ref_diode", 2), ("cm_ref_copy", 1)):
+        units[name] = (mirror, fingers)
+    groups = {name: (unit["device"], full(unit["w"]), full(unit["l"]), np.full(size, fingers))
+              for name, (unit, fingers) in units.items()}
+    follower_ua = cold_ip(ip_ua) * share["followers_per_ip"] / 3
+    ohm = FOLLOWER_HEADROOM * SWING / (follower_ua * 1e-6)
+    sheet = kit.resistor(RESISTOR["kind"]).sheet_ohm
+    length = ohm * RESISTOR["w"] / sheet
+    return groups, (RESISTOR["kind"], full(RESISTOR["w"]), length, ohm)
 
 
 def _best_ratio(value):
@@ -88,38 +123,44 @@ def _best_ratio(value):
 def draw(mapping, ip_min_ua):
     """The chosen design mapping with every drawn part added, before calibration. ip_min_ua is the
     least Ip over the corner points, which sets the averaging resistors."""
-    if mapping["polarity"] not in POLARITIES:
-        raise PartsError("the bias core and common-mode sense are drawn for the NMOS-pair circuit only")
+    polarity = mapping["polarity"]
+    if polarity not in POLARITIES:
+        raise PartsError(f"no drawn parts for the polarity {polarity!r}")
     groups = mapping["groups"]
     tail = groups["tail"]
     pair = groups["pair"]
     tail_n = tail["fingers"]
-    share = fractions(tail_n, mapping["ip_ua"], mapping["startup_ua"])
+    share = fractions(tail_n, mapping["ip_ua"], mapping["startup_ua"], polarity)
     tail_unit = {"device": tail["device"], "w": tail["w"], "l": tail["l"]}
     replica_fingers = max(1, round(pair["fingers"] * mapping["beta"]))
+    # the NMOS pair's tail bank and sources hang on the core's PMOS mirror, the PMOS pair's on its NMOS diode
+    core_copy = CORE_LOAD_UNIT if polarity == "nmos_pair" else CORE_UNIT
+    feed_fingers = TAIL_FEED_FINGERS if polarity == "nmos_pair" else TAIL_FEED_FINGERS * CORE_FINGERS // CORE_LOAD_FINGERS
+    follower_sink = tail_unit if polarity == "nmos_pair" else CORE_UNIT
+    mirror = CM_MIRROR_UNIT[polarity]
     added = {
         "core_diode": _unit(CORE_UNIT, CORE_FINGERS),
         "core_mirror": _unit(CORE_UNIT, CORE_K * CORE_FINGERS),
         "core_load_diode": _unit(CORE_LOAD_UNIT, CORE_LOAD_FINGERS),
         "core_load": _unit(CORE_LOAD_UNIT, CORE_LOAD_FINGERS),
-        "tail_feed": _unit(CORE_LOAD_UNIT, TAIL_FEED_FINGERS),
+        "tail_feed": _unit(core_copy, feed_fingers),
         "tail_ref": _unit(tail_unit, TAIL_REF_FINGERS),
         "startup_sense": _unit(CORE_LOAD_UNIT, 1),
         "startup_kick": dict(STARTUP_KICK),
         "startup_cap": dict(STARTUP_CAP),
-        "out_source": _unit(CORE_LOAD_UNIT, int(share["source_fingers"])),
-        # the replica's drain sits a pair VGS below vcm, as the tail node does, when this device
+        "out_source": _unit(core_copy, int(share["source_fingers"])),
+        # the replica's drain sits a pair VGS from vcm, as the tail node does, when this device
         # runs at the pair's current density
         "replica_cascode": {"device": pair["device"], "w": pair["w"], "l": pair["l"], "fingers": replica_fingers},
         "follower": dict(FOLLOWER),
         "follower_ref": dict(FOLLOWER),
-        "follower_sink": _unit(tail_unit, int(share["follower_fingers"])),
-        "cm_sense": dict(CM_SENSE),
+        "follower_sink": _unit(follower_sink, int(share["follower_fingers"])),
+        "cm_sense": dict(CM_SENSE[polarity]),
         "cm_tail": _unit(tail_unit, int(share["cm_tail_fingers"])),
-        "cm_diode": _unit(CM_MIRROR_UNIT, 1),
-        "cm_copy": _unit(CM_MIRROR_UNIT, 1),
-        "cm_ref_diode": _unit(CM_MIRROR_UNIT, 2),
-        "cm_ref_copy": _unit(CM_MIRROR_UNIT, 1),
+        "cm_diode": _unit(mirror, 1),
+        "cm_copy": _unit(mirror, 1),
+        "cm_ref_diode": _unit(mirror, 2),
+        "cm_ref_copy": _unit(mirror, 1),
     }
     result = dict(mapping)
     result["groups"] = {**groups, **added}
@@ -128,7 +169,7 @@ def draw(mapping, ip_min_ua):
                       "device": _unit(CORE_UNIT, CORE_FINGERS)}
     result["cm"] = {"kind": "sense", "tail_per_ip": round(float(share["tail_per_ip"]), 6),
                     "followers_per_ip": round(float(share["followers_per_ip"]), 6)}
-    follower_ua = ip_min_ua * share["follower_fingers"] / tail_n
+    follower_ua = ip_min_ua * share["followers_per_ip"] / 3
     average_ohm = float(FOLLOWER_HEADROOM * SWING / (follower_ua * 1e-6))
     result["resistors"] = {"core_resistor": {**RESISTOR, "l": 100.0},
                            "cm_resistor": {**RESISTOR, "l": 100.0}}
@@ -152,9 +193,9 @@ Vra rb 0 0.1
 Vla lb 0 0.1
 .control
 op
-let tail = @m.xdut.xmtail.msky130_fd_pr__{tail}[id]
-let side_m = @m.xdut.xmcm_sense1.msky130_fd_pr__{sense}[id]
-let side_r = @m.xdut.xmcm_sense2.msky130_fd_pr__{sense}[id]
+let tail = abs(@m.xdut.xmtail.msky130_fd_pr__{tail}[id])
+let side_m = abs(@m.xdut.xmcm_sense1.msky130_fd_pr__{sense}[id])
+let side_r = abs(@m.xdut.xmcm_sense2.msky130_fd_pr__{sense}[id])
 let short_ohm = 0.1 / abs(i(vshort))
 let long_ohm = 0.1 / abs(i(vlong))
 print tail side_m side_r short_ohm long_ohm

@@ -28,7 +28,7 @@ from scipy.optimize import differential_evolution
 
 from . import design as designs
 from . import kit, parts, predict, tables
-from .design import Core, Group, SenseCm
+from .design import FLAVOURS, Core, Group, Resistor, SenseCm
 
 SEED = 20261223
 GRID_UM = 0.005
@@ -114,7 +114,7 @@ def _snap(length):
     return np.round(np.asarray(length) / GRID_UM) * GRID_UM
 
 
-def values(population):
+def values(population, polarity="nmos_pair"):
     """Every number of each candidate from its parameter vector; arrays with one entry per row."""
     population = np.atleast_2d(np.asarray(population, dtype=float))
     raw = {p.name: (np.exp(population[:, i]) if p.kind == "log" else population[:, i])
@@ -133,7 +133,7 @@ def values(population):
         "ip_ua": np.round(raw["ip_ua"], 4), "vcm": np.round(raw["vcm"], 3), "load_gates": whole["load_gates"],
         "beta": 2 * replica_n / tail_n, "b": out_n / load_n, "f": copy_n / load_n, "k": sub_n / load_n,
     }
-    share = parts.fractions(tail_n, numbers["ip_ua"], raw["startup_ua"])
+    share = parts.fractions(tail_n, numbers["ip_ua"], raw["startup_ua"], polarity)
     numbers.update({key: share[key] for key in ("core_per_ip", "tail_per_ip", "followers_per_ip", "startup_ua")})
     width = lambda name: np.asarray(WIDTHS)[np.clip(whole[name], 0, len(WIDTHS) - 1)]
     unit = {"pair": (width("pair_w"), _snap(raw["pair_l"])), "load": (width("load_w"), _snap(raw["load_l"])),
@@ -172,7 +172,7 @@ def candidates(start, population, name="population"):
     candidates with a size outside the model bins; those are given the start design's sizes so
     that the batch can be predicted, and the mask marks them bad. The batch holds the groups of
     both ways of taking the subtractors' own copy, and each candidate's load_gates picks one."""
-    numbers, groups = values(population)
+    numbers, groups = values(population, start.polarity)
     size = numbers["ip_ua"].size
     full = lambda value: np.full(size, float(value))
     batch_groups = {}
@@ -189,28 +189,32 @@ def candidates(start, population, name="population"):
         else:
             batch_groups[group_name] = Group(group.device, full(group.w), full(group.l), np.full(size, group.fingers),
                                              group.separate)
+    # the common-mode sense as it will be drawn: native followers, the averaging resistors and the sense pair
+    sense, (kind, w, l, ohm) = parts.sense_groups(start.polarity, groups["tail"][2], numbers["ip_ua"],
+                                                  numbers["startup_ua"], size)
+    for group_name, (device, group_w, group_l, count) in sense.items():
+        batch_groups[group_name] = Group(device, group_w, group_l, count)
+    resistors = {**(start.resistors or {}), "cm_resistor": Resistor(kind, w, l, ohm)}
     core = Core((("xhrpoly", full(1.0)),), _core_device(start), numbers["core_per_ip"].astype(float))
     cm = SenseCm(numbers["tail_per_ip"].astype(float), numbers["followers_per_ip"].astype(float))
     batch = replace(start, name=name, ip_ua=numbers["ip_ua"], vcm=numbers["vcm"], beta=numbers["beta"],
                     b=numbers["b"], f=numbers["f"], k=numbers["k"], a=full(2.0), vdd=full(start.vdd),
                     load_pf=full(start.load_pf), idz_ua=full(0.0), startup_ua=numbers["startup_ua"].astype(float),
                     diffusion_um=full(start.diffusion_um), groups=batch_groups, core=core, cm=cm,
-                    load_gates=numbers["load_gates"].astype(float))
+                    load_gates=numbers["load_gates"].astype(float), resistors=resistors)
     return batch, invalid
 
 
 def _core_device(start):
-    """The device whose slope factor enters the core's law: the drawn core's diode for the NMOS
-    pair, whose core `parts` draws, and the starting design's for the PMOS pair."""
-    if start.polarity == "nmos_pair":
-        unit = parts.CORE_UNIT
-        return Group(unit["device"], unit["w"], unit["l"], parts.CORE_FINGERS)
-    return start.core.device
+    """The device whose slope factor enters the core's law: the drawn core's diode, which is the
+    same for either pair."""
+    unit = parts.CORE_UNIT
+    return Group(unit["device"], unit["w"], unit["l"], parts.CORE_FINGERS)
 
 
 def to_dict(start, vector, name):
     """One candidate as a design mapping that design.from_dict reads and checks."""
-    numbers, groups = values(vector)
+    numbers, groups = values(vector, start.polarity)
     pick = lambda value: value[0].item()
     result = {"name": name, "polarity": start.polarity, "vdd": start.vdd, "vcm": pick(numbers["vcm"]),
               "load_pf": start.load_pf, "ip_ua": pick(numbers["ip_ua"]), "beta": pick(numbers["beta"]),
@@ -233,6 +237,13 @@ def to_dict(start, vector, name):
         else:
             entry = {"device": group.device, "w": group.w, "l": group.l, "fingers": group.fingers}
         result["groups"][group_name] = entry
+    # the common-mode sense as the search judged it; `parts.draw` replaces it with the drawn one
+    sense, (kind, w, l, ohm) = parts.sense_groups(start.polarity, groups["tail"][2], numbers["ip_ua"],
+                                                  numbers["startup_ua"], 1)
+    for group_name, (device, group_w, group_l, count) in sense.items():
+        result["groups"][group_name] = {"device": device, "w": pick(group_w), "l": pick(group_l),
+                                        "fingers": int(count[0])}
+    result["resistors"] = {"cm_resistor": {"kind": kind, "w": pick(w), "l": round(pick(l), 3), "ohm": round(pick(ohm), 1)}}
     return result
 
 
@@ -447,6 +458,61 @@ def size_polarity(start, spec, evaluator, seed=SEED, generations=GENERATIONS, ro
     return {"vector": leaders[best], "score": float(full[best]), "rounds": history}
 
 
+# Mirror flavours: each searched unit whose device the tables hold in two flavours is judged in
+# both at the sizing that the search found, and keeps the one with the larger score
+
+UNITS = {"tail": ("tail", "replica"),
+         "load": ("load", "out_load", "feed_copy", "sub_copy", "sub_turn_diode", "sub_turn"),
+         "feed": ("feed_diode", "out_feed", "sub_feed_copy", "sub_far_copy"),
+         "bleed": ("bleed_diode", "bleed"),
+         "sub": ("sub_diode", "sub_mirror")}
+OTHER_FLAVOUR = {"nfet_01v8": "nfet_01v8_lvt", "nfet_01v8_lvt": "nfet_01v8"}
+
+
+def flavour_of(device, kit_name="sky130A", tables=tables.DEVICES):
+    """The flavour that a device stands for, refused where the tables do not hold the device."""
+    kit.kit_dir(kit_name)
+    if device not in tables or device not in FLAVOURS:
+        raise SizingError(f"no tables of {device}: the tables hold {', '.join(tables)}")
+    return FLAVOURS[device]
+
+
+def pick_flavour(judged, current):
+    """The flavour with the larger score of {flavour: score}; the current one keeps a tie."""
+    best = max(judged.values())
+    return current if judged[current] >= best else max(judged, key=judged.get)
+
+
+def with_device(start, names, device):
+    groups = {name: (replace(group, device=device) if name in names else group) for name, group in start.groups.items()}
+    return replace(start, groups=groups)
+
+
+def choose_flavours(start, vector, spec, evaluator):
+    """The start design with each two-flavour unit in its better flavour at this sizing, the score
+    and, for each such unit, both flavours' scores and the one chosen."""
+
+    def score(design):
+        rows = evaluator.ask("rows", design, vector[None, :], evaluator.points)
+        return float(scores(spec, rows, values(vector[None, :], design.polarity)[0]["vcm"])[0])
+
+    current = start
+    current_score = score(start)
+    record = {}
+    for unit, names in UNITS.items():
+        present = [name for name in names if name in current.groups]
+        device = current.groups[present[0]].device if present else None
+        if device not in OTHER_FLAVOUR:
+            continue
+        other = with_device(current, present, OTHER_FLAVOUR[device])
+        judged = {FLAVOURS[device]: round(current_score, 4), FLAVOURS[OTHER_FLAVOUR[device]]: round(score(other), 4)}
+        chosen = pick_flavour(judged, FLAVOURS[device])
+        record[unit] = {**judged, "chosen": chosen}
+        if chosen != FLAVOURS[device]:
+            current, current_score = other, judged[chosen]
+    return current, current_score, record
+
+
 # The whole sizing and its report
 
 ROWS = predict.ROWS    # every binding row but startup, which only its bench measures
@@ -516,6 +582,7 @@ def size(spec_path, root=".", workers=None, tables_root="build/tables", pelgrom_
     with Evaluator(workers, root / tables_root, root / pelgrom_root, resistor_law, devices=devices) as evaluator:
         for polarity, start in starts.items():
             found = size_polarity(start, spec, evaluator, seed, generations, rounds, population_size)
+            start, found["score"], flavours = choose_flavours(start, found["vector"], spec, evaluator)
             name = f"sized_{polarity}"
             mapping = to_dict(start, found["vector"], name)
             figures = evaluator.ask(name, start, found["vector"][None, :], evaluator.points)
@@ -524,6 +591,7 @@ def size(spec_path, root=".", workers=None, tables_root="build/tables", pelgrom_
             entry["score"] = round(found["score"], 4)
             entry["vcm"] = mapping["vcm"]
             entry["search"] = found["rounds"]
+            entry["flavours"] = flavours
             entry["design"] = mapping
             report[polarity] = entry
             chosen_figures[polarity], sized[polarity] = figures, mapping
@@ -531,27 +599,34 @@ def size(spec_path, root=".", workers=None, tables_root="build/tables", pelgrom_
     chosen = ranked[0]
     report["chosen"] = chosen
 
-    # the parts that the search does not size, drawn and calibrated for the chosen design, which is
-    # then predicted again as drawn
-    if chosen not in parts.POLARITIES:
-        report["drawn"] = {"not drawn": f"the bias core and common-mode sense are drawn for the "
-                                        f"{', '.join(parts.POLARITIES)} only, not the {chosen}"}
-        return report, sized[chosen], chosen_figures[chosen], chosen_figures
-    ip_min = min(float(values["ip_ua"]) for values in chosen_figures[chosen].values())
-    completed, record = parts.complete(sized[chosen], ip_min, Path(work) if work else root / "build/runs/calibration")
+    # the parts that the search does not size, drawn and calibrated for both designs, each of which
+    # is then predicted again as drawn
     fits = predict.load_fits(root / pelgrom_root)
-    drawn = designs.from_dict(completed, name=completed["name"])
-    figures = predict.predict(drawn, fits, root / tables_root, resistor_law=resistor_law)
-    entry = with_window(polarity_report(spec, figures), completed["vcm"])
-    entry["calibration"] = record
-    entry["design"] = completed
-    report["drawn"] = entry
-    return report, completed, figures, chosen_figures
+    work = Path(work) if work else root / "build/runs/calibration"
+    drawn_designs = {}
+    for polarity in STARTS:
+        ip_min = min(float(values["ip_ua"]) for values in chosen_figures[polarity].values())
+        try:
+            completed, record = parts.complete(sized[polarity], ip_min, work / polarity)
+        except parts.PartsError as error:
+            report[polarity]["drawn"] = {"not drawn": str(error)}
+            continue
+        drawn = designs.from_dict(completed, name=completed["name"])
+        figures = predict.predict(drawn, fits, root / tables_root, resistor_law=resistor_law)
+        entry = with_window(polarity_report(spec, figures), completed["vcm"])
+        entry["calibration"] = record
+        entry["design"] = completed
+        report[polarity]["drawn"] = entry
+        drawn_designs[polarity] = (completed, figures)
+    report["drawn"] = report[chosen]["drawn"]
+    if chosen not in drawn_designs:
+        return report, sized[chosen], chosen_figures[chosen], drawn_designs
+    completed, figures = drawn_designs[chosen]
+    return report, completed, figures, drawn_designs
 
 
 COMMAND = "nameplate-sizer size blocks/adaptive_ota/spec.yaml"
 GENERATED = f"Generated by {COMMAND} (make size); do not edit, run it again."
-FLAVOURS = {"nfet_01v8_lvt": "lvt", "pfet_01v8_lvt": "lvt", "nfet_01v8": "standard", "nfet_03v3_nvt": "native"}
 
 
 def _point_name(point):
@@ -714,30 +789,8 @@ def sizing_doc(report, seconds_note="the closing note of the sizing issue"):
                 f"{c['row']} {c['predicted']:.4g} against {_limit_text(c['limit'])} at {c['corner']} {c['temp']} C "
                 f"({-c['margin']:.1%} beyond)" for c in entry["conflicts"]) + ".")
             lines.append("")
-    drawn = report.get("drawn", {})
-    if "design" in drawn:
-        last = drawn["calibration"][-1]
-        design = drawn["design"]
-        lines += [
-            "## The drawn design",
-            "",
-            f"The chosen design is then drawn in full and predicted again as drawn. The core resistor and the "
-            f"common-mode reference ratio are set from operating points of the rendered netlist at tt and "
-            f"27 C ({len(drawn['calibration'])} passes): the tail carries {last['tail_ua']:.4g} uA against "
-            f"Ip = {design['ip_ua']:g} uA with a core resistor {design['resistors']['core_resistor']['l']:g} um "
-            f"long, and the sense pair's sides differ by {abs(last['sense_sides'] - 1):.1%} with r = "
-            f"{last['reference_ratio']}. Worst value of each row of the drawn design:",
-            "",
-            "| row | limit | worst | at | margin | to target |",
-            "|---|---|---|---|---|---|",
-        ]
-        for row in ROWS:
-            values = drawn["rows"][row]
-            lines.append(f"| {row} | {_limit_text(values['limit'])} | {values['predicted']:.4g} | {values['corner']} "
-                         f"{values['temp']} C | {values['margin']:+.1%} | {values['target_margin']:+.1%} |")
-        lines.append("")
-    elif drawn:
-        lines += ["## The drawn design", "", f"Not drawn: {drawn['not drawn']}.", ""]
+    lines += _drawn_sections(report)
+    lines += _first_look(report)
     lines += [
         "## Choice",
         "",
@@ -763,3 +816,72 @@ def sizing_doc(report, seconds_note="the closing note of the sizing issue"):
         "",
     ]
     return "\n".join(lines)
+
+
+def _drawn_sections(report):
+    lines = ["## The drawn designs", "",
+             "Each polarity's design is then drawn in full and predicted again as drawn. The core resistor and "
+             "the common-mode reference ratio are set from operating points of the rendered netlist at tt and "
+             "27 C.", ""]
+    for polarity in STARTS:
+        drawn = report[polarity].get("drawn", {})
+        if "design" not in drawn:
+            lines += [f"**{polarity}**: not drawn: {drawn.get('not drawn', 'no drawn design')}.", ""]
+            continue
+        last = drawn["calibration"][-1]
+        design = drawn["design"]
+        lines += [
+            f"**{polarity}** ({len(drawn['calibration'])} passes): the tail carries {last['tail_ua']:.4g} uA against "
+            f"Ip = {design['ip_ua']:g} uA with a core resistor {design['resistors']['core_resistor']['l']:g} um "
+            f"long, and the sense pair's sides differ by {abs(last['sense_sides'] - 1):.1%} with r = "
+            f"{last['reference_ratio']}. Worst value of each row as drawn:",
+            "",
+            "| row | limit | worst | at | margin | to target |",
+            "|---|---|---|---|---|---|",
+        ]
+        for row in ROWS:
+            values = drawn["rows"][row]
+            lines.append(f"| {row} | {_limit_text(values['limit'])} | {values['predicted']:.4g} | {values['corner']} "
+                         f"{values['temp']} C | {values['margin']:+.1%} | {values['target_margin']:+.1%} |")
+        lines.append("")
+    return lines
+
+
+def _shown(value):
+    return "-" if value is None else f"{value:.4g}"
+
+
+def _first_look(report):
+    looked = [polarity for polarity in STARTS if "simulated" in report[polarity]]
+    if not looked:
+        return []
+    lines = ["## First look on the schematic", "",
+             "`make size` renders each drawn design with the project's benches at its own vcm in "
+             "`build/adaptive_ota/POLARITY/` and runs `signoff sim build/adaptive_ota/POLARITY/signoff.toml dc "
+             "--schematic` at every corner point, the mismatch rows on 40 samples, and the loop bench at "
+             "tt 27 C, fs -40 C and ff 85 C. Each measured figure stands beside the prediction at the same point, "
+             "with the kit's resistor law, which ngspice does not follow at -40 and 85 C.", "",
+             "| row | limit | " + " | ".join(f"{p}: measured | at | predicted there" for p in looked) + " |",
+             "|---|---|" + "---|---|---|" * len(looked)]
+    rows = [row for row in ROWS if all(row in report[p]["simulated"]["rows"] for p in looked)]
+    for row in rows:
+        cells = [row, _limit_text(report[looked[0]]["simulated"]["rows"][row]["limit"])]
+        for polarity in looked:
+            entry = report[polarity]["simulated"]["rows"][row]
+            where = f"{entry['corner']} {entry['temp']} C" + (f", sample {entry['sample']}" if entry["sample"] else "")
+            cells += [f"{entry['measured']:.4g}" + ("" if entry["met"] else " (misses)"), where,
+                      _shown(entry["predicted"])]
+        lines.append("| " + " | ".join(cells) + " |")
+    lines += ["", "| point | " + " | ".join(f"{p}: phase margin | predicted | cm phase margin | predicted"
+                                           for p in looked) + " |",
+              "|---|" + "---|---|---|---|" * len(looked)]
+    for index, point in enumerate(report[looked[0]]["simulated"]["loop"]):
+        cells = [f"{point['corner']} {point['temp']} C"]
+        for polarity in looked:
+            entry = report[polarity]["simulated"]["loop"][index]
+            for row in ("phase_margin", "cm_phase_margin"):
+                cells += [f"{entry[row]['measured']:.4g}" + ("" if entry[row]["met"] else " (misses)"),
+                          _shown(entry[row]["predicted"])]
+        lines.append("| " + " | ".join(cells) + " |")
+    lines.append("")
+    return lines

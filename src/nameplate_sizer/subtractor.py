@@ -3,7 +3,6 @@
 import functools
 import math
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 import sympy as sp
@@ -408,7 +407,8 @@ def _format_current(value):
     return "runaway" if not np.isfinite(value) else f"{value:.4f}"
 
 
-def document():
+def law_document():
+    """The derivation part of doc/subtractor.md. The recorded sweeps are added by subtractor_doc."""
     d = derive()
     step = dict(d.steps)
     ut27 = float(thermal_voltage(27.0))
@@ -517,17 +517,4 @@ and it leaves the dead zone at
 {_block(step["dead_edge"])}
 The active solution meets Ip exactly at that edge, so the tail is continuous and rises from there.
 """
-    # the recorded sweeps of the drawn block against this law
-    from . import subtractor_check
-    text += "\n" + subtractor_check.doc_section(RECORDED)
     return text
-
-
-RECORDED = Path(__file__).resolve().parents[2] / "doc" / "runs"
-
-
-def write_doc(path="doc/subtractor.md"):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(document())
-    return path

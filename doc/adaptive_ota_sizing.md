@@ -46,47 +46,84 @@ Worst value of each binding row over the 15 corner points, where it falls, and i
 
 | row | limit | nmos_pair: worst | at | margin | pmos_pair: worst | at | margin |
 |---|---|---|---|---|---|---|---|
-| idd | max 3 | 2.127 | fs 85 C | +29.1% | 2.537 | fs 85 C | +15.4% |
-| idd_mc | max 3 | 2.74 | sf 85 C | +8.7% | 2.985 | fs 85 C | +0.5% |
-| idd_floor | min 0.2 | 0.9806 | fs -40 C | +390.3% | 1.102 | sf -40 C | +451.0% |
-| gain | min 40 | 45.78 | fs 85 C | +14.4% | 47.83 | fs 85 C | +19.6% |
-| ugf | min 1 | 1.185 | fs -40 C | +18.5% | 1.105 | sf -40 C | +10.5% |
-| phase_margin | min 60 | 64.85 | fs -40 C | +8.1% | 60.49 | ss 85 C | +0.8% |
-| cm_phase_margin | min 45 | 91.74 | fs -40 C | +103.9% | 84.3 | ss 85 C | +87.3% |
-| slew_rise | min 4 | 6.109 | sf -40 C | +52.7% | 12.21 | sf -40 C | +205.2% |
-| slew_fall | min 4 | 6.109 | sf -40 C | +52.7% | 12.21 | sf -40 C | +205.2% |
-| offset_sigma | max 3 | 2.757 | fs 85 C | +8.1% | 2.392 | fs 85 C | +20.3% |
+| idd | max 3 | 2.4 | fs 85 C | +20.0% | 2.594 | fs 85 C | +13.5% |
+| idd_mc | max 3 | 2.927 | fs 85 C | +2.4% | 3.153 | fs 85 C | -5.1% |
+| idd_floor | min 0.2 | 1.098 | fs -40 C | +448.9% | 1.162 | sf -40 C | +481.1% |
+| gain | min 40 | 41.84 | fs 85 C | +4.6% | 43.19 | fs 85 C | +8.0% |
+| ugf | min 1 | 1.124 | fs -40 C | +12.4% | 1.047 | sf -40 C | +4.7% |
+| phase_margin | min 60 | 63.12 | fs -40 C | +5.2% | 64.83 | ss 85 C | +8.1% |
+| cm_phase_margin | min 45 | 50.95 | ss 85 C | +13.2% | 45.23 | ss 85 C | +0.5% |
+| slew_rise | min 4 | 11.59 | fs 85 C | +189.7% | 18.17 | ss 85 C | +354.2% |
+| slew_fall | min 4 | 11.59 | fs 85 C | +189.7% | 18.17 | ss 85 C | +354.2% |
+| offset_sigma | max 3 | 2.737 | fs 85 C | +8.8% | 2.712 | fs 85 C | +9.6% |
 | offset_systematic | min -1 and max 1 | 0 | tt -40 C | +100.0% | 0 | tt -40 C | +100.0% |
-| startup | max 100 | 28.71 | ss -40 C | +71.3% | 39.82 | ff -40 C | +60.2% |
+| startup | max 100 | 47.45 | ss -40 C | +52.5% | 32.22 | fs -40 C | +67.8% |
 
-**nmos_pair**: smallest margin +8.1% (phase_margin at fs -40 C), least margin to the targets +3.1%. Ip 0.4003 uA at tt 27 C, B = 1, f = 1, k = 0.5, beta = 0.519, vcm 0.55 V inside its window from 0.489 V (tail, fs -40 C) to 0.745 V (output source, fs 85 C); core resistor xhrpoly.
+**nmos_pair**: smallest margin +2.4% (idd_mc at fs 85 C), least margin to the targets -2.6%. Ip 0.4721 uA at tt 27 C, B = 0.8, f = 1, k = 0.4, beta = 0.516, vcm 0.61 V inside its window from 0.515 V (tail, fs -40 C) to 0.754 V (output source, fs 85 C); core resistor xhrpoly.
 
-**pmos_pair**: smallest margin -2.2% (vcm_window at fs 85 C), least margin to the targets -5.2%. Ip 0.5818 uA at tt 27 C, B = 1, f = 1, k = 0.5, beta = 0.769, vcm 0.579 V outside its window from 0.592 V (pair drain, fs 85 C) to 0.570 V (tail, sf -40 C); core resistor xhrpoly.
+**pmos_pair**: smallest margin -7.3% (vcm_window at fs 85 C), least margin to the targets -10.3%. Ip 0.527 uA at tt 27 C, B = 1, f = 0.5, k = 0.5, beta = 0.56, vcm 0.534 V outside its window from 0.576 V (pair drain, fs 85 C) to 0.528 V (tail, sf -40 C); core resistor xhrpoly.
 
-Rows that no point of the search meets, at the best compromise: vcm_window 0.579 against min 0.5923 and max 0.57 at fs 85 C (2.2% beyond).
+Rows that no point of the search meets, at the best compromise: idd_mc 3.153 against max 3 at fs 85 C (5.1% beyond); vcm_window 0.534 against min 0.576 and max 0.5278 at fs 85 C (7.3% beyond).
 
-## The drawn design
+## The drawn designs
 
-The chosen design is then drawn in full and predicted again as drawn. The core resistor and the common-mode reference ratio are set from operating points of the rendered netlist at tt and 27 C (2 passes): the tail carries 0.3987 uA against Ip = 0.4003 uA with a core resistor 110.322 um long, and the sense pair's sides differ by 1.3% with r = 1/5. Worst value of each row of the drawn design:
+Each polarity's design is then drawn in full and predicted again as drawn. The core resistor and the common-mode reference ratio are set from operating points of the rendered netlist at tt and 27 C.
+
+**nmos_pair** (2 passes): the tail carries 0.4711 uA against Ip = 0.4721 uA with a core resistor 108.973 um long, and the sense pair's sides differ by 3.3% with r = 4/7. Worst value of each row as drawn:
 
 | row | limit | worst | at | margin | to target |
 |---|---|---|---|---|---|
-| idd | max 3 | 2.127 | fs 85 C | +29.1% | +19.1% |
-| idd_mc | max 3 | 2.226 | fs 85 C | +25.8% | +20.8% |
-| idd_floor | min 0.2 | 0.9806 | fs -40 C | +390.3% | +340.3% |
-| gain | min 40 | 45.78 | fs 85 C | +14.4% | +9.4% |
-| ugf | min 1 | 1.187 | fs -40 C | +18.7% | +3.7% |
-| phase_margin | min 60 | 64.82 | fs -40 C | +8.0% | +3.0% |
-| cm_phase_margin | min 45 | 48.76 | ss 85 C | +8.4% | -1.6% |
-| slew_rise | min 4 | 6.119 | sf -40 C | +53.0% | +38.0% |
-| slew_fall | min 4 | 6.119 | sf -40 C | +53.0% | +38.0% |
-| offset_sigma | max 3 | 2.796 | fs 85 C | +6.8% | +1.8% |
+| idd | max 3 | 2.4 | fs 85 C | +20.0% | +10.0% |
+| idd_mc | max 3 | 2.553 | fs 85 C | +14.9% | +9.9% |
+| idd_floor | min 0.2 | 1.098 | fs -40 C | +448.9% | +398.9% |
+| gain | min 40 | 41.84 | fs 85 C | +4.6% | -0.4% |
+| ugf | min 1 | 1.124 | fs -40 C | +12.4% | -2.6% |
+| phase_margin | min 60 | 63.12 | fs -40 C | +5.2% | +0.2% |
+| cm_phase_margin | min 45 | 52.54 | ss 85 C | +16.8% | +6.8% |
+| slew_rise | min 4 | 11.59 | fs 85 C | +189.7% | +174.7% |
+| slew_fall | min 4 | 11.59 | fs 85 C | +189.7% | +174.7% |
+| offset_sigma | max 3 | 2.741 | fs 85 C | +8.6% | +3.6% |
 | offset_systematic | min -1 and max 1 | 0 | tt -40 C | +100.0% | +100.0% |
-| startup | max 100 | 28.66 | ss -40 C | +71.3% | +21.3% |
+| startup | max 100 | 47.45 | ss -40 C | +52.5% | +2.5% |
+
+**pmos_pair** (2 passes): the tail carries 0.5292 uA against Ip = 0.527 uA with a core resistor 80.995 um long, and the sense pair's sides differ by 1.4% with r = 5/6. Worst value of each row as drawn:
+
+| row | limit | worst | at | margin | to target |
+|---|---|---|---|---|---|
+| idd | max 3 | 2.594 | fs 85 C | +13.5% | +3.5% |
+| idd_mc | max 3 | 2.747 | fs 85 C | +8.4% | +3.4% |
+| idd_floor | min 0.2 | 1.162 | sf -40 C | +481.1% | +431.1% |
+| gain | min 40 | 43.19 | fs 85 C | +8.0% | +3.0% |
+| ugf | min 1 | 1.047 | sf -40 C | +4.7% | -10.3% |
+| phase_margin | min 60 | 64.82 | ss 85 C | +8.0% | +3.0% |
+| cm_phase_margin | min 45 | 38.1 | ss 85 C | -15.3% | -25.3% |
+| slew_rise | min 4 | 18.17 | ss 85 C | +354.2% | +339.2% |
+| slew_fall | min 4 | 18.17 | ss 85 C | +354.2% | +339.2% |
+| offset_sigma | max 3 | 2.716 | fs 85 C | +9.5% | +4.5% |
+| offset_systematic | min -1 and max 1 | 0 | tt -40 C | +100.0% | +100.0% |
+| startup | max 100 | 32.22 | fs -40 C | +67.8% | +17.8% |
+
+## First look on the schematic
+
+`make size` renders each drawn design with the project's benches at its own vcm in `build/adaptive_ota/POLARITY/` and runs `signoff sim build/adaptive_ota/POLARITY/signoff.toml dc --schematic` at every corner point, the mismatch rows on 40 samples, and the loop bench at tt 27 C, fs -40 C and ff 85 C. Each measured figure stands beside the prediction at the same point, with the kit's resistor law, which ngspice does not follow at -40 and 85 C.
+
+| row | limit | nmos_pair: measured | at | predicted there | pmos_pair: measured | at | predicted there |
+|---|---|---|---|---|---|---|---|
+| idd | max 3 | 2.787 | fs 85 C | 2.4 | 2.976 | fs 85 C | 2.594 |
+| idd_mc | max 3 | 3.372 (misses) | fs 85 C, sample 18 | 2.553 | 3.577 (misses) | fs 85 C, sample 15 | 2.747 |
+| idd_floor | min 0.2 | 1.04 | sf -40 C | 1.104 | 1.407 | ss -40 C | 1.184 |
+| offset_sigma | max 3 | 1.652 | fs 85 C | 2.741 | 5.409e+05 (misses) | ff 27 C | 2.391 |
+| offset_systematic | min -1 and max 1 | 7.654e-08 | ff 85 C | 0 | 1.063e-08 | ss 27 C | 0 |
+
+| point | nmos_pair: phase margin | predicted | cm phase margin | predicted | pmos_pair: phase margin | predicted | cm phase margin | predicted |
+|---|---|---|---|---|---|---|---|---|
+| tt 27 C | 52.89 (misses) | 64.63 | 60.82 | 55.13 | 62.04 | 66.21 | 45.01 | 41.93 |
+| fs -40 C | 51.82 (misses) | 63.12 | 58.37 | 58.42 | 66.04 | 68.77 | 53.71 | 48.87 |
+| ff 85 C | 55.41 (misses) | 70.47 | 61.33 | 53.1 | 62.1 | 66.3 | 49.36 | 38.54 |
 
 ## Choice
 
-The block is built with the **nmos_pair**, whose smallest margin, +8.09% (phase_margin at fs -40 C), is larger than the pmos_pair's -2.25% (vcm_window at fs 85 C). Its vcm window, the range that holds at every corner point, is 256 mV wide against closed (its bounds cross by 22 mV), and vcm sits +12.4% inside it against -2.2%.
+The block is built with the **nmos_pair**, whose smallest margin, +2.42% (idd_mc at fs 85 C), is larger than the pmos_pair's -7.29% (vcm_window at fs 85 C). Its vcm window, the range that holds at every corner point, is 239 mV wide against closed (its bounds cross by 48 mV), and vcm sits +18.5% inside it against -7.3%.
 
 The search is a fixed budget: 50 candidates, 12 generations in the first round and 6 in each later one, at most 3 rounds, so that both polarities are sized in seconds. Another seed lands elsewhere; the benchmark `tests/benchmarks/size_speed.py --seeds` sizes further seeds to show how far.
 
