@@ -755,9 +755,12 @@ def sizing_doc(report, seconds_note="the closing note of the sizing issue"):
         f"The vcm range is {VCM['nmos_pair'][0]:g} to {VCM['nmos_pair'][1]:g} V for the NMOS pair and "
         f"{VCM['pmos_pair'][0]:g} to {VCM['pmos_pair'][1]:g} V for the PMOS pair. The core's resistor is xhrpoly "
         "alone, because Magic extracts no device from an n-well resistor, so a core with one could not be "
-        "matched in LVS. The parts that the search does not size (the bias core, the start-up, the cascode of "
-        "the bleed's replica and the common-mode sense) enter it as currents in proportion to the tail's "
-        "fingers, by the rules that draw them afterwards.",
+        "matched in LVS. The parts that the search does not size (the bias core, the start-up and the cascode of "
+        "the bleed's replica) enter it as currents in proportion to the tail's fingers, by the rules that draw "
+        "them afterwards. The common-mode sense enters as it will be drawn, its native followers, averaging "
+        "resistors and sense pair predicted in real volts, with the reference ratio before calibration. "
+        "After the search each NMOS mirror unit is judged in its other flavour (LVT against standard "
+        "threshold) at the sizing found, and keeps the one with the larger least margin.",
         "",
         "## Both polarities",
         "",
@@ -784,6 +787,11 @@ def sizing_doc(report, seconds_note="the closing note of the sizing issue"):
             f"({window['high_by']}, {window['high_at']} C); core resistor {resistors}.",
             "",
         ]
+        if entry.get("flavours"):
+            lines.append("Mirror flavours, each unit judged in both at the sizing found (least margin to the targets): "
+                         + "; ".join(f"{unit} {values['standard']:+.1%} standard against {values['lvt']:+.1%} LVT, "
+                                     f"{values['chosen']} kept" for unit, values in entry["flavours"].items()) + ".")
+            lines.append("")
         if entry["conflicts"]:
             lines.append("Rows that no point of the search meets, at the best compromise: " + "; ".join(
                 f"{c['row']} {c['predicted']:.4g} against {_limit_text(c['limit'])} at {c['corner']} {c['temp']} C "

@@ -38,7 +38,7 @@ Sizes keep to the rules of the predictor's tables: finger widths are the tables'
 | sub_l | 0.5 to 8 (log) | subtractor diode and mirror length (um) |
 | load_gates | 3 to 4 | gates on each load node: 4 with the subtractor's copy on it, 3 with it taken from the far feed node |
 
-The vcm range is 0.45 to 0.85 V for the NMOS pair and 0.3 to 0.7 V for the PMOS pair. The core's resistor is xhrpoly alone, because Magic extracts no device from an n-well resistor, so a core with one could not be matched in LVS. The parts that the search does not size (the bias core, the start-up, the cascode of the bleed's replica and the common-mode sense) enter it as currents in proportion to the tail's fingers, by the rules that draw them afterwards.
+The vcm range is 0.45 to 0.85 V for the NMOS pair and 0.3 to 0.7 V for the PMOS pair. The core's resistor is xhrpoly alone, because Magic extracts no device from an n-well resistor, so a core with one could not be matched in LVS. The parts that the search does not size (the bias core, the start-up and the cascode of the bleed's replica) enter it as currents in proportion to the tail's fingers, by the rules that draw them afterwards. The common-mode sense enters as it will be drawn, its native followers, averaging resistors and sense pair predicted in real volts, with the reference ratio before calibration. After the search each NMOS mirror unit is judged in its other flavour (LVT against standard threshold) at the sizing found, and keeps the one with the larger least margin.
 
 ## Both polarities
 
@@ -61,7 +61,11 @@ Worst value of each binding row over the 15 corner points, where it falls, and i
 
 **nmos_pair**: smallest margin +2.4% (idd_mc at fs 85 C), least margin to the targets -2.6%. Ip 0.4721 uA at tt 27 C, B = 0.8, f = 1, k = 0.4, beta = 0.516, vcm 0.61 V inside its window from 0.515 V (tail, fs -40 C) to 0.754 V (output source, fs 85 C); core resistor xhrpoly.
 
+Mirror flavours, each unit judged in both at the sizing found (least margin to the targets): tail -2.6% standard against -7.4% LVT, standard kept; feed -2.6% standard against -7.9% LVT, standard kept; sub -2.6% standard against -2.6% LVT, standard kept.
+
 **pmos_pair**: smallest margin -7.3% (vcm_window at fs 85 C), least margin to the targets -10.3%. Ip 0.527 uA at tt 27 C, B = 1, f = 0.5, k = 0.5, beta = 0.56, vcm 0.534 V outside its window from 0.576 V (pair drain, fs 85 C) to 0.528 V (tail, sf -40 C); core resistor xhrpoly.
+
+Mirror flavours, each unit judged in both at the sizing found (least margin to the targets): load -10.3% standard against -16.5% LVT, standard kept; bleed -10.3% standard against -11.2% LVT, standard kept.
 
 Rows that no point of the search meets, at the best compromise: idd_mc 3.153 against max 3 at fs 85 C (5.1% beyond); vcm_window 0.534 against min 0.576 and max 0.5278 at fs 85 C (7.3% beyond).
 
