@@ -62,11 +62,11 @@ $(PREDICTIONS): $(TABLES) $(PELGROM) $(SOURCES) $(DESIGNS) blocks/adaptive_ota/s
 
 size: $(SIZING)
 
-# both pair polarities sized and drawn, their dc rows and loop simulated on the schematic; the report,
-# the chosen design, both drawn designs and the sizing page go to build/adaptive_ota
+# both pair polarities sized, drawn and confirmed by simulation on their schematics; the report, the
+# chosen design, both drawn designs and the sizing page go to build/adaptive_ota
 $(SIZING): $(TABLES) $(PELGROM) $(SOURCES) $(DESIGNS) blocks/adaptive_ota/spec.yaml $(BENCHES)
 	mkdir -p $(dir $@)
-	$(PYTHON) -m nameplate_sizer.cli size blocks/adaptive_ota/spec.yaml --out $(BUILD)/adaptive_ota --simulate
+	$(PYTHON) -m nameplate_sizer.cli size blocks/adaptive_ota/spec.yaml --out $(BUILD)/adaptive_ota --confirm
 
 # the committed copies of the chosen design and the sizing page; a flow test holds them to the build
 sized: $(SIZING)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the design review of the first plan (1 to 15) and the cases of the second review of the plan (S1 to S5). All of them were found by reading the plan and the kit's files before any design work, and nothing was simulated for them. The reviews of the polarity change (P1 to P5) and of the current bleed (BL1, BL2) follow, and the last table holds the changes that runs showed while building (B1 to B19).
+The first table holds the findings of the design review of the first plan (1 to 15) and the cases of the second review of the plan (S1 to S5). All of them were found by reading the plan and the kit's files before any design work, and nothing was simulated for them. The reviews of the polarity change (P1 to P5), of the current bleed (BL1, BL2) and of the phase-margin change (PM1 to PM5) follow, and the last table holds the changes that runs showed while building (B1 to B21).
 
 .. list-table::
    :header-rows: 1
@@ -229,6 +229,52 @@ A constant bleed at the pair's drains was added after a study circuit showed tha
 
 The same reading found sound the half-width fault's shift of n UT ln 2, the double-width tail fault, the zero systematic offset, start-up from either rail, slewing with the weak side off, the common-mode loop's structure, the subtractor arithmetic, the supply rows, noise, and the bleed pair's own mismatch (0.6 to 0.9 mV sigma).
 
+Review of the phase-margin change
+---------------------------------
+
+The first sized schematic measured 45.5 to 49.6 deg of phase margin where the sizer predicted 65 to 69 deg, and its offset sigma read 1.85 to 1.92 mV on the 40 signoff seeds against 2.23 to 2.54 mV on 200 fresh samples. The plan then added cdg and cdd to the tables, right-half-plane zeros to the small-signal model, a confirmation of the sized design by simulation and 200-sample offset targets. These cases were found by reading the changed plan and the predictor and sizer, and nothing was simulated for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 25 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - PM1
+     - The confirmation looked only where the model put each row's worst point, and the model had already misplaced it for offset, idd_floor and idd. Three loop points could confirm 63.5 deg while an unchecked point read 59.5 deg.
+     - serious
+     - ac and loop run at all 15 points, slew at every corner at -40 C (ss, sf and fs among them), and dc on 200 samples at the worst predicted point and at the worst point of the 40 signoff seeds.
+     - ``tests/test_confirm.py::test_the_runs_values_are_collected_by_row_and_point`` and ``test_a_run_that_left_a_row_out_fails``. The confirmation of ``make size``.
+     - exists and has run
+   * - PM2
+     - A 40-sample sigma has a standard error of about 11 %, so a design on a 2.85 mV target reads above 3 mV on 40 samples about 32 % of the time, and every layout draws its 40 afresh. The same holds for the worst of 40 supply-current samples.
+     - serious
+     - The offset target in ``blocks/adaptive_ota/spec.yaml`` is 2.5 mV on 200 samples, and idd_mc is held at the mean plus 3 sigma of the samples, both predicted and confirmed.
+     - ``tests/test_spec.py::test_the_real_spec_loads_against_the_real_lock``, ``tests/test_confirm.py::test_the_runs_values_are_collected_by_row_and_point`` (mean plus 3 sigma by hand). The offset_sigma and idd_mc rows on the schematic.
+     - exists and has run
+   * - PM3
+     - The design must meet its rows under the kit's resistor law while ngspice holds xhrpoly flat. A model 15 % optimistic at fs, -40 C predicts 1.16 MHz, ngspice measures 1.15 MHz and no correction fires, yet under the kit's law the design sits at 0.99 MHz.
+     - serious
+     - Every correction is formed against the prediction under the simulator's law at the same point and applied to the kit-law figures.
+     - ``tests/test_confirm.py::test_a_correction_formed_under_the_kit_law_at_minus_40_would_pass_a_design_that_misses``.
+     - exists and has run
+   * - PM4
+     - Only the chosen design was to be confirmed, the polarity was chosen on uncorrected figures, and the PMOS pair's start design had no follower sense, so the predictor fell back to a sense pair on the outputs and biased the followers from the pair's own rail.
+     - serious
+     - Both polarities are drawn in full, with native NMOS followers and an LVT PMOS sense pair for the PMOS pair, predicted in real volts, confirmed by simulation, and the polarity is chosen on the confirmed margins.
+     - ``tests/test_netlist.py::test_the_pmos_pair_swaps_the_amplifiers_rails_and_keeps_the_core``, ``tests/flow/test_follower_bias.py``, ``tests/test_sizer.py::test_a_round_that_meets_every_target_ends_the_search``. The confirmation of ``make size``.
+     - exists and has run
+   * - PM5
+     - The gates read the predictions in the sized file, which would hold corrected figures that equal the measurements by construction. A correction kept from one round over-penalises the next design, and dropping it sends the search back, so it can oscillate.
+     - serious
+     - The sized file keeps the uncorrected predictions with each round's corrections and measurements beside them, and the gates' reader refuses a file whose predictions carry a correction. Each round forms its corrections on its own design, and the best confirmed round is kept.
+     - ``tests/test_confirm.py::test_the_gates_read_uncorrected_predictions_and_refuse_corrected_ones``, ``tests/test_sizer.py::test_the_round_limit_ends_with_the_short_row_named_and_its_best_round_kept``.
+     - exists and has run
+
 Changes found while building
 ----------------------------
 
@@ -357,4 +403,16 @@ These cases came up while the tables and the mismatch fit were built, each shown
      - serious
      - The slew and startup benches integrate with Gear's method.
      - ``signoff sim signoff/adaptive_ota.toml startup --schematic --corner tt`` on the first sizing: every case settled in 5 to 30 us at tt.
+     - exists and has run
+   * - B20
+     - The drawn bias core and its tail mirror carry 0.277 uA at sf, -40 C and 0.487 uA at fs, -40 C, where the core's UT / R law gives 0.367 uA at every corner. The core branch itself moves by about 10 %, and the tail's copy of its reference (2 fingers against 31 of 0.42 um) by 18 % down at sf and 15 % up at fs, so the predicted crossover at fs, -40 C is 25 to 28 % low.
+     - serious
+     - None yet: the predictor keeps the core's law. The confirmation's per-point corrections of idd, ugf and the phase margins carry the spread into the search.
+     - ``tests/flow/test_loop_model.py`` at fs, -40 C (listed misses, with the figures).
+     - exists, fails, listed
+   * - B21
+     - A device of 0.42 um fingers whose total width is 4.2 um in 10 fingers (or 2.1 um in 5) found no model in ngspice under signoff's compatibility mode, which divides W by nf to just under the smallest bin's edge, and the calibration of a PMOS-pair design stopped there.
+     - serious
+     - The netlist writes such a device 0.1 nm wider in all, which keeps every finger inside its bin and stays far inside LVS's 1 %.
+     - ``tests/test_netlist.py::test_the_smallest_finger_width_is_written_just_inside_its_bin``.
      - exists and has run

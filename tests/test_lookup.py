@@ -238,3 +238,16 @@ def test_a_bad_vgs_is_flagged_too(root):
     points = lookup.lookup_arrays("nfet_01v8_lvt", "tt", 27, l=1.0, vds=0.6, vgs=np.array([0.5, np.nan]),
                                   root=root, flag=True)
     assert list(points["inside"]) == [True, False]
+
+
+def test_lookup_returns_cdg_and_cdd_as_saved(root):
+    # the synthetic table holds cdg = -0.25 cgg and cdd = 0.02 cgg, with cgg = 4.3 fF/um2
+    point = lookup.lookup_arrays("nfet_01v8_lvt", "tt", 27, l=2.0, vds=0.6, vgs=0.55, w=3.7, root=root)
+    assert point["cdg_per_w"] == pytest.approx(-0.25 * 4.3e-15 * 2.0, rel=1e-5)
+    assert point["cdd_per_w"] == pytest.approx(0.02 * 4.3e-15 * 2.0, rel=1e-5)
+
+
+def test_table_without_cdg_fails_to_load(root):
+    garble(root, cdg=None)
+    with pytest.raises(lookup.TableError, match="missing cdg"):
+        lookup.load("nfet_01v8_lvt", "tt", 27, root=root)

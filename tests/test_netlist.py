@@ -11,9 +11,10 @@ from nameplate_sizer import design, kit, netlist
 ROOT = Path(__file__).resolve().parents[1]
 SIZED = ROOT / "blocks/adaptive_ota/sized.yaml"
 NETLIST = ROOT / "blocks/adaptive_ota/adaptive_ota.spice"
-# the PMOS-pair design as make size draws it, kept as a case so that this test needs no build
+# each polarity's design as make size draws it, kept as cases so that these tests need no build
+NMOS_SIZED = ROOT / "tests/cases/sized_nmos_pair.yaml"
 PMOS_SIZED = ROOT / "tests/cases/sized_pmos_pair.yaml"
-BOTH = (SIZED, PMOS_SIZED)
+BOTH = (NMOS_SIZED, PMOS_SIZED)
 
 
 @pytest.fixture(scope="module")
@@ -138,9 +139,10 @@ def test_the_device_table_of_the_block_document_is_the_sized_design(sized):
         assert float(current) == pytest.approx(data["devices"][name]["current_ua"] * 1000, abs=0.05), name
 
 
-def test_the_polarity_swaps_the_rails_of_every_device_but_the_natives(sized):
+def test_the_polarity_swaps_the_rails_of_every_device_but_the_natives():
     # the PMOS-pair circuit is the mirror image: the pair's own rail is vdd and its pair sits in a
     # well tied to the tail; the native followers stay on the substrate
+    sized = netlist.load_sized(NMOS_SIZED)
     mirrored = replace(sized, polarity="pmos_pair")
     nodes = {instance.name: instance.nodes for _, entries in netlist.instances(mirrored) for instance in entries}
     plain = {instance.name: instance.nodes for _, entries in netlist.instances(sized) for instance in entries}
@@ -166,7 +168,7 @@ def test_the_pmos_pair_swaps_the_amplifiers_rails_and_keeps_the_core():
     assert nodes["XMbleed1"] == ("d1", "bd", "vss", "vss")
     assert nodes["XMreplica_cascode"] == ("bd", "vcm", "rc", "rc")
     # the bias core is the NMOS pair's, and its NMOS diode feeds the PMOS tail bank and the sinks
-    _, plain = nodes_of(SIZED)
+    _, plain = nodes_of(NMOS_SIZED)
     for name in ("XMcore_diode", "XMcore_mirror", "XMcore_load_diode", "XMcore_load", "XMstartup_sense",
                  "XMstartup_kick", "XMstartup_cap"):
         assert nodes[name] == plain[name], name

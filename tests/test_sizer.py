@@ -220,7 +220,7 @@ class FakeEvaluator:
 def test_each_two_flavour_unit_is_judged_in_both_and_keeps_the_better(monkeypatch, lvt_better):
     start = design.load(ROOT / "blocks/adaptive_ota/designs/start_nmos_pair.yaml")
     # the feed unit gains 0.1 in LVT or loses it; nothing else moves the score
-    def fake_scores(spec, candidate, vcm):
+    def fake_scores(spec, candidate, vcm, corrections=None):
         lvt = candidate.groups["feed_diode"].device == "nfet_01v8_lvt"
         return np.array([0.2 + (0.1 if lvt == lvt_better else 0.0)])
     monkeypatch.setattr(sizer, "scores", fake_scores)
@@ -244,9 +244,71 @@ def test_a_flavour_without_tables_and_the_kit_nokit_are_refused():
 
 
 def test_a_sized_file_naming_a_flavour_the_tables_lack_is_refused(tmp_path):
-    data = yaml.safe_load((ROOT / "blocks/adaptive_ota/sized.yaml").read_text())
+    data = yaml.safe_load((ROOT / "tests/cases/sized_nmos_pair.yaml").read_text())
     data["devices"]["load"]["flavour"] = "hvt"
     path = tmp_path / "sized.yaml"
     path.write_text(yaml.safe_dump(data, sort_keys=False))
     with pytest.raises(netlist.NetlistError, match="hvt flavour of pfet_01v8_lvt"):
         netlist.load_sized(path)
+
+
+# confirmation rounds
+
+class NoEvaluator:
+    def __init__(self, *args, **kwargs):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *_):
+        return False
+
+
+def fake_attempts(confirmed_by_round):
+    """An _attempt whose confirmed least margin follows confirmed_by_round[polarity][round], with
+    phase_margin the row short of its target."""
+    calls = []
+
+    def attempt(polarity, start, spec, evaluator, fits, root, tables_root, resistor_law, seed, generations, rounds,
+                population_size, corrections, folder, confirming):
+        index = sum(1 for call in calls if call[0] == polarity)
+        calls.append((polarity, corrections))
+        least = confirmed_by_round[polarity][index]
+        confirmation = {"least": least, "worst": "phase_margin", "met": least >= 0,
+                        "rows": {"phase_margin": {"measured": 63 * (1 + least), "target_margin": least}}}
+        entry = {"score": 0.05, "smallest": {"margin": 0.1}, "drawn": {"design": {}}, "confirmation": confirmation}
+        return {"entry": entry, "searched": ({}, {}), "drawn": ({"round": index + 1}, {}),
+                "formed": {"phase_margin": {"round": index + 1}}, "record": {"round": index + 1}}
+    return attempt, calls
+
+
+def confirming_size(monkeypatch, confirmed_by_round):
+    attempt, calls = fake_attempts(confirmed_by_round)
+    monkeypatch.setattr(sizer, "Evaluator", NoEvaluator)
+    monkeypatch.setattr(sizer, "_attempt", attempt)
+    monkeypatch.setattr(predict, "load_fits", lambda root: None)
+    result = sizer.size("blocks/adaptive_ota/spec.yaml", root=ROOT, workers=1, confirm_rounds=3)
+    return result, calls
+
+
+def test_the_round_limit_ends_with_the_short_row_named_and_its_best_round_kept(monkeypatch):
+    (report, chosen, _, drawn), calls = confirming_size(
+        monkeypatch, {"nmos_pair": [-0.10, -0.02, -0.05], "pmos_pair": [-0.20, -0.30, -0.25]})
+    assert [polarity for polarity, _ in calls].count("nmos_pair") == 3
+    # each round searches with the corrections that the round before formed
+    assert [c for p, c in calls if p == "nmos_pair"] == [None, {"phase_margin": {"round": 1}},
+                                                          {"phase_margin": {"round": 2}}]
+    entry = report["nmos_pair"]
+    assert entry["confirmation"]["least"] == pytest.approx(-0.02) and entry["confirmation"]["worst"] == "phase_margin"
+    assert [r["confirmed_least"] for r in entry["rounds"]] == [-0.10, -0.02, -0.05]
+    assert report["chosen"] == "nmos_pair" and chosen == {"round": 2}
+    assert [record["round"] for record in drawn["nmos_pair"][2]] == [1, 2, 3]
+
+
+def test_a_round_that_meets_every_target_ends_the_search(monkeypatch):
+    (report, _, _, _), calls = confirming_size(
+        monkeypatch, {"nmos_pair": [-0.10, 0.01, -0.5], "pmos_pair": [0.03, -1.0, -1.0]})
+    assert [polarity for polarity, _ in calls] == ["nmos_pair", "nmos_pair", "pmos_pair"]
+    # the polarity is chosen on the confirmed margins
+    assert report["chosen"] == "pmos_pair"

@@ -24,7 +24,7 @@ EXPECTED = {
     "cm_phase_margin": (45.0, None, 0.10, False),
     "slew_rise": (4.0, None, 0.15, False),
     "slew_fall": (4.0, None, 0.15, False),
-    "offset_sigma": (None, 3.0, 0.05, False),
+    "offset_sigma": (None, 2.5, 0.0, False),
     "offset_systematic": (-0.5, 0.5, 0.0, False),
     "startup": (None, 100.0, 0.5, False),
     "cmrr": (60.0, None, 0.0, True),

@@ -248,10 +248,18 @@ def test_the_deck_holds_both_outputs_at_vcm_and_sweeps_the_input(sized):
                and "i(vholdn)" in line for line in lines)
 
 
-def test_a_pmos_pair_design_has_no_drawn_circuit_to_sweep():
+def test_a_pmos_pair_design_sweeps_its_own_pair_devices():
     start = design.load(ROOT / "blocks/adaptive_ota/designs/start_pmos_pair.yaml")
-    with pytest.raises(SweepError, match="only the NMOS-pair circuit"):
-        check.deck(start, 27)
+    device = start.groups["pair"].device
+    assert device.startswith("pfet")
+    lines = check.deck(start, 27).splitlines()
+    assert any(line.startswith("save ") and f"xmpair1.msky130_fd_pr__{device}[id]" in line for line in lines)
+
+
+def test_a_polarity_without_a_circuit_is_refused():
+    start = design.load(ROOT / "blocks/adaptive_ota/designs/start_pmos_pair.yaml")
+    with pytest.raises(SweepError, match="no sweep for the polarity"):
+        check.deck(replace(start, polarity="cmos_pair"), 27)
 
 
 def test_a_temperature_that_cannot_run_fails_the_report(recorded):

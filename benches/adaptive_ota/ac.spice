@@ -1,6 +1,6 @@
 * adaptive_ota ac: open-loop differential gain and unity-gain frequency
 * vcm is the design's own (blocks/adaptive_ota/sized.yaml); a test holds the benches to it.
-.param vcm = 0.61
+.param vcm = 0.546
 .option noopiter
 
 Vvdd vdd 0 {vdd}

@@ -1,6 +1,6 @@
 * adaptive_ota dc: operating point in unity feedback, zero differential input
 * vcm is the design's own (blocks/adaptive_ota/sized.yaml); a test holds the two equal.
-.param vcm = 0.61
+.param vcm = 0.546
 * straight to gmin stepping: a plain first Newton pass can throw the xhrpoly bodies far enough
 * that their voltage law overflows, which ngspice reports as an error
 .option noopiter

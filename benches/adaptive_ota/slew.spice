@@ -1,6 +1,6 @@
 * adaptive_ota slew: a 0.6 V differential step up and back in unity feedback, each level held 100 us
 * vcm is the design's own (blocks/adaptive_ota/sized.yaml); a test holds the benches to it.
-.param vcm = 0.61
+.param vcm = 0.546
 .param step = 0.6
 .option noopiter
 * Gear integration, as in the startup bench: the trapezoidal rule rings on capacitor currents

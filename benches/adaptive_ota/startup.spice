@@ -1,6 +1,6 @@
 * adaptive_ota startup: supply ramps and a dip, outputs held at 0 V, at vdd or at opposite rails
 * vcm is the design's own (blocks/adaptive_ota/sized.yaml); a test holds the benches to it.
-.param vcm = 0.61
+.param vcm = 0.546
 .option noopiter
 * Gear integration: under the trapezoidal rule the current of every capacitance on a ramping
 * supply rings from one time point to the next, and idd would read 1.0 and 2.8 uA in turn

@@ -37,6 +37,9 @@ class Device:
     gds: object
     cgg: object
     cgd: object
+    # cdg as a magnitude, because the model uses it as a capacitance; the table keeps it negative
+    cdg: object
+    cdd: object
     gm_id: object
     n: object
     temp: float
@@ -218,6 +221,7 @@ class Point:
         return Device(vgs=point["vgs"], vds=vds, current=point["id_per_w"] * width,
                       gm=point["gm_per_w"] * width, gds=point["gds_per_w"] * width,
                       cgg=point["cgg_per_w"] * width, cgd=point["cgd_per_w"] * width,
+                      cdg=-point["cdg_per_w"] * width, cdd=point["cdd_per_w"] * width,
                       gm_id=point["gm_id"], n=_lead(_take(self.slope_factor(group), rows), ndim), temp=self.temp)
 
     def diagonal(self, group):
@@ -376,7 +380,7 @@ def _bias(point):
         kept[name][rows] = value
 
     def put_device(name, rows, device):
-        for field in ("vgs", "vds", "current", "gm", "gds", "cgg", "cgd", "gm_id", "n"):
+        for field in ("vgs", "vds", "current", "gm", "gds", "cgg", "cgd", "cdg", "cdd", "gm_id", "n"):
             put(f"{name}.{field}", rows, np.broadcast_to(getattr(device, field), (len(rows),)))
 
     rows = np.arange(size)
@@ -433,7 +437,8 @@ def _bias(point):
 
     def device(name):
         return Device(**{field: kept[f"{name}.{field}"] for field in
-                         ("vgs", "vds", "current", "gm", "gds", "cgg", "cgd", "gm_id", "n")}, temp=point.temp)
+                         ("vgs", "vds", "current", "gm", "gds", "cgg", "cgd", "cdg", "cdd", "gm_id", "n")},
+                      temp=point.temp)
 
     load, pair = device("load"), device("pair")
     headroom = kept["u_load"] - kept["u_tail"] - pair.vdsat

@@ -85,19 +85,18 @@ def cmd_size(args):
 
     start = time.perf_counter()
     report, chosen, figures, drawn = sizer.size(args.spec, workers=args.workers, tables_root=args.tables,
-                                                pelgrom_root=args.pelgrom)
+                                                pelgrom_root=args.pelgrom,
+                                                confirm_rounds=sizer.CONFIRM_ROUNDS if args.confirm else 0)
     took = time.perf_counter() - start
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    (out / "sized.yaml").write_text(sizer.sized_yaml(chosen, figures))
+    rounds = drawn.get(report["chosen"], (None, None, None))[2]
+    (out / "sized.yaml").write_text(sizer.sized_yaml(chosen, figures, rounds))
 
-    # each polarity's drawn design, rendered with the benches at its vcm; with --simulate its dc
-    # rows and loop are measured on that schematic
-    for polarity, (mapping, polarity_figures) in drawn.items():
-        (out / f"sized_{polarity}.yaml").write_text(sizer.sized_yaml(mapping, polarity_figures))
+    # each polarity's drawn design, rendered with the benches at its vcm
+    for polarity, (mapping, polarity_figures, polarity_rounds) in drawn.items():
+        (out / f"sized_{polarity}.yaml").write_text(sizer.sized_yaml(mapping, polarity_figures, polarity_rounds))
         confirm.prepare(mapping, out / polarity)
-        if args.simulate:
-            report[polarity]["simulated"] = confirm.first_look(mapping, polarity_figures, out / polarity)
     (out / "adaptive_ota_sizing.md").write_text(sizer.sizing_doc(report))
     text = sizer.text_report(report)
     (out / "sizing.txt").write_text(text)
@@ -195,9 +194,9 @@ def main(argv=None):
     size.add_argument("--workers", type=int, default=None, help="worker processes (default: every core)")
     size.add_argument("--tables", default="build/tables")
     size.add_argument("--pelgrom", default="build/pelgrom")
-    size.add_argument("--simulate", action="store_true",
-                      help="also run the dc bench at every corner point and the loop bench at three on both "
-                           "drawn designs (signoff sim --schematic)")
+    size.add_argument("--confirm", action="store_true",
+                      help="confirm both polarities' drawn designs by simulation on their schematics "
+                           "(signoff sim --schematic), at most three rounds")
     check = steps.add_parser("subtractor-check", help="DC sweeps of the drawn adaptive_ota against the subtractor law")
     check.add_argument("--record", metavar="DIR", default=None, help="also copy the sweep files to DIR (doc/runs)")
     layout_check = steps.add_parser("check-layout", help="common centroid, dummies and closed tap rings, read from GDS")

@@ -209,7 +209,7 @@ def read_raw(path):
 
 
 
-OP_QUANTITIES = ("id", "gm", "gds", "cgg")
+OP_QUANTITIES = ("id", "gm", "gds", "cgg", "cdg")
 
 
 def operating_point(device, corner, temp, w, l, vgs, vds, vsb, folder, seed=1):

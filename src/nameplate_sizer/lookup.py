@@ -10,7 +10,7 @@ from . import kit
 
 DEFAULT_ROOT = Path("build/tables")
 AXES = ("widths", "lengths", "vsb", "vds", "vgs", "noise_vgs")
-GRIDDED = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd")
+GRIDDED = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdg", "cdd")
 NOISE = ("thermal", "flicker_1hz")
 
 
@@ -252,9 +252,10 @@ def lookup_arrays(device, corner, temp, l, vds, vsb=0.0, vgs=None, id_per_w=None
 
     The bias is given by exactly one of VGS, ID/W (A/um, the inverse lookup) or gm/ID (on the
     falling side of the weak-inversion peak). Magnitudes for a PMOS. Besides lookup's figures it
-    returns gm, gds, gmb, cgs and cgd per um. The current is interpolated in log ID along VGS,
-    and every other quantity as its ratio to ID or, for the capacitances, as it is. With
-    current_only, only VGS, ID/W and gm/ID come back, which is all that a bias search needs.
+    returns gm, gds, gmb, cgs, cgd, cdg and cdd per um, with cdg negative as ngspice gives it for
+    either polarity. The current is interpolated in log ID along VGS, and every other quantity as
+    its ratio to ID or, for the capacitances, as it is. With current_only, only VGS, ID/W and
+    gm/ID come back, which is all that a bias search needs.
     With flag, an ID/W outside the table, not positive or not a number does not fail: it is held
     at the table's end and the result's `inside` array marks it False, so that one bad row of a
     batch of candidates does not stop the others.
@@ -327,6 +328,8 @@ def lookup_arrays(device, corner, temp, l, vds, vsb=0.0, vgs=None, id_per_w=None
         "cgg_per_w": along(curves["cgg"]),
         "cgs_per_w": along(curves["cgs"]),
         "cgd_per_w": along(curves["cgd"]),
+        "cdg_per_w": along(curves["cdg"]),
+        "cdd_per_w": along(curves["cdd"]),
     }
     if np.any(point["gds_per_w"] <= 0) or np.any(point["cgg_per_w"] <= 0):
         row = int(np.argmax((point["gds_per_w"] <= 0) | (point["cgg_per_w"] <= 0)))

@@ -140,8 +140,10 @@ def _predict(point, detail):
 
     # load node
     pair_reverse = u_load - (u_tail if bias["body_on_source"] else 0.0)
-    c_load = (load.cgg + out_load.cgg + feed_copy.cgg + pair.cgd
+    # gates by cgg, drains by cdd and their junctions
+    c_load = (load.cgg + load.cdd + out_load.cgg + feed_copy.cgg + pair.cdd
               + (sub_copy.cgg * near if sub_copy is not None else 0.0)
+              + (bleed.cdd if has_bleed else 0.0)
               + point.drain_cap(groups["pair"], pair_reverse)
               + point.drain_cap(groups["load"], vdd - u_load)
               + (point.drain_cap(groups["bleed"], vdd - u_load) if has_bleed else 0.0))
@@ -200,15 +202,20 @@ def _predict(point, detail):
     elif sensed:
         sense = point.device(groups["cm_sense"], vds=0.3, current=bias["ip"] / 16)
         c_sense = sense.cgg
-    c_out = (design.load_pf * 1e-12 + out_load.cgd + out_feed.cgd + c_sense
+    c_out = (design.load_pf * 1e-12 + out_load.cdd + out_feed.cdd + c_sense
              + point.drain_cap(groups["out_load"], vdd - vcm_u)
              + point.drain_cap(groups["out_feed"], vcm_u))
     c_out_loop = c_out + pair.cgg
     g_out = out_load.gds + out_feed.gds
     gm_out = b * share * gm1
 
-    open_loop = [("integrator", 2 * gm_out, g_out, c_out), ("pole", pole_load), ("doublet", pole_feed)]
-    loop = [("integrator", 2 * gm_out, g_out, c_out_loop), ("pole", pole_load), ("doublet", pole_feed)]
+    # Each gate that drives a node through its own drain adds a right-half-plane zero at gm / cdg:
+    # the pair into the load node, and the output source, the feed copy and the output sink on
+    # the two paths from the load node to the output.
+    zero_pair = pair.gm / pair.cdg
+    paths = ("paths", pole_feed, out_load.gm / out_load.cdg, feed_copy.gm / feed_copy.cdg, out_feed.gm / out_feed.cdg)
+    open_loop = [("integrator", 2 * gm_out, g_out, c_out), ("rhp", zero_pair), ("pole", pole_load), paths]
+    loop = [("integrator", 2 * gm_out, g_out, c_out_loop), ("rhp", zero_pair), ("pole", pole_load), paths]
     gain_db = 20 * np.log10(2 * gm_out / g_out)
     ugf = crossover(open_loop)
     loop_crossover, loop_margin = phase_margin(loop)
@@ -293,7 +300,7 @@ def _predict(point, detail):
     mhz = lambda omega: np.where(np.isnan(omega), 0.0, omega / (2 * math.pi) / 1e6)
     figures = {
         "idd": idd * 1e6,
-        "idd_mc": samples["worst_idd"] * 1e6,
+        "idd_mc": samples["idd_spread"] * 1e6,
         "idd_floor": idd * 1e6,
         "gain": gain_db,
         "ugf": mhz(ugf),
@@ -318,6 +325,7 @@ def _predict(point, detail):
         "load_node_ff": c_load * 1e15,
         "load_pole_mhz": pole_load / (2 * math.pi) / 1e6,
         "feed_pole_mhz": pole_feed / (2 * math.pi) / 1e6,
+        "pair_zero_mhz": zero_pair / (2 * math.pi) / 1e6,
         "output_ff": c_out * 1e15,
         "crossover_mhz": mhz(loop_crossover),
         "cm_crossover_mhz": mhz(cm_crossover),

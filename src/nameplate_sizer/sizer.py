@@ -27,7 +27,7 @@ import numpy as np
 from scipy.optimize import differential_evolution
 
 from . import design as designs
-from . import kit, parts, predict, tables
+from . import confirm, kit, parts, predict, tables
 from .design import FLAVOURS, Core, Group, Resistor, SenseCm
 
 SEED = 20261223
@@ -374,9 +374,24 @@ def window_margin(vcm, low, high):
     return np.minimum((vcm - low) / low, (high - vcm) / high)
 
 
-def margins(spec, rows, vcm, limit=False):
+def corrected(rows, corrections):
+    """Rows {point: (figures, mask)} with each row's correction of a confirmation round applied at
+    its point."""
+    if not corrections:
+        return rows
+    result = {}
+    for point, (figures, mask) in rows.items():
+        figures = dict(figures)
+        for row, at in corrections.items():
+            figures[row] = confirm.apply(row, figures[row], at[point])
+        result[point] = (figures, mask)
+    return result
+
+
+def margins(spec, rows, vcm, limit=False, corrections=None):
     """Each binding row's least margin over the given points, one array per row, and the vcm
     window's as the row `vcm_window`; a candidate that could not be predicted gets BAD_SCORE."""
+    rows = corrected(rows, corrections)
     result = {}
     for row in predict.ROWS:
         target = spec.targets[row]
@@ -388,14 +403,15 @@ def margins(spec, rows, vcm, limit=False):
     return {row: np.where(failed | ~np.isfinite(value), BAD_SCORE, value) for row, value in result.items()}
 
 
-def scores(spec, rows, vcm):
+def scores(spec, rows, vcm, corrections=None):
     """The least margin to the targets of each candidate: the search's objective."""
-    least = margins(spec, rows, vcm)
+    least = margins(spec, rows, vcm, corrections=corrections)
     return np.min(list(least.values()), axis=0)
 
 
-def worst_points(spec, rows, vcm, index):
+def worst_points(spec, rows, vcm, index, corrections=None):
     """The corner point where each row of candidate `index`, and its vcm window, has its least margin."""
+    rows = corrected(rows, corrections)
     found = set()
     for row in predict.ROWS:
         target = spec.targets[row]
@@ -406,7 +422,7 @@ def worst_points(spec, rows, vcm, index):
 
 
 def size_polarity(start, spec, evaluator, seed=SEED, generations=GENERATIONS, rounds=ROUNDS,
-                  population_size=POPULATION):
+                  population_size=POPULATION, corrections=None):
     """The best candidate of one polarity: its parameter vector, its score and each round's record."""
     limits, integrality = bounds(start.polarity)
     count = int(round(population_size * len(PARAMETERS)))
@@ -421,12 +437,12 @@ def size_polarity(start, spec, evaluator, seed=SEED, generations=GENERATIONS, ro
     drawn[:, integrality] = np.rint(drawn[:, integrality])
     everything = evaluator.ask("rows", start, drawn, evaluator.points)
     vcm = values(drawn)[0]["vcm"]
-    full = scores(spec, everything, vcm)
+    full = scores(spec, everything, vcm, corrections)
     order = np.argsort(-full, kind="stable")
     population = drawn[order[:count]]
     active = set()
     for index in order[:LEADERS]:
-        active |= worst_points(spec, everything, vcm, index)
+        active |= worst_points(spec, everything, vcm, index, corrections)
     history = []
     for round_index in range(rounds):
         wanted = tuple(point for point in evaluator.points if point in active)
@@ -434,7 +450,7 @@ def size_polarity(start, spec, evaluator, seed=SEED, generations=GENERATIONS, ro
         def objective(matrix):
             trial = np.asarray(matrix).T
             rows = evaluator.ask("rows", start, trial, wanted)
-            return -scores(spec, rows, values(trial)[0]["vcm"])
+            return -scores(spec, rows, values(trial)[0]["vcm"], corrections)
 
         result = differential_evolution(
             objective, limits, integrality=integrality, init=population, seed=seed + round_index,
@@ -445,9 +461,9 @@ def size_polarity(start, spec, evaluator, seed=SEED, generations=GENERATIONS, ro
         leaders = population[np.argsort(result.population_energies, kind="stable")[:LEADERS]]
         everything = evaluator.ask("rows", start, leaders, evaluator.points)
         vcm = values(leaders)[0]["vcm"]
-        full = scores(spec, everything, vcm)
+        full = scores(spec, everything, vcm, corrections)
         best = int(np.argmax(full))
-        found = worst_points(spec, everything, vcm, best)
+        found = worst_points(spec, everything, vcm, best, corrections)
         history.append({"round": round_index + 1, "points": [f"{c} {t}" for c, t in sorted(wanted)],
                         "generations": int(result.nit), "score_active": round(float(-result.fun), 4),
                         "score_all": round(float(full[best]), 4)})
@@ -488,13 +504,13 @@ def with_device(start, names, device):
     return replace(start, groups=groups)
 
 
-def choose_flavours(start, vector, spec, evaluator):
+def choose_flavours(start, vector, spec, evaluator, corrections=None):
     """The start design with each two-flavour unit in its better flavour at this sizing, the score
     and, for each such unit, both flavours' scores and the one chosen."""
 
     def score(design):
         rows = evaluator.ask("rows", design, vector[None, :], evaluator.points)
-        return float(scores(spec, rows, values(vector[None, :], design.polarity)[0]["vcm"])[0])
+        return float(scores(spec, rows, values(vector[None, :], design.polarity)[0]["vcm"], corrections)[0])
 
     current = start
     current_score = score(start)
@@ -565,64 +581,136 @@ def with_window(entry, vcm):
     return entry
 
 
+CONFIRM_ROUNDS = 3
+
+
 def size(spec_path, root=".", workers=None, tables_root="build/tables", pelgrom_root="build/pelgrom",
          resistor_law="kit", seed=SEED, generations=GENERATIONS, rounds=ROUNDS, population_size=POPULATION,
-         work=None):
-    """Both polarities sized, and the chosen one drawn in full; returns the report, the drawn design
-    mapping, its figures and the searched figures of both polarities."""
+         work=None, confirm_rounds=0):
+    """Both polarities sized and drawn in full, and with confirm_rounds each confirmed by simulation
+    for at most that many rounds; returns the report, the chosen drawn design mapping, its figures
+    and {polarity: (drawn mapping, figures, confirmation rounds)} of each drawn polarity."""
     from . import spec as specs
     root = Path(root)
     spec = specs.load(root / spec_path)
     workers = os.cpu_count() if workers is None else workers
     starts = {polarity: designs.load(root / path) for polarity, path in STARTS.items()}
     report = {"spec": str(spec_path), "seed": seed, "resistor_law": resistor_law,
-              "parameters": [p.name for p in PARAMETERS]}
-    chosen_figures, sized = {}, {}
+              "parameters": [p.name for p in PARAMETERS], "confirm_rounds": confirm_rounds,
+              "targets": {row: {key: value for key, value in (("min", spec.targets[row].min),
+                                                              ("max", spec.targets[row].max)) if value is not None}
+                          for row in ROWS}}
+    fits = predict.load_fits(root / pelgrom_root)
+    work = Path(work) if work else root / "build/runs/sizing"
+    searched, drawn_designs = {}, {}
     devices = sorted({group.device for start in starts.values() for group in start.groups.values()})
     with Evaluator(workers, root / tables_root, root / pelgrom_root, resistor_law, devices=devices) as evaluator:
         for polarity, start in starts.items():
-            found = size_polarity(start, spec, evaluator, seed, generations, rounds, population_size)
-            start, found["score"], flavours = choose_flavours(start, found["vector"], spec, evaluator)
-            name = f"sized_{polarity}"
-            mapping = to_dict(start, found["vector"], name)
-            figures = evaluator.ask(name, start, found["vector"][None, :], evaluator.points)
-            figures = {point: figures[point] for point in predict.POINTS}
-            entry = with_window(polarity_report(spec, figures), mapping["vcm"])
-            entry["score"] = round(found["score"], 4)
-            entry["vcm"] = mapping["vcm"]
-            entry["search"] = found["rounds"]
-            entry["flavours"] = flavours
-            entry["design"] = mapping
+            corrections, attempts = None, []
+            for index in range(max(1, confirm_rounds)):
+                attempt = _attempt(polarity, start, spec, evaluator, fits, root, tables_root, resistor_law,
+                                   seed, generations, rounds, population_size, corrections,
+                                   work / polarity / f"round{index + 1}", confirm_rounds > 0)
+                attempt["entry"]["round"] = index + 1
+                attempts.append(attempt)
+                confirmation = attempt["entry"].get("confirmation")
+                if confirmation is None or confirmation["met"]:
+                    break
+                # a round that could not be confirmed leaves the corrections as they were
+                corrections = attempt["formed"] or corrections
+            kept = max(attempts, key=_confirmed_score) if confirm_rounds else attempts[0]
+            entry = kept["entry"]
+            entry["rounds"] = [_round_record(attempt) for attempt in attempts]
             report[polarity] = entry
-            chosen_figures[polarity], sized[polarity] = figures, mapping
-    ranked = sorted(STARTS, key=lambda pol: report[pol]["smallest"]["margin"], reverse=True)
+            searched[polarity] = kept["searched"]
+            if kept["drawn"] is not None:
+                drawn_designs[polarity] = (*kept["drawn"], [attempt["record"] for attempt in attempts])
+
+    if confirm_rounds:
+        ranked = sorted(STARTS, key=lambda pol: _confirmed_score({"entry": report[pol]}), reverse=True)
+    else:
+        ranked = sorted(STARTS, key=lambda pol: report[pol]["smallest"]["margin"], reverse=True)
     chosen = ranked[0]
     report["chosen"] = chosen
-
-    # the parts that the search does not size, drawn and calibrated for both designs, each of which
-    # is then predicted again as drawn
-    fits = predict.load_fits(root / pelgrom_root)
-    work = Path(work) if work else root / "build/runs/calibration"
-    drawn_designs = {}
-    for polarity in STARTS:
-        ip_min = min(float(values["ip_ua"]) for values in chosen_figures[polarity].values())
-        try:
-            completed, record = parts.complete(sized[polarity], ip_min, work / polarity)
-        except parts.PartsError as error:
-            report[polarity]["drawn"] = {"not drawn": str(error)}
-            continue
-        drawn = designs.from_dict(completed, name=completed["name"])
-        figures = predict.predict(drawn, fits, root / tables_root, resistor_law=resistor_law)
-        entry = with_window(polarity_report(spec, figures), completed["vcm"])
-        entry["calibration"] = record
-        entry["design"] = completed
-        report[polarity]["drawn"] = entry
-        drawn_designs[polarity] = (completed, figures)
     report["drawn"] = report[chosen]["drawn"]
     if chosen not in drawn_designs:
-        return report, sized[chosen], chosen_figures[chosen], drawn_designs
-    completed, figures = drawn_designs[chosen]
+        mapping, figures = searched[chosen]
+        return report, mapping, figures, drawn_designs
+    completed, figures, _ = drawn_designs[chosen]
     return report, completed, figures, drawn_designs
+
+
+def _attempt(polarity, start, spec, evaluator, fits, root, tables_root, resistor_law, seed, generations, rounds,
+             population_size, corrections, folder, confirming):
+    """One round of one polarity: the search under the corrections so far, the flavours, the drawn
+    design and, when confirming, its simulation and the corrections that it forms."""
+    found = size_polarity(start, spec, evaluator, seed, generations, rounds, population_size, corrections)
+    start, found["score"], flavours = choose_flavours(start, found["vector"], spec, evaluator, corrections)
+    name = f"sized_{polarity}"
+    mapping = to_dict(start, found["vector"], name)
+    figures = evaluator.ask(name, start, found["vector"][None, :], evaluator.points)
+    figures = {point: figures[point] for point in predict.POINTS}
+    entry = with_window(polarity_report(spec, figures), mapping["vcm"])
+    entry["score"] = round(found["score"], 4)
+    entry["vcm"] = mapping["vcm"]
+    entry["search"] = found["rounds"]
+    entry["flavours"] = flavours
+    entry["design"] = mapping
+    attempt = {"entry": entry, "searched": (mapping, figures), "drawn": None, "formed": None,
+               "record": {"corrections_applied": _plain(corrections)}}
+
+    ip_min = min(float(values["ip_ua"]) for values in figures.values())
+    try:
+        completed, record = parts.complete(mapping, ip_min, folder / "calibration")
+    except parts.PartsError as error:
+        entry["drawn"] = {"not drawn": str(error)}
+        return attempt
+    drawn = designs.from_dict(completed, name=completed["name"])
+    drawn_figures = predict.predict(drawn, fits, root / tables_root, resistor_law=resistor_law)
+    drawn_entry = with_window(polarity_report(spec, drawn_figures), completed["vcm"])
+    drawn_entry["calibration"] = record
+    drawn_entry["design"] = completed
+    drawn_entry["figures_at"] = {_point_name(point): {row: round(float(values[row]), 6) for row in ROWS}
+                                 for point, values in drawn_figures.items()}
+    entry["drawn"] = drawn_entry
+    attempt["drawn"] = (completed, drawn_figures)
+    if not confirming:
+        return attempt
+
+    # confirmation: the drawn design on its schematic, and the corrections that it forms against
+    # the predictions under the simulator's resistor law
+    simulated_law = predict.predict(drawn, fits, root / tables_root, resistor_law="ngspice")
+    try:
+        measured = confirm.measure(completed, drawn_figures, folder)
+    except confirm.ConfirmError as error:
+        entry["confirmation"] = {"met": False, "least": BAD_SCORE, "worst": None, "rows": {},
+                                 "not confirmed": str(error)}
+        return attempt
+    attempt["formed"] = confirm.corrections(measured, simulated_law)
+    entry["confirmation"] = confirm.confirmed(spec, measured)
+    attempt["record"].update({"measured": _plain(measured), "corrections_formed": _plain(attempt["formed"])})
+    return attempt
+
+
+def _confirmed_score(attempt):
+    confirmation = attempt["entry"].get("confirmation")
+    return BAD_SCORE if confirmation is None else confirmation["least"]
+
+
+def _plain(table):
+    """{row: {(corner, temp): value}} with "corner temp" keys, for YAML and JSON."""
+    if not table:
+        return {}
+    return {row: {f"{corner} {temp}": round(float(value), 6) for (corner, temp), value in values.items()}
+            for row, values in table.items()}
+
+
+def _round_record(attempt):
+    entry = attempt["entry"]
+    confirmation = entry.get("confirmation", {})
+    return {"round": entry["round"], "search_score": entry["score"],
+            "confirmed_least": confirmation.get("least"), "confirmed_worst": confirmation.get("worst"),
+            "met": confirmation.get("met"), "not": confirmation.get("not confirmed") or entry["drawn"].get("not drawn")}
 
 
 COMMAND = "nameplate-sizer size blocks/adaptive_ota/spec.yaml"
@@ -637,9 +725,10 @@ def _number(value):
     return round(float(value), 6) if isinstance(value, (int, float, np.floating)) else value
 
 
-def sized_yaml(mapping, figures):
-    """The chosen design as YAML: the design itself (design.from_dict reads it), each group's
-    device, flavour, size and current at tt 27 C, and every figure at every corner point."""
+def sized_yaml(mapping, figures, rounds=None):
+    """A drawn design as YAML: the design itself (design.from_dict reads it), each group's device,
+    flavour, size and current at tt 27 C, every uncorrected figure at every corner point, and each
+    confirmation round's corrections and measurements beside them."""
     import copy
 
     import yaml
@@ -656,7 +745,35 @@ def sized_yaml(mapping, figures):
                         "k": mapping["k"], "f": mapping["f"], "beta": mapping["beta"], "vcm": mapping["vcm"],
                         "core_resistors": copy.deepcopy(mapping["core"]["resistors"])},
             "devices": groups, "design": mapping, "predicted": predicted}
+    if rounds:
+        data["confirmation"] = copy.deepcopy(rounds)
     return f"# {GENERATED}\n" + yaml.safe_dump(data, sort_keys=False, width=120)
+
+
+def read_predictions(path):
+    """The uncorrected predictions {(corner, temp): figures} of a sized file, for the gates. A file
+    whose predictions carry a correction is refused, because a corrected figure equals its
+    measurement by construction."""
+    import yaml
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"no sized design at {path}")
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as error:
+        raise SizingError(f"{path}: not readable YAML ({error})") from error
+    predicted = data.get("predicted") if isinstance(data, dict) else None
+    if not isinstance(predicted, dict) or not predicted:
+        raise SizingError(f"{path}: no predicted section")
+    result = {}
+    for where, figures in predicted.items():
+        carried = [key for key in figures if "correct" in key]
+        if carried:
+            raise SizingError(f"{path}: the predictions at {where} carry {carried[0]}; the gates read "
+                              f"uncorrected predictions only")
+        corner, temp = where.split()
+        result[(corner, int(temp))] = figures
+    return result
 
 
 def _limit_text(limit):
@@ -683,6 +800,12 @@ def text_report(report):
                          f"{_limit_text(conflict['limit'])})")
         missed = ", ".join(f"{row['row']} ({row['target_margin']:+.1%})" for row in entry["missed_targets"])
         lines.append(f"  rows short of their design targets: {missed or 'none'}")
+    for polarity in STARTS:
+        for record in report[polarity].get("rounds", []):
+            if record.get("confirmed_least") is not None:
+                lines.append(f"{polarity} round {record['round']}: search {record['search_score']:+.1%}, confirmed "
+                             f"{record['confirmed_least']:+.1%} ({record['confirmed_worst']})"
+                             f"{', every target met' if record['met'] else ''}")
     lines.append(f"\nchosen: {report['chosen']}")
     drawn = report.get("drawn", {})
     if "design" in drawn:
@@ -798,12 +921,19 @@ def sizing_doc(report, seconds_note="the closing note of the sizing issue"):
                 f"({-c['margin']:.1%} beyond)" for c in entry["conflicts"]) + ".")
             lines.append("")
     lines += _drawn_sections(report)
-    lines += _first_look(report)
+    lines += _confirmation(report)
+    lines += ["## Choice", ""]
+    if report.get("confirm_rounds"):
+        ours, theirs = report[chosen].get("confirmation", {}), report[other].get("confirmation", {})
+        lines += [
+            f"The block is built with the **{chosen}**, whose confirmed least margin to the targets on the "
+            f"schematic, {ours.get('least', BAD_SCORE):+.2%} ({ours.get('worst')}), is larger than the {other}'s "
+            f"{theirs.get('least', BAD_SCORE):+.2%} ({theirs.get('worst')}).",
+            "",
+        ]
     lines += [
-        "## Choice",
-        "",
-        f"The block is built with the **{chosen}**, whose smallest margin, {best['margin']:+.2%} "
-        f"({best['row']} at {best['corner']} {best['temp']} C), is larger than the {other}'s {worse['margin']:+.2%} "
+        f"By the search's uncorrected predictions, the {chosen}'s smallest margin is {best['margin']:+.2%} "
+        f"({best['row']} at {best['corner']} {best['temp']} C) against the {other}'s {worse['margin']:+.2%} "
         f"({worse['row']} at {worse['corner']} {worse['temp']} C). Its vcm window, the range that holds at every "
         f"corner point, is {_width(report[chosen])} against {_width(report[other])}, and vcm sits "
         f"{report[chosen]['vcm_window']['margin']:+.1%} inside it against "
@@ -811,7 +941,8 @@ def sizing_doc(report, seconds_note="the closing note of the sizing issue"):
         "",
         f"The search is a fixed budget: {int(round(POPULATION * len(PARAMETERS)))} candidates, {GENERATIONS[0]} "
         f"generations in the first round and {GENERATIONS[1]} in each later one, at most {ROUNDS} rounds, so that "
-        "both polarities are sized in seconds. Another seed lands elsewhere; the benchmark "
+        "each search takes seconds and the confirming simulations take most of the time of `make size`. Another "
+        "seed lands elsewhere; the benchmark "
         "`tests/benchmarks/size_speed.py --seeds` sizes further seeds to show how far.",
         "",
     ]
@@ -859,37 +990,55 @@ def _shown(value):
     return "-" if value is None else f"{value:.4g}"
 
 
-def _first_look(report):
-    looked = [polarity for polarity in STARTS if "simulated" in report[polarity]]
-    if not looked:
+def _confirmation(report):
+    confirmed = [polarity for polarity in STARTS if report[polarity].get("confirmation")]
+    if not confirmed:
         return []
-    lines = ["## First look on the schematic", "",
-             "`make size` renders each drawn design with the project's benches at its own vcm in "
-             "`build/adaptive_ota/POLARITY/` and runs `signoff sim build/adaptive_ota/POLARITY/signoff.toml dc "
-             "--schematic` at every corner point, the mismatch rows on 40 samples, and the loop bench at "
-             "tt 27 C, fs -40 C and ff 85 C. Each measured figure stands beside the prediction at the same point, "
-             "with the kit's resistor law, which ngspice does not follow at -40 and 85 C.", "",
-             "| row | limit | " + " | ".join(f"{p}: measured | at | predicted there" for p in looked) + " |",
-             "|---|---|" + "---|---|---|" * len(looked)]
-    rows = [row for row in ROWS if all(row in report[p]["simulated"]["rows"] for p in looked)]
+    lines = ["## Confirmation by simulation", "",
+             "Each round renders the drawn design of its polarity with the project's benches at its own vcm and "
+             "runs them on the schematic with `signoff sim --schematic` (configuration in "
+             "`build/adaptive_ota/POLARITY/`): dc at every corner point with the mismatch rows on 40 samples, "
+             f"dc on {confirm.OFFSET_SAMPLES} samples at the point of the largest predicted offset and at the point "
+             "where the 40 samples read largest, ac and loop at every point, and slew at every corner at -40 C. "
+             "Each measured row forms a correction against the prediction under the simulator's resistor law at "
+             "the same point (a difference for gain and the phase margins, a ratio otherwise; slew and the "
+             f"{confirm.OFFSET_SAMPLES}-sample offset take their most pessimistic correction everywhere), and the "
+             "next round searches with those corrections applied to the kit-law figures. idd_mc is the samples' "
+             "mean plus 3 sigma and offset_sigma the sigma of the "
+             f"{confirm.OFFSET_SAMPLES} samples. A round ends the search when every measured figure meets its "
+             f"target, and after {report.get('confirm_rounds')} rounds the best confirmed round is kept. The "
+             "predictions below and in the sized files are the uncorrected ones.", "",
+             "| polarity | round | least margin in the search | confirmed least margin | worst measured row | met |",
+             "|---|---|---|---|---|---|"]
+    for polarity in confirmed:
+        for record in report[polarity]["rounds"]:
+            least = record["confirmed_least"]
+            lines.append(f"| {polarity} | {record['round']} | {record['search_score']:+.1%} | "
+                         f"{'-' if least is None else f'{least:+.1%}'} | {record['confirmed_worst'] or record['not'] or '-'} | "
+                         f"{'yes' if record['met'] else 'no'} |")
+    lines += ["", "Measured on the schematic in the kept round of each polarity, each row at its worst point against "
+                  "its design target, beside the uncorrected prediction of the drawn design there (kit's law):", "",
+              "| row | target | " + " | ".join(f"{p}: measured | at | predicted there | to target" for p in confirmed)
+              + " |", "|---|---|" + "---|---|---|---|" * len(confirmed)]
+    rows = [row for row in ROWS if all(row in report[p]["confirmation"]["rows"] for p in confirmed)]
     for row in rows:
-        cells = [row, _limit_text(report[looked[0]]["simulated"]["rows"][row]["limit"])]
-        for polarity in looked:
-            entry = report[polarity]["simulated"]["rows"][row]
-            where = f"{entry['corner']} {entry['temp']} C" + (f", sample {entry['sample']}" if entry["sample"] else "")
-            cells += [f"{entry['measured']:.4g}" + ("" if entry["met"] else " (misses)"), where,
-                      _shown(entry["predicted"])]
-        lines.append("| " + " | ".join(cells) + " |")
-    lines += ["", "| point | " + " | ".join(f"{p}: phase margin | predicted | cm phase margin | predicted"
-                                           for p in looked) + " |",
-              "|---|" + "---|---|---|---|" * len(looked)]
-    for index, point in enumerate(report[looked[0]]["simulated"]["loop"]):
-        cells = [f"{point['corner']} {point['temp']} C"]
-        for polarity in looked:
-            entry = report[polarity]["simulated"]["loop"][index]
-            for row in ("phase_margin", "cm_phase_margin"):
-                cells += [f"{entry[row]['measured']:.4g}" + ("" if entry[row]["met"] else " (misses)"),
-                          _shown(entry[row]["predicted"])]
+        cells = [row, _limit_text(_target_limit(report, row))]
+        for polarity in confirmed:
+            entry = report[polarity]["confirmation"]["rows"][row]
+            predicted = report[polarity]["drawn"]["figures_at"].get(f"{entry['corner']} {entry['temp']}", {}).get(row)
+            cells += [f"{entry['measured']:.4g}", f"{entry['corner']} {entry['temp']} C", _shown(predicted),
+                      f"{entry['target_margin']:+.1%}"]
         lines.append("| " + " | ".join(cells) + " |")
     lines.append("")
+    for polarity in confirmed:
+        missed = [f"{row} ({entry['target_margin']:+.1%}, {entry['measured']:.4g} at {entry['corner']} "
+                  f"{entry['temp']} C)" for row, entry in report[polarity]["confirmation"]["rows"].items()
+                  if entry["target_margin"] < 0]
+        lines.append(f"**{polarity}**, rows short of their targets on the schematic: {', '.join(missed) or 'none'}.")
+        lines.append("")
     return lines
+
+
+def _target_limit(report, row):
+    target = report.get("targets", {}).get(row)
+    return target if target else report[report["chosen"]]["rows"][row]["limit"]

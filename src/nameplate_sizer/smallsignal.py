@@ -8,9 +8,11 @@ CROSSOVER_STEPS = 48   # bisections over ten decades of omega: 1e-14 of the cros
 
 
 def transfer(stages, omega):
-    """Product of the stage factors at j omega: ('integrator', gm, g, c), ('pole', p), ('doublet', p).
+    """Product of the stage factors at j omega: ('integrator', gm, g, c), ('pole', p), ('doublet', p),
+    ('rhp', z) and ('paths', p, z_direct, z_copy, z_sink).
 
-    A doublet is the feed path's pole at p with the zero at 2 p that the direct path adds.
+    A doublet is the feed path's pole at p with the zero at 2 p that the direct path adds; paths is
+    the same average of the two paths with each one's right-half-plane zeros.
     """
     s = 1j * omega
     value = 1.0 + 0j
@@ -22,6 +24,12 @@ def transfer(stages, omega):
             value *= 1 / (1 + s / stage[1])
         elif stage[0] == "doublet":
             value *= (1 + s / (2 * stage[1])) / (1 + s / stage[1])
+        elif stage[0] == "rhp":
+            value *= 1 - s / stage[1]
+        elif stage[0] == "paths":
+            # the direct path through one zero and the feed path through its pole and two zeros, averaged
+            _, pole, direct, copy, sink = stage
+            value *= 0.5 * ((1 - s / direct) + (1 - s / copy) * (1 - s / sink) / (1 + s / pole))
         else:
             raise PredictionError(f"unknown loop stage {stage[0]!r}")
     return value

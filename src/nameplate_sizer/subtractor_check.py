@@ -110,8 +110,8 @@ def _pair_vectors(device):
 
 def deck(design, temp, netlist_path=NETLIST):
     """The sweep deck of one temperature: both outputs held at vcm, the input swept about vcm."""
-    if design.polarity != "nmos_pair":
-        raise SweepError(f"{design.name}: only the NMOS-pair circuit is drawn, not {design.polarity}")
+    if design.polarity not in ("nmos_pair", "pmos_pair"):
+        raise SweepError(f"{design.name}: no sweep for the polarity {design.polarity}")
     pair = _pair_vectors(design.groups["pair"].device)
     return "\n".join([
         f"* adaptive_ota subtractor sweep: {CORNER} {temp} C, both outputs held at vcm",
@@ -165,7 +165,12 @@ def measure(design, temp, inputs, folder, netlist_path=NETLIST):
     plot = decks.read_raw(run.folder / "sweep.raw")[0]
     pair = _pair_vectors(design.groups["pair"].device)
     vin = _vector(plot, "v(v-sweep)", run)
-    i1, i2 = (_vector(plot, name, run) for name in pair)
+    i1, i2 = (np.abs(_vector(plot, name, run)) for name in pair)
+    outp, outn = _vector(plot, "i(vholdp)", run), _vector(plot, "i(vholdn)", run)
+    if design.polarity == "pmos_pair":
+        # The PMOS-pair circuit is the mirror image of the NMOS-pair one, every voltage taken from
+        # vdd, so its input is the NMOS pair's negated and its output currents are reversed.
+        vin, i1, i2, outp, outn = -vin[::-1], i1[::-1], i2[::-1], -outp[::-1], -outn[::-1]
     # ngspice steps the source by accumulation, so we snap Vin back onto the step grid
     vin = np.round(vin / STEP_V) * STEP_V
     zero = np.flatnonzero(vin == 0)
@@ -176,8 +181,7 @@ def measure(design, temp, inputs, folder, netlist_path=NETLIST):
     # design gives it at tt and 27 C, where the tail carries ip_ua
     return Sweep(temp_c=float(temp), n=inputs["n"], ip=ip, s=inputs["s"], ib=design.beta * ip / 2,
                  idz=design.idz_ua * 1e-6 * ip / (design.ip_ua * 1e-6), a=design.a, k=design.k, b=design.b, vin=vin, i1=i1, i2=i2,
-                 outp=_vector(plot, "i(vholdp)", run), outn=_vector(plot, "i(vholdn)", run),
-                 netlist=str(netlist_path))
+                 outp=outp, outn=outn, netlist=str(netlist_path))
 
 
 # comparison
@@ -510,7 +514,7 @@ def doc_section(folder=RECORD, temps=TEMPS, shown=RECORD):
                             f"| {gain_one.largest:.4f} |")
     text = f"""## DC sweep of the drawn circuit
 
-We hold both outputs of the drawn block ({", ".join(netlists)}) at vcm through zero-volt sources, set the input common mode to vcm and sweep the differential input at {CORNER}. The tail is the sum of the two pair currents. Iout is the current that the block drives out of outp into its holding source, less its value at zero input, because the constant output sources and the common-mode copies leave a residue of a few nA there. The law is evaluated with Ip measured at zero input, n from the gm/ID tables at the pair's bias, s from the prediction, Ib = beta Ip / 2, and A, k, Idz and B of the sized design. Only points with |Vin| < n UT ln(3) / 2 are judged. There the tail must stay within {BOUND:g} Ip of the law and each output within {BOUND:g} B Ip. The last column shows how far the same sweeps lie from the law with A = 1, which the bound must reject. The sweeps were made by {commands}.
+We hold both outputs of the drawn block ({", ".join(netlists)}) at vcm through zero-volt sources, set the input common mode to vcm and sweep the differential input at {CORNER}. The tail is the sum of the two pair currents. With a PMOS pair, the mirror image of the NMOS-pair circuit, the input is negated and the output currents are reversed before they are judged, so that one law serves both. Iout is the current that the block drives out of outp into its holding source, less its value at zero input, because the constant output sources and the common-mode copies leave a residue of a few nA there. The law is evaluated with Ip measured at zero input, n from the gm/ID tables at the pair's bias, s from the prediction, Ib = beta Ip / 2, and A, k, Idz and B of the sized design. Only points with |Vin| < n UT ln(3) / 2 are judged. There the tail must stay within {BOUND:g} Ip of the law and each output within {BOUND:g} B Ip. The last column shows how far the same sweeps lie from the law with A = 1, which the bound must reject. The sweeps were made by {commands}.
 
 | temperature (C) | n | Ip (nA) | judged window (mV) | judged points | largest error (Ip) | at Vin (mV) | in | result | largest error with A = 1 (Ip) |
 |---|---|---|---|---|---|---|---|---|---|

@@ -8,7 +8,7 @@ import numpy as np
 
 from . import decks, kit
 
-QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd")
+QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdg", "cdd")
 # Finger widths of the sweep. The LVT models are far from linear in W (a device of 3.7 um
 # carries 6 to 10 % more or less per um than one of 5 um), so lookups interpolate between these.
 WIDTHS = (0.42, 1.0, 2.0, 4.0, 8.0)
@@ -151,6 +151,8 @@ def collect(run, device, corner, temp):
         "id": np.abs(data["id"]), "gm": data["gm"], "gds": data["gds"], "gmb": data["gmbs"],
         # BSIM gives cgs and cgd as derivatives of the gate charge, negative; we keep magnitudes.
         "cgg": data["cgg"], "cgs": -data["cgs"], "cgd": -data["cgd"],
+        # cdg and cdd stay as ngspice gives them (cdg negative)
+        "cdg": data["cdg"], "cdd": data["cdd"],
         "thermal": thermal, "flicker_1hz": flicker,
     }
     for name in ("id", "gm", "gds", "cgg"):
@@ -175,7 +177,7 @@ def build(root, work, devices=DEVICES, corners=decks.CORNERS, temps=decks.TEMPS,
         path = table_path(root, device, corner, temp)
         path.parent.mkdir(parents=True, exist_ok=True)
         arrays = collect(run, device, corner, temp)
-        for key in ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd"):
+        for key in ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdg", "cdd"):
             arrays[key] = arrays[key].astype(np.float32)
         np.savez_compressed(path, **arrays)
         # the raw files are read; the deck and log stay for a look
@@ -213,7 +215,7 @@ def write_synthetic(root, device, corner, temp, scale=1.0, threshold=0.4):
         "widths": widths, "lengths": lens, "vsb": vsb, "vds": vds, "vgs": vgs,
         "noise_vgs": noise_vgs, "noise_vds": np.array(0.6), "noise_high_hz": np.array(NOISE_HIGH_HZ),
         "id": current, "gm": gm, "gds": gds, "gmb": 0.2 * gm, "cgg": cgg,
-        "cgs": 0.7 * cgg, "cgd": 0.1 * cgg,
+        "cgs": 0.7 * cgg, "cgd": 0.1 * cgg, "cdg": -0.25 * cgg, "cdd": 0.02 * cgg,
         "thermal": 2 * 1.602e-19 * noise_current, "flicker_1hz": 1e-22 * noise_current / nw,
     }
     path = table_path(root, device, corner, temp)

@@ -9,7 +9,7 @@ import pytest
 from nameplate_sizer import decks, netlist, predict
 
 ROOT = Path(__file__).resolve().parents[2]
-DESIGNS = {"nmos_pair": ROOT / "blocks/adaptive_ota/sized.yaml",
+DESIGNS = {"nmos_pair": ROOT / "tests/cases/sized_nmos_pair.yaml",
            "pmos_pair": ROOT / "tests/cases/sized_pmos_pair.yaml"}
 DECK = """* follower bias of adaptive_ota in unity feedback, tt, 27 C
 {header}

@@ -47,8 +47,10 @@ def test_the_report_gives_both_polarities_every_row_and_the_choice(report):
             assert (values["corner"], values["temp"]) in predict.POINTS, row
         window = entry["vcm_window"]
         assert window["low"] <= entry["vcm"] <= window["high"] or not entry["feasible"]
-    chosen = report[report["chosen"]]["smallest"]["margin"]
-    assert all(chosen >= report[p]["smallest"]["margin"] for p in ("nmos_pair", "pmos_pair"))
+    # make size confirms both polarities by simulation and chooses on the confirmed least margin
+    assert report["confirm_rounds"] >= 1
+    chosen = report[report["chosen"]]["confirmation"]["least"]
+    assert all(chosen >= report[p]["confirmation"]["least"] for p in ("nmos_pair", "pmos_pair"))
 
 
 def test_the_committed_copies_equal_the_build():
@@ -109,7 +111,10 @@ def test_a_design_built_to_miss_idd_by_ten_percent_is_reported_so(targets, fits,
     # idd_mc's worst sample moves by the same d Ip at its own worst point
     expected_mc = max(figures[point]["idd_mc"] + extra * figures[point]["ip_ua"] for point in predict.POINTS)
     assert by_row["idd_mc"]["predicted"] == pytest.approx(expected_mc, abs=2e-4)
-    assert set(by_row) == {"idd", "idd_mc"}
+    # the rows that the unmodified design already misses by prediction stay as they were
+    plain = sizer.polarity_report(targets, figures)
+    assert set(by_row) == {"idd", "idd_mc"} | {conflict["row"] for conflict in plain["conflicts"]}
+    assert "idd" not in {conflict["row"] for conflict in plain["conflicts"]}
 
 
 def test_an_infeasible_spec_ends_with_its_conflicting_rows_named(tmp_path, tables_root, pelgrom_root):

@@ -2,7 +2,7 @@
 
 Block 1 is the adaptive-biased OTA of the thesis Adaptive Bias and Class AB Operational Amplifier Topologies for Sigma Delta Converters (section 3.2.6), made fully differential for a 1.2 V supply and at most 3 uA of supply current. The block carries its own bias, so the supply current counts everything it draws. Every binding row holds with 1 pF on each output at the five process corners and at -40, 27 and 85 C.
 
-The schematic, `blocks/adaptive_ota/adaptive_ota.spice`, is rendered by `make netlist` from the sized design in `blocks/adaptive_ota/sized.yaml`, which `make size` writes (adaptive_ota: sizing both pair polarities). It has an NMOS input pair, and every device group of the sizer is one instance, or one on each side.
+The schematic, `blocks/adaptive_ota/adaptive_ota.spice`, is rendered by `make netlist` from the sized design in `blocks/adaptive_ota/sized.yaml`, which `make size` writes after sizing both pair polarities and simulating each (adaptive_ota: sizing both pair polarities, section Confirmation by simulation). The confirmation chose the PMOS input pair, and every device group of the sizer is one instance, or one on each side.
 
 ## Ports
 
@@ -14,35 +14,37 @@ The schematic, `blocks/adaptive_ota/adaptive_ota.spice`, is rendered by `make ne
 | inn | input | negative input |
 | outp | output | positive output, 1 pF load |
 | outn | output | negative output, 1 pF load |
-| vcm | input | output common-mode reference, 0.61 V for this sizing; it drives gates only |
+| vcm | input | output common-mode reference, 0.546 V for this sizing; it drives gates only |
 | cmsp | input | common-mode sense, wired to outp outside the cell |
 | cmsn | input | common-mode sense, wired to outn outside the cell |
 
 ## Circuit
 
-**Bias core.** A beta multiplier makes the reference current: a standard-threshold NMOS diode (core_diode), a mirror four times its width (core_mirror) with the xhrpoly resistor in its source, and an LVT PMOS mirror on top. Its current follows n UT ln 4 / R. A copy of the PMOS mirror (tail_feed) feeds the tail's reference diode (tail_ref), so the large NMOS bank of the tail, the replica, the common-mode tail and the follower sinks hangs on its own node and the core's nodes stay small. The core draws 0.323 Ip with the reference branch. The core resistor (108.98 um of 0.35 um xhrpoly, 0.804 Mohm) was set by `make size` from operating points of the netlist so that the tail carries Ip = 0.4721 uA at tt and 27 C.
+The circuit is the mirror image of the NMOS-pair one, every amplifier device and rail swapped, except for the bias core, the start-up and the common-mode followers, where the mirror image does not work at 1.2 V (next section).
+
+**Bias core.** A beta multiplier makes the reference current: a standard-threshold NMOS diode (core_diode), a mirror four times its width (core_mirror) with the xhrpoly resistor in its source, and an LVT PMOS mirror on top. Its current follows n UT ln 4 / R. A one-finger copy of the NMOS diode (tail_feed) sinks the current of the PMOS reference diode (tail_ref), so the PMOS bank of the tail, the replica and the common-mode tail hangs on its own node. The core draws 0.294 Ip with the reference branch. The core resistor (109.898 um of 0.35 um xhrpoly, 0.810 Mohm) was set by `make size` from operating points of the netlist so that the tail carries Ip = 0.5311 uA at tt and 27 C.
 
 **Start-up.** Until the core runs, the kicker (startup_kick) drives the core's diode from vdd. A copy of the core's PMOS current (startup_sense) then charges the MOS capacitor (startup_cap) to vdd, which turns the kicker off, so nothing flows once the core runs, and the zero-current state is no DC solution.
 
-**Constant currents into the outputs.** Two more copies of the core's PMOS mirror (out_source) push 30.5 nA at tt, 27 C into each output. A block that powers up in unity feedback with both outputs at 0 V has its pair off, and these currents alone charge each output, with its load and about 2.8 pF of pair gate, until the pair conducts. In normal operation the common-mode loop absorbs them.
+**Constant currents out of the outputs.** Two copies of the core's NMOS diode (out_source) sink 31.2 nA at tt, 27 C from each output to vss, which pulls both outputs towards the PMOS pair's on state. A block that powers up in unity feedback with both outputs at vdd has its pair off, and these currents alone discharge each output, with its load and the other side's pair gates (0.19 pF at tt, 27 C by the prediction), until the pair conducts. In normal operation the common-mode loop absorbs them.
 
-**Pair, tail and bleed.** The LVT NMOS pair (28 fingers of 4/1.54 um a side) runs in weak inversion from the tail. The replica of the tail draws Ib = beta Ip / 2 (beta = 0.516) through the PMOS bleed diode, which the bleed devices copy into each pair drain. The replica's cascode (replica_cascode) runs at the pair's current density with its gate on vcm, so the replica's drain sits at the tail node's voltage and the bleed compresses with the tail.
+**Pair, tail and bleed.** The LVT PMOS pair (37 fingers of 2/1.215 um a side) runs in weak inversion from the tail, in its own n-well tied to the tail node. The replica of the tail draws Ib = beta Ip / 2 (beta = 11/17 = 0.647) through the NMOS bleed diode, which the bleed devices copy into each pair drain. The replica's cascode (replica_cascode, in a well of its own) runs at the pair's current density with its gate on vcm, so the replica's drain sits at the tail node's voltage and the bleed compresses with the tail.
 
-**Loads and outputs.** Each load diode (5 fingers) drives its own output's source (out_load, B = 0.8), a feed copy to the feed diode of the other output's sink (feed_copy and feed_diode, f = 1), and the subtractor copy of its own side (sub_copy, k = 0.4), so four gates sit on each load node.
+**Loads and outputs.** Each NMOS load diode (one finger of 4/1.35 um) drives its own output's sink (out_load, B = 1), a feed copy to the PMOS feed diode of the other output's source (feed_copy and feed_diode, f = 1), and the subtractor copy of its own side (sub_copy, k = 1), so four gates sit on each load node.
 
-**Subtractors.** Each subtractor node takes its own side's copy from sub_copy and the other side's from the far feed diode (sub_feed_copy, k / f of it). The positive remainder flows into sub_diode, whose mirror of ratio A / k = 5 drains into the tail node, so the tail carries Ip + A |IL1 - IL2|. Because the feed diodes also carry the common-mode correction, the subtractors see a dead zone of that correction over f (27.6 nA of pair current at tt, 27 C), which keeps small copy errors from adding tail current. The DC-sweep check compares the drawn subtractors with the derived law at three temperatures (Subtractor law of the adaptive OTA, section DC sweep of the drawn circuit).
+**Subtractors.** Each subtractor node takes its own side's copy from sub_copy and the other side's from the far feed diode (sub_feed_copy, k / f of it). The remainder that the sink draws beyond the source flows from sub_diode, whose mirror of ratio A / k = 2 sources into the tail node, so the tail carries Ip + A |IL1 - IL2|. Because the feed diodes also carry the common-mode correction, the subtractors see a dead zone of that correction over f (23.7 nA of pair current at tt, 27 C), which keeps small copy errors from adding tail current. The DC-sweep check compares the drawn subtractors with the derived law at three temperatures (Subtractor law of the adaptive OTA, section DC sweep of the drawn circuit); at -40 C it is a listed miss.
 
-**Common-mode sense and feedback.** Native followers (nfet_03v3_nvt, whose threshold is near zero) copy cmsp, cmsn and vcm with the same level shift. Two xhrpoly resistors (14.9 Mohm each) between the cmsp and cmsn followers make their average, and one LVT pair (cm_sense, tail cm_tail at 0.258 Ip) compares it with the vcm follower. The average is linear in the outputs over the full 0.6 V differential swing, which a sense pair on the outputs themselves is not (design review S3 and P4). The sense pair's average-side drain feeds the cm diode, and a copy of its reference side (cm_ref_copy, ratio 4/7 of cm_ref_diode) is subtracted there, so the pair stays balanced while the cm diode carries the standing correction. The cm copies steer the correction into the two feed diodes only. The followers draw 0.387 Ip beside the sense tail.
+**Common-mode sense and feedback.** Native NMOS followers (nfet_03v3_nvt, whose threshold is near zero) copy cmsp, cmsn and vcm with the same level shift; their sinks (follower_sink) are copies of the core's NMOS diode. Two xhrpoly resistors (14.57 Mohm each) between the cmsp and cmsn followers make their average, and one LVT PMOS pair (cm_sense, in an n-well tied to its common source, tail cm_tail at 0.235 Ip) compares it with the vcm follower. The average is linear in the outputs over the full 0.6 V differential swing, which a sense pair on the outputs themselves is not (design review S3 and P4). The sense pair's average-side drain feeds the NMOS cm diode, and a copy of its reference side (cm_ref_copy, ratio 5/8 of cm_ref_diode) is subtracted there, so the pair stays balanced while the cm diode carries the standing correction. The cm copies pull the correction out of the two PMOS feed diodes only. The followers draw 0.353 Ip beside the sense tail.
 
-## The PMOS-pair version
+## Where the mirror image stops
 
-`make size` also draws the PMOS-pair design in full and renders it in `build/adaptive_ota/pmos_pair/`, so that both polarities can be simulated on the same footing. It is the mirror image of the circuit above, with every amplifier device and rail swapped and the pair in its own n-well tied to the tail, except for three parts, where the mirror image does not work at 1.2 V:
+* The bias core and its start-up stay as in the NMOS-pair circuit. A mirrored beta multiplier needs a PMOS diode and mirror in weak inversion. The standard-threshold PMOS needs 1.0 to 1.25 V of source-gate voltage at 0.2 uA (design review 9), and an LVT PMOS diode stacked on the NMOS load leaves the resistor almost no headroom at ss, -40 C. So the core's NMOS diode, not its PMOS mirror, feeds the PMOS tail bank.
+* The constant currents into the outputs turn into sinks to vss.
+* The common-mode sense keeps its native NMOS followers. Their sources sit about 40 mV above vcm, because the native device's VGS is negative at these currents, so the PMOS sense pair's common source sat at 0.85 V, which left the sense tail 0.35 V, at tt, 27 C in the first PMOS-pair design (vcm = 0.534 V).
 
-* The bias core and its start-up stay as drawn here. A mirrored beta multiplier needs a PMOS diode and mirror in weak inversion. The standard-threshold PMOS needs 1.0 to 1.25 V of source-gate voltage at 0.2 uA (design review 9), and an LVT PMOS diode stacked on the NMOS load leaves the resistor almost no headroom at ss, -40 C. So the core's NMOS diode, not its PMOS mirror, feeds the PMOS tail bank. A one-finger copy of it (tail_feed) sinks the current of the PMOS reference diode (tail_ref), the same share of the core's branch as the NMOS pair's two-finger PMOS copy.
-* The constant currents into the outputs turn into sinks to vss, copies of the core's NMOS diode, which pull both outputs towards the PMOS pair's on state.
-* The common-mode sense keeps its native NMOS followers, whose sinks are copies of the core's NMOS diode because the tail bank is PMOS there. An LVT PMOS sense pair on the PMOS tail bank compares their average with the vcm follower, in an n-well tied to its common source, with standard-threshold NMOS mirrors below it, and the cm copies pull the correction out of the two PMOS feed diodes. The replica's cascode sits in a well of its own too. The followers' sources sit about 40 mV above vcm, because the native device's VGS is negative at these currents, so the sense pair's common source sits at 0.85 V at tt, 27 C for vcm = 0.534 V, which leaves the sense tail 0.35 V.
+The predictor takes the followers and the sense pair of both polarities in real volts: a follower's drain on vdd, its gate at vcm and its source a VGS away with the body effect of that source voltage, and the sense pair's source from its own side of the followers. `tests/flow/test_follower_bias.py` holds the follower's VDS and VSB within 20 mV of a fresh operating point at tt, 27 C for the NMOS-pair and the PMOS-pair case designs (`tests/cases/sized_nmos_pair.yaml` and `sized_pmos_pair.yaml`).
 
-The predictor takes the followers and the sense pair of both polarities in real volts: a follower's drain on vdd, its gate at vcm and its source a VGS away with the body effect of that source voltage, and the sense pair's source from its own side of the followers. `tests/flow/test_follower_bias.py` holds the follower's VDS and VSB within 20 mV of a fresh operating point at tt, 27 C for each polarity (0.548 and 0.652 V simulated for this design, 0.623 and 0.577 V for the PMOS-pair one).
+`make size` renders the NMOS-pair design of its kept round as well, in `build/adaptive_ota/nmos_pair/`, so that both polarities are simulated on the same footing; its devices and figures stand in the sizing page.
 
 ## Devices
 
@@ -50,70 +52,85 @@ Currents are those of the prediction at tt and 27 C, for one instance of the gro
 
 | group | instances | device | W (um) | L (um) | fingers | current (nA) |
 |---|---|---|---|---|---|---|
-| pair | 2 | nfet_01v8_lvt | 4 | 1.54 | 28 | 232.8 |
-| tail | 1 | nfet_01v8 | 0.42 | 11.26 | 31 | 465.7 |
-| replica | 1 | nfet_01v8 | 0.42 | 11.26 | 8 | 118.7 |
-| bleed_diode | 1 | pfet_01v8_lvt | 2 | 4.01 | 2 | 120.2 |
-| bleed | 2 | pfet_01v8_lvt | 2 | 4.01 | 2 | 118.8 |
-| load | 2 | pfet_01v8_lvt | 2 | 1.445 | 5 | 114.1 |
-| out_load | 2 | pfet_01v8_lvt | 2 | 1.445 | 4 | 98.9 |
-| feed_copy | 2 | pfet_01v8_lvt | 2 | 1.445 | 5 | 128.4 |
-| sub_copy | 2 | pfet_01v8_lvt | 2 | 1.445 | 2 | 49.6 |
-| feed_diode | 2 | nfet_01v8 | 1 | 1.52 | 10 | 152.2 |
-| out_feed | 2 | nfet_01v8 | 1 | 1.52 | 8 | 125.4 |
-| sub_feed_copy | 2 | nfet_01v8 | 1 | 1.52 | 4 | 62.6 |
-| sub_diode | 2 | nfet_01v8 | 4 | 2.545 | 2 | 0.0 |
-| sub_mirror | 2 | nfet_01v8 | 4 | 2.545 | 10 | 0.0 |
-| cm_sense | 2 | nfet_01v8_lvt | 4 | 1 | 4 | 60.9 |
-| cm_diode | 1 | pfet_01v8_lvt | 1 | 2 | 1 | 26.1 |
-| cm_copy | 2 | pfet_01v8_lvt | 1 | 2 | 1 | 27.8 |
-| follower | 2 | nfet_03v3_nvt | 1 | 0.9 | 6 | 60.9 |
-| follower_ref | 1 | nfet_03v3_nvt | 1 | 0.9 | 6 | 60.9 |
-| cm_ref_diode | 1 | pfet_01v8_lvt | 1 | 2 | 7 | 60.9 |
-| cm_ref_copy | 1 | pfet_01v8_lvt | 1 | 2 | 4 | 34.8 |
-| core_diode | 1 | nfet_01v8 | 1 | 4 | 2 | 60.9 |
-| core_mirror | 1 | nfet_01v8 | 1 | 4 | 8 | 60.9 |
-| core_load_diode | 1 | pfet_01v8_lvt | 1 | 8 | 4 | 60.9 |
-| core_load | 1 | pfet_01v8_lvt | 1 | 8 | 4 | 60.9 |
-| tail_feed | 1 | pfet_01v8_lvt | 1 | 8 | 2 | 30.5 |
-| tail_ref | 1 | nfet_01v8 | 0.42 | 11.26 | 2 | 30.5 |
+| pair | 2 | pfet_01v8_lvt | 2 | 1.215 | 37 | 264.9 |
+| tail | 1 | pfet_01v8_lvt | 2 | 5.885 | 34 | 529.7 |
+| replica | 1 | pfet_01v8_lvt | 2 | 5.885 | 11 | 170.7 |
+| bleed_diode | 1 | nfet_01v8 | 2 | 3.955 | 3 | 171.4 |
+| bleed | 2 | nfet_01v8 | 2 | 3.955 | 3 | 170.7 |
+| load | 2 | nfet_01v8 | 4 | 1.35 | 1 | 94.2 |
+| out_load | 2 | nfet_01v8 | 4 | 1.35 | 1 | 95.2 |
+| feed_copy | 2 | nfet_01v8 | 4 | 1.35 | 1 | 98.5 |
+| sub_copy | 2 | nfet_01v8 | 4 | 1.35 | 1 | 96.2 |
+| feed_diode | 2 | pfet_01v8_lvt | 1 | 2.385 | 2 | 125.4 |
+| out_feed | 2 | pfet_01v8_lvt | 1 | 2.385 | 2 | 128.4 |
+| sub_feed_copy | 2 | pfet_01v8_lvt | 1 | 2.385 | 2 | 127.6 |
+| sub_diode | 2 | pfet_01v8_lvt | 1 | 2.135 | 1 | 0.0 |
+| sub_mirror | 2 | pfet_01v8_lvt | 1 | 2.135 | 2 | 0.0 |
+| cm_sense | 2 | pfet_01v8_lvt | 4 | 1 | 4 | 62.5 |
+| cm_diode | 1 | nfet_01v8 | 1 | 2 | 1 | 23.4 |
+| cm_copy | 2 | nfet_01v8 | 1 | 2 | 1 | 24.5 |
+| follower | 2 | nfet_03v3_nvt | 1 | 0.9 | 6 | 62.5 |
+| follower_ref | 1 | nfet_03v3_nvt | 1 | 0.9 | 6 | 62.5 |
+| cm_ref_diode | 1 | nfet_01v8 | 1 | 2 | 8 | 62.5 |
+| cm_ref_copy | 1 | nfet_01v8 | 1 | 2 | 5 | 39.1 |
+| core_diode | 1 | nfet_01v8 | 1 | 4 | 2 | 62.5 |
+| core_mirror | 1 | nfet_01v8 | 1 | 4 | 8 | 62.5 |
+| core_load_diode | 1 | pfet_01v8_lvt | 1 | 8 | 4 | 62.5 |
+| core_load | 1 | pfet_01v8_lvt | 1 | 8 | 4 | 62.5 |
+| tail_feed | 1 | nfet_01v8 | 1 | 4 | 1 | 31.2 |
+| tail_ref | 1 | pfet_01v8_lvt | 2 | 5.885 | 2 | 31.2 |
 | startup_sense | 1 | pfet_01v8_lvt | 1 | 8 | 1 | 0.0 |
 | startup_kick | 1 | pfet_01v8_lvt | 0.42 | 4 | 1 | 0.0 |
 | startup_cap | 1 | nfet_01v8 | 2 | 2 | 2 | 0.0 |
-| out_source | 2 | pfet_01v8_lvt | 1 | 8 | 2 | 30.5 |
-| replica_cascode | 1 | nfet_01v8_lvt | 4 | 1.54 | 14 | 120.2 |
-| follower_sink | 3 | nfet_01v8 | 0.42 | 11.26 | 4 | 60.9 |
-| cm_tail | 1 | nfet_01v8 | 0.42 | 11.26 | 8 | 121.8 |
+| out_source | 2 | nfet_01v8 | 1 | 4 | 1 | 31.2 |
+| replica_cascode | 1 | pfet_01v8_lvt | 2 | 1.215 | 24 | 171.4 |
+| follower_sink | 3 | nfet_01v8 | 1 | 4 | 2 | 62.5 |
+| cm_tail | 1 | pfet_01v8_lvt | 2 | 5.885 | 8 | 125.0 |
 
 | resistor | instances | device | w (um) | l (um) | value at tt, 27 C |
 |---|---|---|---|---|---|
-| core_resistor | 1 | xhrpoly | 0.35 | 108.98 | 0.804 Mohm |
-| cm_resistor | 2 | xhrpoly | 0.35 | 2026.49 | 14.95 Mohm |
+| core_resistor | 1 | xhrpoly | 0.35 | 109.898 | 0.8103 Mohm |
+| cm_resistor | 2 | xhrpoly | 0.35 | 1975.69 | 14.57 Mohm |
 
 ## Measured on the schematic
 
-`signoff run signoff/adaptive_ota.toml` on 2026-12-23 judged every binding row on this schematic at all 15 corner points, the mismatch rows on 40 samples each. The block has no layout yet, so no row is judged on an extracted netlist. The predictions are those of `make size` (seed 20261223) as drawn, with the kit's own resistor law, as `blocks/adaptive_ota/sized.yaml` holds them.
+`signoff run signoff/adaptive_ota.toml` on 2026-12-23 (14:58 UTC) judged every binding row on this schematic at all 15 corner points, the mismatch rows on 40 samples each. The block has no layout yet, so no row is judged on an extracted netlist. The predictions are the uncorrected ones of `make size` (seed 20261223) as drawn, with the kit's own resistor law, as `blocks/adaptive_ota/sized.yaml` holds them.
 
 | row | limit | measured, worst | at | predicted there | predicted, worst |
 |---|---|---|---|---|---|
-| idd | at most 3 uA | 2.787 uA | fs, 85 C | 2.400 uA | 2.400 uA at fs, 85 C |
-| idd_mc | at most 3 uA | 3.372 uA (misses) | fs, 85 C, sample 18 | 2.553 uA | 2.553 uA at fs, 85 C |
-| idd_floor | at least 0.2 uA | 1.040 uA | sf, -40 C | 1.104 uA | 1.098 uA at fs, -40 C |
-| gain | at least 40 dB | 44.16 dB | fs, 85 C | 41.84 dB | 41.84 dB at fs, 85 C |
-| ugf | at least 1 MHz | 1.038 MHz | sf, -40 C | 1.156 MHz | 1.124 MHz at fs, -40 C |
-| phase_margin | at least 60 deg | 51.82 deg (misses) | fs, -40 C | 63.12 deg | 63.12 deg at fs, -40 C |
-| cm_phase_margin | at least 45 deg | 57.78 deg | fs, 27 C | 55.25 deg | 52.54 deg at ss, 85 C |
-| slew_rise | at least 4 V/us | 0.270 V/us (misses) | sf, -40 C | 12.45 V/us | 11.59 V/us at fs, 85 C |
-| slew_fall | at least 4 V/us | 0.299 V/us (misses) | sf, -40 C | 12.45 V/us | 11.59 V/us at fs, 85 C |
-| offset_sigma | at most 3 mV | 1.652 mV | fs, 85 C | 2.741 mV | 2.741 mV at fs, 85 C |
-| offset_systematic | within 1 mV | below 1e-7 mV | every point | 0 | 0 |
-| startup | at most 100 us | 48.56 us | sf, -40 C | 47.37 us | 47.45 us at ss, -40 C |
+| idd | at most 3 uA | 2.537 uA | fs, 85 C | 2.659 uA | 2.659 uA at fs, 85 C |
+| idd_mc | at most 3 uA | 3.070 uA (misses) | fs, 85 C, sample 20 | 2.845 uA (mean plus 3 sigma) | 2.845 uA at fs, 85 C |
+| idd_floor | at least 0.2 uA | 1.396 uA | ss, -40 C | 1.179 uA | 1.151 uA at sf, -40 C |
+| gain | at least 40 dB | 47.33 dB | fs, 85 C | 47.75 dB | 47.75 dB at fs, 85 C |
+| ugf | at least 1 MHz | 1.158 MHz | fs, -40 C | 1.068 MHz | 1.059 MHz at sf, -40 C |
+| phase_margin | at least 60 deg | 58.52 deg (misses) | ss, 85 C | 59.87 deg | 59.87 deg at ss, 85 C |
+| cm_phase_margin | at least 45 deg | 59.72 deg | ff, 85 C | 53.99 deg | 53.65 deg at ss, 85 C |
+| slew_rise | at least 4 V/us | 3.397 V/us (misses) | fs, 85 C | 4.30 V/us | 4.30 V/us at fs, 85 C |
+| slew_fall | at least 4 V/us | 3.403 V/us (misses) | fs, 85 C | 4.30 V/us | 4.30 V/us at fs, 85 C |
+| offset_sigma | at most 3 mV | 2.768 mV (40 samples) | fs, 85 C | 2.738 mV | 2.738 mV at fs, 85 C |
+| offset_systematic | within 1 mV | below 1e-8 mV | every point | 0 | 0 |
+| startup | at most 100 us | 304.4 us (misses) | sf, -40 C | 37.53 us | 37.64 us at fs, -40 C |
 
-This is the sizing that `make size` gives since its search carries the follower sense and the mirror flavours. It differs from the first sizing (34 fingers of 4/1.265 um a side, Ip = 0.400 uA, vcm 0.55 V), which met every dc row on the schematic with 2.60 uA on its worst sample: the search moved Ip to 0.472 uA and its own prediction of the worst sample to 2.93 uA at fs, 85 C (2.6 % short of its design target, 2.55 uA as drawn), and the schematic reads 3.372 uA there.
+Five rows miss on the schematic:
 
-Four rows miss on the schematic. The supply current on the worst of 40 samples exceeds 3 uA on 10 samples at fs, 85 C. The prediction leaves out the bias core's own mismatch and reads 35 % low on the worst sample at fs. The phase margin lies between 51.82 and 58.29 deg at all 15 points, where the sizer predicts 63.1 to 74.0 deg. Our tables and predictor do not carry the pair's cdg yet, and its right-half-plane zero lags the load node, as the first sized schematic showed while planning. Both slew rates lie between 0.27 and 0.94 V/us against 4 V/us, where the sizer predicts 11.6 to 19.2 V/us. The predictor takes the peak tail current that the subtractor law allows, but at the start of an edge the subtractor diodes sit in their dead zone with no current, and the adaptive current only builds up once the sub-mirror gates have charged. On the first sizing at tt, 27 C the supply current stayed near 2.2 uA for the first 0.3 us of the edge and peaked at 13.8 uA afterwards, once most of the step was done. Part of the step appears at once, because the step source charges the pair's gates (about 0.5 pF on each output) from the load capacitors the moment it switches.
+* **idd_mc.** The worst of 40 samples reads 3.070 uA at fs, 85 C, and 2 of the 600 samples lie above 3 uA, both there. The sizer holds the samples' mean plus 3 sigma to its target; the confirmation measured that figure at 3.185 uA on 200 samples there, against 2.845 uA predicted. The predicted samples leave out the bias core's own mismatch, which moves Ip and with it every current of the block: the 40 samples spread by 0.18 to 0.22 uA (one sigma) at every point, against 0.05 to 0.06 uA predicted.
+* **phase_margin** at 4 of 15 points, 58.52 to 59.94 deg, at 85 C on tt, ss and sf and at tt, 27 C (58.5 to 67.9 deg over all points). The prediction, with the pair's right-half-plane zero at gm / cdg (94 MHz at tt, 27 C for this pair) and the feed path's pole and zeros, reads 59.9 deg at ss, 85 C; the loop model holds the loop bench within 3 deg at 8 of 9 cases of its test.
+* **slew_rise and slew_fall** at fs, 85 C only, 3.40 V/us (3.40 to 8.94 V/us over the points). There the pair sits 39 mV short of saturation by the prediction (VSD 0.096 V, share 0.69), which the sizing page names. The confirmation measures slew at -40 C only, where this design meets the row (4.36 V/us at sf, -40 C), so it did not see this point.
+* **startup** at sf, -40 C: on the 10 ms ramp every start settles 304 us after the supply passes 95 %, when the ramp nears its end, so the block settles only once the supply passes about 1.18 V there. The other cases there settle within 39 us, and the 14 other points within 37 us. The cause is not analysed yet.
 
-We compared the predictions with the simulator's resistor law (`nameplate-sizer predict blocks/adaptive_ota/sized.yaml --resistor-law ngspice`) against these measurements point by point. They differ by more than the gates will allow (gm and UGF 20 %, offset sigma 35 %, idd and slew 20 %, gain 3 dB, phase margin 10 degrees) for idd at 5 points, ugf at 5, phase_margin at 14, cm_phase_margin at 1, offset_sigma and both slew rows at all 15. Each stands in `signoff/pending` under `gates:` with both figures. The UGF's spread over the process corners (1.04 to 1.91 MHz measured) is wider than the predicted one. No gate bounds the start-up row, whose prediction counts only the charging of the outputs and not their approach to vcm through the common-mode loop.
+The offset sigma of 40 samples (the locked row's count) is judged at every point; the confirmation ran 200 samples at the point of the largest predicted sigma, which is also the point where the 40 samples read largest:
+
+| point | 40 samples (signoff run) | 200 samples (confirmation) | predicted, kit's law |
+|---|---|---|---|
+| fs, 85 C | 2.768 mV | 2.959 mV | 2.738 mV |
+
+The 200 samples read 6.9 % above the 40, inside the 11 % by which a sigma from 40 samples errs, and 1.4 % short of the limit of 3 mV; the design target of 2.5 mV (on 200 samples) is missed by 18.3 %.
+
+We compared the predictions with the simulator's resistor law (`nameplate-sizer predict blocks/adaptive_ota/sized.yaml --resistor-law ngspice`) against these measurements point by point. They differ by more than the gates will allow (gm and UGF 20 %, offset sigma 35 %, idd and slew 20 %, gain 3 dB, phase margin 10 degrees) for both slew rows at 7 of 15 points (+31 % at fs, -40 C, -28 % at tt, 85 C) and for idd_mc at 2 points on the worst of 40 samples (sf, -40 C at 1.48 uA predicted against 1.98 uA measured). Each stands in `signoff/pending` under `gates:` with both figures. No gate bounds the start-up row, whose prediction counts only the charging of the outputs and not their approach to vcm through the common-mode loop.
+
+## Confirmation
+
+`make size` simulated the best design of each polarity in three rounds (adaptive_ota: sizing both pair polarities, section Confirmation by simulation). No round of either polarity met every design target on the schematic. The NMOS-pair designs miss the slew rows by the widest step in every round (0.50 V/us at sf, -40 C in their best round, against 4.91 V/us predicted there). On the first sizing at tt, 27 C the cause was seen: at the start of an edge the subtractor diodes sit in their dead zone with no current, and the adaptive current builds up only once the sub-mirror gates have charged. The PMOS pair's first round came closest (least margin -18.3 %, offset_sigma), and its later rounds, searched with the measured corrections, fell further (-56.3 % and -110.0 %), so the first round is kept and built. Its corrections and measurements stand beside the uncorrected predictions in `blocks/adaptive_ota/sized.yaml`.
 
 ## Benches
 
@@ -127,7 +144,7 @@ Each bench is a plain ngspice deck in `benches/adaptive_ota/` that signoff runs 
 | slew | sr_rise, sr_fall | 0.6 V differential step up and back in unity feedback, half of it in series with each wire, each level held 100 us; 10 to 90 % of the differential output step |
 | startup | settle_us | unity feedback by direct wires, nine cases, the worst one printed |
 
-The loop bench forms the return ratio from the two injections. With vx and vy the return and forward sides under a unit voltage injection and i the current into the forward side under a unit current injection, Middlebrook's (Tv Ti - 1) / (Tv + Ti + 2) becomes T = (i - vx) / (vy - i), which stays finite where the forward side draws no current. The phase margin is 180 deg plus the phase of T where its magnitude falls through 1. In unity feedback each output also carries the other side's pair gates (about 0.5 pF), so the loop crosses near 1 MHz while the open-loop UGF of the ac bench is about 1.5 MHz at tt, 27 C.
+The loop bench forms the return ratio from the two injections. With vx and vy the return and forward sides under a unit voltage injection and i the current into the forward side under a unit current injection, Middlebrook's (Tv Ti - 1) / (Tv + Ti + 2) becomes T = (i - vx) / (vy - i), which stays finite where the forward side draws no current. The phase margin is 180 deg plus the phase of T where its magnitude falls through 1. In unity feedback each output also carries the other side's pair gates (0.19 pF for this design at tt, 27 C by the prediction), so the loop crosses below the open-loop UGF that the ac bench measures.
 
 The slew run is void, and prints no rate, if over the last 10 us of either level the output common mode is more than 20 mV from vcm, idd is more than 10 % from its operating point, or the differential output moves by more than 5 mV. It prints the three held figures (cm_held_mv, idd_held_pct, vod_held_mv) in every run. The common mode may move during an edge.
 

@@ -46,89 +46,106 @@ Worst value of each binding row over the 15 corner points, where it falls, and i
 
 | row | limit | nmos_pair: worst | at | margin | pmos_pair: worst | at | margin |
 |---|---|---|---|---|---|---|---|
-| idd | max 3 | 2.4 | fs 85 C | +20.0% | 2.594 | fs 85 C | +13.5% |
-| idd_mc | max 3 | 2.927 | fs 85 C | +2.4% | 3.153 | fs 85 C | -5.1% |
-| idd_floor | min 0.2 | 1.098 | fs -40 C | +448.9% | 1.162 | sf -40 C | +481.1% |
-| gain | min 40 | 41.84 | fs 85 C | +4.6% | 43.19 | fs 85 C | +8.0% |
-| ugf | min 1 | 1.124 | fs -40 C | +12.4% | 1.047 | sf -40 C | +4.7% |
-| phase_margin | min 60 | 63.12 | fs -40 C | +5.2% | 64.83 | ss 85 C | +8.1% |
-| cm_phase_margin | min 45 | 50.95 | ss 85 C | +13.2% | 45.23 | ss 85 C | +0.5% |
-| slew_rise | min 4 | 11.59 | fs 85 C | +189.7% | 18.17 | ss 85 C | +354.2% |
-| slew_fall | min 4 | 11.59 | fs 85 C | +189.7% | 18.17 | ss 85 C | +354.2% |
-| offset_sigma | max 3 | 2.737 | fs 85 C | +8.8% | 2.712 | fs 85 C | +9.6% |
+| idd | max 3 | 2.377 | fs 85 C | +20.8% | 2.659 | fs 85 C | +11.4% |
+| idd_mc | max 3 | 2.895 | sf 85 C | +3.5% | 3.039 | fs 85 C | -1.3% |
+| idd_floor | min 0.2 | 1.096 | fs -40 C | +448.0% | 1.151 | sf -40 C | +475.7% |
+| gain | min 40 | 43.86 | fs 85 C | +9.7% | 47.75 | fs 85 C | +19.4% |
+| ugf | min 1 | 1.234 | fs -40 C | +23.4% | 1.059 | sf -40 C | +5.9% |
+| phase_margin | min 60 | 61.34 | ss 85 C | +2.2% | 59.87 | ss 85 C | -0.2% |
+| cm_phase_margin | min 45 | 51.5 | ss 85 C | +14.4% | 52.62 | ss 85 C | +16.9% |
+| slew_rise | min 4 | 4.907 | ss -40 C | +22.7% | 4.3 | fs 85 C | +7.5% |
+| slew_fall | min 4 | 4.907 | ss -40 C | +22.7% | 4.3 | fs 85 C | +7.5% |
+| offset_sigma | max 3 | 2.569 | fs 85 C | +14.4% | 2.737 | fs 85 C | +8.8% |
 | offset_systematic | min -1 and max 1 | 0 | tt -40 C | +100.0% | 0 | tt -40 C | +100.0% |
-| startup | max 100 | 47.45 | ss -40 C | +52.5% | 32.22 | fs -40 C | +67.8% |
+| startup | max 100 | 52.57 | ss -40 C | +47.4% | 37.64 | fs -40 C | +62.4% |
 
-**nmos_pair**: smallest margin +2.4% (idd_mc at fs 85 C), least margin to the targets -2.6%. Ip 0.4721 uA at tt 27 C, B = 0.8, f = 1, k = 0.4, beta = 0.516, vcm 0.61 V inside its window from 0.515 V (tail, fs -40 C) to 0.754 V (output source, fs 85 C); core resistor xhrpoly.
+**nmos_pair**: smallest margin +2.2% (phase_margin at ss 85 C), least margin to the targets -2.8%. Ip 0.4288 uA at tt 27 C, B = 0.75, f = 1, k = 0.25, beta = 0.308, vcm 0.531 V inside its window from 0.473 V (tail, fs -40 C) to 0.746 V (output source, fs 85 C); core resistor xhrpoly.
 
-Mirror flavours, each unit judged in both at the sizing found (least margin to the targets): tail -2.6% standard against -7.4% LVT, standard kept; feed -2.6% standard against -7.9% LVT, standard kept; sub -2.6% standard against -2.6% LVT, standard kept.
+Mirror flavours, each unit judged in both at the sizing found (least margin to the targets): tail -2.8% standard against -2.8% LVT, standard kept; feed -2.8% standard against -7.5% LVT, standard kept; sub -2.8% standard against -2.8% LVT, standard kept.
 
-**pmos_pair**: smallest margin -7.3% (vcm_window at fs 85 C), least margin to the targets -10.3%. Ip 0.527 uA at tt 27 C, B = 1, f = 0.5, k = 0.5, beta = 0.56, vcm 0.534 V outside its window from 0.576 V (pair drain, fs 85 C) to 0.528 V (tail, sf -40 C); core resistor xhrpoly.
+**pmos_pair**: smallest margin -6.7% (vcm_window at fs 85 C), least margin to the targets -9.7%. Ip 0.5311 uA at tt 27 C, B = 1, f = 1, k = 1, beta = 0.647, vcm 0.546 V outside its window from 0.585 V (pair drain, fs 85 C) to 0.554 V (tail, sf -40 C); core resistor xhrpoly.
 
-Mirror flavours, each unit judged in both at the sizing found (least margin to the targets): load -10.3% standard against -16.5% LVT, standard kept; bleed -10.3% standard against -11.2% LVT, standard kept.
+Mirror flavours, each unit judged in both at the sizing found (least margin to the targets): load -9.7% standard against -23.6% LVT, standard kept; bleed -9.7% standard against -16.0% LVT, standard kept.
 
-Rows that no point of the search meets, at the best compromise: idd_mc 3.153 against max 3 at fs 85 C (5.1% beyond); vcm_window 0.534 against min 0.576 and max 0.5278 at fs 85 C (7.3% beyond).
+Rows that no point of the search meets, at the best compromise: idd_mc 3.039 against max 3 at fs 85 C (1.3% beyond); phase_margin 59.87 against min 60 at ss 85 C (0.2% beyond); vcm_window 0.546 against min 0.5852 and max 0.5537 at fs 85 C (6.7% beyond).
 
 ## The drawn designs
 
 Each polarity's design is then drawn in full and predicted again as drawn. The core resistor and the common-mode reference ratio are set from operating points of the rendered netlist at tt and 27 C.
 
-**nmos_pair** (2 passes): the tail carries 0.4711 uA against Ip = 0.4721 uA with a core resistor 108.973 um long, and the sense pair's sides differ by 3.3% with r = 4/7. Worst value of each row as drawn:
+**nmos_pair** (3 passes): the tail carries 0.4287 uA against Ip = 0.4288 uA with a core resistor 99.425 um long, and the sense pair's sides differ by 0.2% with r = 2/5. Worst value of each row as drawn:
 
 | row | limit | worst | at | margin | to target |
 |---|---|---|---|---|---|
-| idd | max 3 | 2.4 | fs 85 C | +20.0% | +10.0% |
-| idd_mc | max 3 | 2.553 | fs 85 C | +14.9% | +9.9% |
-| idd_floor | min 0.2 | 1.098 | fs -40 C | +448.9% | +398.9% |
-| gain | min 40 | 41.84 | fs 85 C | +4.6% | -0.4% |
-| ugf | min 1 | 1.124 | fs -40 C | +12.4% | -2.6% |
-| phase_margin | min 60 | 63.12 | fs -40 C | +5.2% | +0.2% |
-| cm_phase_margin | min 45 | 52.54 | ss 85 C | +16.8% | +6.8% |
-| slew_rise | min 4 | 11.59 | fs 85 C | +189.7% | +174.7% |
-| slew_fall | min 4 | 11.59 | fs 85 C | +189.7% | +174.7% |
-| offset_sigma | max 3 | 2.741 | fs 85 C | +8.6% | +3.6% |
+| idd | max 3 | 2.377 | fs 85 C | +20.8% | +10.8% |
+| idd_mc | max 3 | 2.444 | sf 85 C | +18.6% | +13.6% |
+| idd_floor | min 0.2 | 1.096 | fs -40 C | +448.0% | +398.0% |
+| gain | min 40 | 43.86 | fs 85 C | +9.7% | +4.7% |
+| ugf | min 1 | 1.234 | fs -40 C | +23.4% | +8.4% |
+| phase_margin | min 60 | 61.34 | ss 85 C | +2.2% | -2.8% |
+| cm_phase_margin | min 45 | 39.22 | fs 85 C | -12.8% | -22.8% |
+| slew_rise | min 4 | 4.907 | ss -40 C | +22.7% | +7.7% |
+| slew_fall | min 4 | 4.907 | ss -40 C | +22.7% | +7.7% |
+| offset_sigma | max 3 | 2.459 | fs 85 C | +18.0% | +1.6% |
 | offset_systematic | min -1 and max 1 | 0 | tt -40 C | +100.0% | +100.0% |
-| startup | max 100 | 47.45 | ss -40 C | +52.5% | +2.5% |
+| startup | max 100 | 52.57 | ss -40 C | +47.4% | -2.6% |
 
-**pmos_pair** (2 passes): the tail carries 0.5292 uA against Ip = 0.527 uA with a core resistor 80.995 um long, and the sense pair's sides differ by 1.4% with r = 5/6. Worst value of each row as drawn:
+**pmos_pair** (2 passes): the tail carries 0.5313 uA against Ip = 0.5311 uA with a core resistor 109.898 um long, and the sense pair's sides differ by 0.8% with r = 5/8. Worst value of each row as drawn:
 
 | row | limit | worst | at | margin | to target |
 |---|---|---|---|---|---|
-| idd | max 3 | 2.594 | fs 85 C | +13.5% | +3.5% |
-| idd_mc | max 3 | 2.747 | fs 85 C | +8.4% | +3.4% |
-| idd_floor | min 0.2 | 1.162 | sf -40 C | +481.1% | +431.1% |
-| gain | min 40 | 43.19 | fs 85 C | +8.0% | +3.0% |
-| ugf | min 1 | 1.047 | sf -40 C | +4.7% | -10.3% |
-| phase_margin | min 60 | 64.82 | ss 85 C | +8.0% | +3.0% |
-| cm_phase_margin | min 45 | 38.1 | ss 85 C | -15.3% | -25.3% |
-| slew_rise | min 4 | 18.17 | ss 85 C | +354.2% | +339.2% |
-| slew_fall | min 4 | 18.17 | ss 85 C | +354.2% | +339.2% |
-| offset_sigma | max 3 | 2.716 | fs 85 C | +9.5% | +4.5% |
+| idd | max 3 | 2.659 | fs 85 C | +11.4% | +1.4% |
+| idd_mc | max 3 | 2.845 | fs 85 C | +5.2% | +0.2% |
+| idd_floor | min 0.2 | 1.151 | sf -40 C | +475.7% | +425.7% |
+| gain | min 40 | 47.75 | fs 85 C | +19.4% | +14.4% |
+| ugf | min 1 | 1.059 | sf -40 C | +5.9% | -9.1% |
+| phase_margin | min 60 | 59.87 | ss 85 C | -0.2% | -5.2% |
+| cm_phase_margin | min 45 | 53.65 | ss 85 C | +19.2% | +9.2% |
+| slew_rise | min 4 | 4.3 | fs 85 C | +7.5% | -7.5% |
+| slew_fall | min 4 | 4.3 | fs 85 C | +7.5% | -7.5% |
+| offset_sigma | max 3 | 2.738 | fs 85 C | +8.7% | -9.5% |
 | offset_systematic | min -1 and max 1 | 0 | tt -40 C | +100.0% | +100.0% |
-| startup | max 100 | 32.22 | fs -40 C | +67.8% | +17.8% |
+| startup | max 100 | 37.64 | fs -40 C | +62.4% | +12.4% |
 
-## First look on the schematic
+## Confirmation by simulation
 
-`make size` renders each drawn design with the project's benches at its own vcm in `build/adaptive_ota/POLARITY/` and runs `signoff sim build/adaptive_ota/POLARITY/signoff.toml dc --schematic` at every corner point, the mismatch rows on 40 samples, and the loop bench at tt 27 C, fs -40 C and ff 85 C. Each measured figure stands beside the prediction at the same point, with the kit's resistor law, which ngspice does not follow at -40 and 85 C.
+Each round renders the drawn design of its polarity with the project's benches at its own vcm and runs them on the schematic with `signoff sim --schematic` (configuration in `build/adaptive_ota/POLARITY/`): dc at every corner point with the mismatch rows on 40 samples, dc on 200 samples at the point of the largest predicted offset and at the point where the 40 samples read largest, ac and loop at every point, and slew at every corner at -40 C. Each measured row forms a correction against the prediction under the simulator's resistor law at the same point (a difference for gain and the phase margins, a ratio otherwise; slew and the 200-sample offset take their most pessimistic correction everywhere), and the next round searches with those corrections applied to the kit-law figures. idd_mc is the samples' mean plus 3 sigma and offset_sigma the sigma of the 200 samples. A round ends the search when every measured figure meets its target, and after 3 rounds the best confirmed round is kept. The predictions below and in the sized files are the uncorrected ones.
 
-| row | limit | nmos_pair: measured | at | predicted there | pmos_pair: measured | at | predicted there |
-|---|---|---|---|---|---|---|---|
-| idd | max 3 | 2.787 | fs 85 C | 2.4 | 2.976 | fs 85 C | 2.594 |
-| idd_mc | max 3 | 3.372 (misses) | fs 85 C, sample 18 | 2.553 | 3.577 (misses) | fs 85 C, sample 15 | 2.747 |
-| idd_floor | min 0.2 | 1.04 | sf -40 C | 1.104 | 1.407 | ss -40 C | 1.184 |
-| offset_sigma | max 3 | 1.652 | fs 85 C | 2.741 | 5.409e+05 (misses) | ff 27 C | 2.391 |
-| offset_systematic | min -1 and max 1 | 7.654e-08 | ff 85 C | 0 | 1.063e-08 | ss 27 C | 0 |
+| polarity | round | least margin in the search | confirmed least margin | worst measured row | met |
+|---|---|---|---|---|---|
+| nmos_pair | 1 | -2.8% | -102.5% | slew_rise | no |
+| nmos_pair | 2 | -35.6% | -115.0% | slew_rise | no |
+| nmos_pair | 3 | -115.0% | -107.8% | slew_rise | no |
+| pmos_pair | 1 | -9.7% | -18.3% | offset_sigma | no |
+| pmos_pair | 2 | -21.9% | -56.3% | slew_fall | no |
+| pmos_pair | 3 | -29.4% | -110.0% | cm_phase_margin | no |
 
-| point | nmos_pair: phase margin | predicted | cm phase margin | predicted | pmos_pair: phase margin | predicted | cm phase margin | predicted |
-|---|---|---|---|---|---|---|---|---|
-| tt 27 C | 52.89 (misses) | 64.63 | 60.82 | 55.13 | 62.04 | 66.21 | 45.01 | 41.93 |
-| fs -40 C | 51.82 (misses) | 63.12 | 58.37 | 58.42 | 66.04 | 68.77 | 53.71 | 48.87 |
-| ff 85 C | 55.41 (misses) | 70.47 | 61.33 | 53.1 | 62.1 | 66.3 | 49.36 | 38.54 |
+Measured on the schematic in the kept round of each polarity, each row at its worst point against its design target, beside the uncorrected prediction of the drawn design there (kit's law):
+
+| row | target | nmos_pair: measured | at | predicted there | to target | pmos_pair: measured | at | predicted there | to target |
+|---|---|---|---|---|---|---|---|---|---|
+| idd | max 3 | 2.428 | fs 85 C | 2.378 | +9.1% | 2.537 | fs 85 C | 2.659 | +5.4% |
+| idd_mc | max 3 | 2.814 | fs 85 C | 2.438 | +1.2% | 3.185 | fs 85 C | 2.845 | -11.2% |
+| idd_floor | min 0.2 | 1.205 | sf -40 C | 1.11 | +452.3% | 1.396 | ss -40 C | 1.179 | +547.9% |
+| gain | min 40 | 45.18 | fs 85 C | 43.86 | +7.9% | 47.33 | fs 85 C | 47.75 | +13.3% |
+| ugf | min 1 | 1.328 | sf -40 C | 1.344 | +17.8% | 1.158 | fs -40 C | 1.068 | +0.8% |
+| phase_margin | min 60 | 58.39 | fs 27 C | 61.68 | -7.7% | 58.52 | ss 85 C | 59.87 | -7.5% |
+| cm_phase_margin | min 45 | 55.6 | ss 85 C | 39.28 | +13.6% | 59.72 | ff 85 C | 53.99 | +22.7% |
+| slew_rise | min 4 | 0.4998 | sf -40 C | 4.912 | -102.5% | 4.362 | sf -40 C | 4.328 | -6.0% |
+| slew_fall | min 4 | 0.5095 | sf -40 C | 4.912 | -102.3% | 4.506 | sf -40 C | 4.328 | -2.4% |
+| offset_sigma | max 2.5 | 2.17 | sf 85 C | 2.254 | +13.2% | 2.959 | fs 85 C | 2.738 | -18.3% |
+| offset_systematic | min -0.5 and max 0.5 | 1.374e-07 | sf 27 C | 0 | +100.0% | 8.551e-09 | ss -40 C | 0 | +100.0% |
+
+**nmos_pair**, rows short of their targets on the schematic: phase_margin (-7.7%, 58.39 at fs 27 C), slew_rise (-102.5%, 0.4998 at sf -40 C), slew_fall (-102.3%, 0.5095 at sf -40 C).
+
+**pmos_pair**, rows short of their targets on the schematic: phase_margin (-7.5%, 58.52 at ss 85 C), slew_rise (-6.0%, 4.362 at sf -40 C), slew_fall (-2.4%, 4.506 at sf -40 C), offset_sigma (-18.3%, 2.959 at fs 85 C), idd_mc (-11.2%, 3.185 at fs 85 C).
 
 ## Choice
 
-The block is built with the **nmos_pair**, whose smallest margin, +2.42% (idd_mc at fs 85 C), is larger than the pmos_pair's -7.29% (vcm_window at fs 85 C). Its vcm window, the range that holds at every corner point, is 239 mV wide against closed (its bounds cross by 48 mV), and vcm sits +18.5% inside it against -7.3%.
+The block is built with the **pmos_pair**, whose confirmed least margin to the targets on the schematic, -18.34% (offset_sigma), is larger than the nmos_pair's -102.51% (slew_rise).
 
-The search is a fixed budget: 50 candidates, 12 generations in the first round and 6 in each later one, at most 3 rounds, so that both polarities are sized in seconds. Another seed lands elsewhere; the benchmark `tests/benchmarks/size_speed.py --seeds` sizes further seeds to show how far.
+By the search's uncorrected predictions, the pmos_pair's smallest margin is -6.70% (vcm_window at fs 85 C) against the nmos_pair's +2.24% (phase_margin at ss 85 C). Its vcm window, the range that holds at every corner point, is closed (its bounds cross by 32 mV) against 273 mV wide, and vcm sits -6.7% inside it against +12.3%.
+
+The search is a fixed budget: 50 candidates, 12 generations in the first round and 6 in each later one, at most 3 rounds, so that each search takes seconds and the confirming simulations take most of the time of `make size`. Another seed lands elsewhere; the benchmark `tests/benchmarks/size_speed.py --seeds` sizes further seeds to show how far.
 
 The sizing time on 8 cores is measured by `tests/benchmarks/size_speed.py` and given in the closing note of the sizing issue.

@@ -18,7 +18,7 @@ One run covers one device at one corner and temperature: 4 devices, 5 corners an
 
 The 1.8 V sweeps start below zero because a weak-inversion pair can need a negative gate-source voltage. The LVT PMOS carries 3.3 nA/um at VGS = 0 at fs and 85 C, which is more than a 160 um pair at 0.2 uA a side needs.
 
-The lengths are the bottom and the geometric middle of each model bin, read from the model file, plus one point near the top of the longest bin. We stop that point at 16 um because nfet_01v8 at W = 0.42 um and L = 20.19 um returns 4.8e5 A at ss and 85 C. Every point keeps ID, gm, gds, gmb, cgg, cgs and cgd from the device's own operating-point values (cgs and cgd as magnitudes).
+The lengths are the bottom and the geometric middle of each model bin, read from the model file, plus one point near the top of the longest bin. We stop that point at 16 um because nfet_01v8 at W = 0.42 um and L = 20.19 um returns 4.8e5 A at ss and 85 C. Every point keeps ID, gm, gds, gmb, cgg, cgs, cgd, cdg and cdd from the device's own operating-point values. cgs and cgd are stored as magnitudes, but cdg and cdd keep the sign that ngspice reports, which makes cdg negative for both polarities. For example, an LVT NMOS of W = 4 um and L = 1 um at VGS = 0.35 V and VDS = 0.6 V (tt, 27 C) has cdg = -3.87 fF, about a thousand times the size of its cgd. The predictor's device figures hold cdg as a magnitude, because it is used there as a capacitance.
 
 The plan was to sweep one reference width of 5 um and scale by W/5. A fresh operating point of a 3.7 um LVT NMOS carries 6 % less current per um than the 5 um table says, and the LVT PMOS 10 % more, because the models change with W and have a bin edge at 3 um. The tables therefore hold five finger widths (0.42, 1, 2, 4 and 8 um), and a lookup interpolates per um of width in log W.
 
