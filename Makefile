@@ -32,7 +32,7 @@ GDS := $(BUILD)/gds/adaptive_ota_pair.gds $(BUILD)/gds/primitive_samples.gds
 
 gds: $(GDS)
 
-$(GDS) &: $(DEPS) $(SOURCES)
+$(GDS) &: $(DEPS) $(SOURCES) blocks/adaptive_ota/sized.yaml
 	$(PYTHON) -m nameplate_sizer.cli gds --out $(BUILD)/gds
 
 # common centroid, dummies and closed tap rings of every drawn cell, read from its GDS

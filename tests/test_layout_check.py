@@ -2,6 +2,7 @@
 
 import json
 from dataclasses import replace
+from pathlib import Path
 
 import gdstk
 import pytest
@@ -11,10 +12,10 @@ from nameplate_sizer.layout import check, pair, samples
 from nameplate_sizer.layout.primitives import Rect, Shapes, end_width, mos, mos_row, sd_width, tap_ring
 from nameplate_sizer.layout.rules import GRID
 
-SIZES = {"device": "nfet_01v8_lvt", "finger_w_um": 1.0, "l_um": 0.5,
-         "tail_finger_w_um": 0.5, "tail_l_um": 1.0, "tail_fingers": 2}
+ROOT = Path(__file__).resolve().parents[1]
+SIZES = pair.load_sizes(ROOT / "blocks" / "adaptive_ota" / "sized.yaml")
 CHANNEL = 2 * pair.LINE_OFFSET + 5 * pair.LINE_PITCH
-# shapes of the upper row lie above this line, those of the lower row below it
+# shapes of the upper row lie above this line, those of the lower row and the tail below it
 SPLIT = -CHANNEL / 2
 
 
@@ -25,29 +26,31 @@ def write(shapes, path, name="case"):
     return path
 
 
-def upper_row():
-    gates, sd = pair.row_nets(pair.ROWS[0])
-    return mos_row(SIZES["device"], SIZES["finger_w_um"], SIZES["l_um"], gates, sd)
+def upper_island(index=0):
+    """One island of the upper row and its x offset in the drawn cell."""
+    device = SIZES["pair"]
+    rows = [mos_row(device["device"], device["w"], device["l"], *pair.row_nets(order)) for order in pair.UPPER]
+    lower = mos_row(device["device"], device["w"], device["l"], *pair.row_nets(pair.LOWER))
+    return rows[index], pair.place_upper(rows, lower.diff.x1)[index]
 
 
-def move_unit(shapes, index, dx, dy=0.0):
-    """Move the index-th unit of the upper row: every shape strictly between the centres of the
-    tail strips on either side of it."""
-    row = upper_row()
-    left, right = row.sd[2 * index + 1][1], row.sd[2 * index + 3][1]
+def move_island(shapes, dx, index=0):
+    """Move every shape of one upper island, its dummies, drops and straps included."""
+    row, offset = upper_island(index)
+    left, right = offset - 0.3, offset + row.diff.x1 + 0.3
     moved = []
     for rect in shapes.rects:
-        if left < rect.x0 and rect.x1 < right and rect.cy > SPLIT and rect.y0 > SPLIT - 0.3:
-            rect = rect.moved(dx, dy)
+        if left <= rect.x0 and rect.x1 <= right and rect.cy > SPLIT and rect.y0 > SPLIT - 0.3:
+            rect = rect.moved(dx, 0)
         moved.append(rect)
     shapes.rects = moved
     return shapes
 
 
 def drop_dummy(shapes, end):
-    """Remove the gate poly of the upper row's dummy at its left or right end."""
-    row = upper_row()
-    gate = row.gates[0 if end == "left" else -1][1]
+    """Remove the gate poly of the left upper island's dummy at its left or right end."""
+    row, offset = upper_island()
+    gate = row.gates[0 if end == "left" else -1][1].moved(offset, 0)
     shapes.rects = [r for r in shapes.rects
                     if not (r.layer == "poly" and r.cy > SPLIT and r.x0 >= gate.x0 - 0.2 and r.x1 <= gate.x1 + 0.2)]
     return shapes
@@ -90,39 +93,49 @@ def test_the_pair_passes_and_writes_its_report(tmp_path):
     data = json.loads(path.read_text())
     assert data["verdict"] == "pass" and data["cell"] == "case"
     assert [g["name"] for g in data["groups"]] == ["pair on tail"]
-    assert len(data["rows"]) == 2 and all(r["left"] == r["right"] == "dummy on vss" for r in data["rows"])
-    assert [(r["kind"], r["holes"]) for r in data["rings"]] == [("p-tap", 1)]
+    assert len(data["rows"]) == 3 and all(r["left"] == r["right"] == "dummy on tail" for r in data["rows"])
+    assert sorted((r["kind"], r["holes"]) for r in data["rings"]) == [("n-tap", 1), ("n-tap", 1), ("p-tap", 1)]
 
 
-def test_centroids_of_a_2_by_4_array_equal_the_hand_figures(tmp_path):
-    # Fingers along a row: the end strip, then a gate and an inner strip per finger. ABBA puts the
-    # fingers of A at places 1, 2, 7 and 8 of ten and those of B at 3 to 6, both 4.5 on average;
-    # the rows sit at w / 2 and at -CHANNEL - w / 2.
-    length, width = SIZES["l_um"], SIZES["finger_w_um"]
-    x = end_width() + length / 2 + 4.5 * (length + sd_width())
-    y = (width / 2 + (-CHANNEL - width / 2)) / 2
+def test_centroids_of_the_pair_equal_the_hand_figures(tmp_path):
+    # The upper islands are mirror images with A and B swapped, and the lower row is a palindrome,
+    # so both devices sit at the lower row's middle in x. In y, 17 fingers of each side lie in the
+    # upper row at w / 2 and 20 in the lower row at -CHANNEL - w / 2.
+    length, width = SIZES["pair"]["l"], SIZES["pair"]["w"]
+    lower = len(pair.row_nets(pair.LOWER)[0])
+    x = (2 * end_width() + lower * length + (lower - 1) * sd_width()) / 2
+    y = (17 * width / 2 + 20 * (-CHANNEL - width / 2)) / 37
     report = run(pair.build(SIZES), tmp_path)
     group = report.groups[0]
     for device in group["devices"]:
-        assert device["fingers"] == 8 and device["units"] == 4
-        assert device["centroid_um"] == pytest.approx([x, y], abs=1e-4)
+        assert device["fingers"] == 37 and device["units"] == 19
+        assert device["centroid_um"] == pytest.approx([x, y], abs=1e-3)
+
+
+def island_shift():
+    """How far the centroids part when the left upper island moves by one unit of length."""
+    counts = pair.fingers_per_side([pair.UPPER[0]])
+    return (counts["A"] - counts["B"]) / SIZES["pair"]["fingers"]
 
 
 @pytest.mark.parametrize("shift, passes", [(4 * GRID, True), (8 * GRID, False)])
 def test_centroid_offset_of_one_grid_step_passes_and_two_fail(tmp_path, shift, passes):
-    # one unit of four moves the device's centroid by a quarter of its own shift
-    report = run(move_unit(pair.build(SIZES), 0, shift), tmp_path)
-    assert report.groups[0]["centroid_error_um"] == pytest.approx(shift / 4, abs=1e-6)
+    base = run(pair.build(SIZES), tmp_path, "base").groups[0]["centroid_error_um"]
+    report = run(move_island(pair.build(SIZES), shift), tmp_path)
+    assert report.groups[0]["centroid_error_um"] == pytest.approx(base + shift * island_shift(), abs=2e-4)
     assert report.passed == passes, texts(report)
     if not passes:
         assert "more than one grid step" in texts(report)[0]
 
 
 def test_a_vertical_centroid_offset_fails_too(tmp_path, monkeypatch):
-    # A in the upper row and B in the lower one: equal in x, a row pitch apart in y
-    monkeypatch.setattr(pair, "ROWS", ("AA", "BB"))
+    # one pair unit of B in the upper row becomes A, and one A in the lower row becomes B
+    monkeypatch.setattr(pair, "UPPER", ("ABAABAAAa", "bBBBABBAA"))
+    monkeypatch.setattr(pair, "LOWER", "BBBAABBAABBAABBAABBA")
     report = run(pair.build(SIZES), tmp_path)
-    assert report.groups[0]["centroid_error_um"] == pytest.approx(CHANNEL + SIZES["finger_w_um"], abs=1e-4)
+    # 19 fingers of A and 15 of B in the upper row, a row pitch of CHANNEL + w apart
+    pitch = CHANNEL + SIZES["pair"]["w"]
+    assert report.groups[0]["centroid_error_um"] == pytest.approx(4 * pitch / 37, abs=1e-3)
     assert not report.passed and "in y" in texts(report)[0]
 
 
@@ -134,19 +147,39 @@ def test_a_row_missing_its_dummy_fails(tmp_path, end):
 
 def test_a_dummy_gate_off_its_rail_fails(tmp_path):
     shapes = pair.build(SIZES)
-    ring_left = min(r.x0 for r in shapes.rects if r.layer == "tap")
-    # the li straps from the left dummies' heads to the ring start just outside the ring's inner edge
+    row, offset = upper_island()
+    head = row.heads[0][2].moved(offset, 0)
+    # the li strap from the left dummy's head runs to the ring on the left
     straps = [r for r in shapes.rects
-              if r.layer == "li" and ring_left + 0.2 < r.x0 < ring_left + 0.5 and r.cy > SPLIT]
+              if r.layer == "li" and r.y0 == head.y0 and r.x1 == head.x1 and r.x0 < head.x0]
     assert len(straps) == 1
     shapes.rects.remove(straps[0])
     report = run(shapes, tmp_path)
     assert any("has its gate on" in text and "not on a rail" in text for text in texts(report)), texts(report)
 
 
+def test_the_upper_islands_end_in_dummies_on_the_tail(tmp_path):
+    report = run(pair.build(SIZES), tmp_path)
+    upper = [r for r in report.rows if r["fingers"] == len(pair.row_nets(pair.UPPER[0])[0])]
+    assert len(upper) == 2 and all(r["left"] == r["right"] == "dummy on tail" for r in upper)
+    assert sum(d["fingers"] for d in report.groups[0]["devices"]) == 2 * SIZES["pair"]["fingers"]
+
+
 def test_a_ring_with_a_gap_of_one_grid_step_is_open(tmp_path):
     report = run(cut_ring(pair.build(SIZES)), tmp_path)
     assert any("ring open" in text for text in texts(report)), texts(report)
+
+
+def test_an_open_well_ring_of_the_pair_loses_the_pair(tmp_path):
+    shapes = pair.build(SIZES)
+    n_taps = [r for r in shapes.rects if r.layer == "tap" and r.y0 > SPLIT - 3 * CHANNEL]
+    target = max(n_taps, key=lambda r: (r.x0, r.y1 - r.y0))
+    shapes.rects.remove(target)
+    shapes.rects.append(replace(target, y1=target.cy))
+    shapes.rects.append(replace(target, y0=target.cy + GRID))
+    report = run(shapes, tmp_path)
+    assert any("n-tap ring open" in text for text in texts(report)), texts(report)
+    assert not report.groups
 
 
 def test_a_device_outside_the_closed_ring_fails(tmp_path):
@@ -157,11 +190,11 @@ def test_a_device_outside_the_closed_ring_fails(tmp_path):
     assert any("1 gate(s) lie outside every closed p-tap ring" in text for text in texts(report)), texts(report)
 
 
-# a unit moved by more than 55 nm would put its gate over the next contact
-@pytest.mark.parametrize("first, second", [(6 * GRID, 10 * GRID), (10 * GRID, 6 * GRID)])
+# an island moved by more than the gap between the islands would merge them
+@pytest.mark.parametrize("first, second", [(10 * GRID, 14 * GRID), (14 * GRID, 10 * GRID)])
 def test_two_groups_are_reported_worst_first(tmp_path, first, second):
-    left = move_unit(pair.build(SIZES), 0, first)
-    right = renamed(move_unit(pair.build(SIZES), 0, second), "_b")
+    left = move_island(pair.build(SIZES), first)
+    right = renamed(move_island(pair.build(SIZES), second), "_b")
     shapes = Shapes()
     shapes.extend(left)
     shapes.extend(right, dx=left.bbox()[2] - right.bbox()[0] + 2.0)
@@ -174,8 +207,6 @@ def test_two_groups_are_reported_worst_first(tmp_path, first, second):
     assert len(centroid) == 2
     worse, better = ("tail_b", "tail") if second > first else ("tail", "tail_b")
     assert f"pair on {worse}:" in centroid[0] and f"pair on {better}:" in centroid[1]
-    assert f"{max(first, second) / 4 * 1e3:.1f} nm" in centroid[0]
-    assert f"{min(first, second) / 4 * 1e3:.1f} nm" in centroid[1]
 
 
 # primitive_samples, and its n-tap ring

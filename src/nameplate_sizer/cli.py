@@ -18,7 +18,7 @@ def cmd_gds(args):
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    for path in (pair.write_gds(pair_calc.size_pair(), out / f"{pair.CELL}.gds"),
+    for path in (pair.write_gds(pair.load_sizes(args.sized), out / f"{pair.CELL}.gds"),
                  samples.write_gds(out / f"{samples.CELL}.gds")):
         print(f"wrote {path}")
     return 0
@@ -165,6 +165,7 @@ def main(argv=None):
     steps.add_parser("pair-calc", help="hand calculation of the input pair's unit device")
     gds = steps.add_parser("gds", help="draw the layouts into build/gds")
     gds.add_argument("--out", default="build/gds")
+    gds.add_argument("--sized", default="blocks/adaptive_ota/sized.yaml", help="the design whose pair and tail are drawn")
     tables = steps.add_parser("tables", help="gm/ID tables from ngspice sweeps into build/tables")
     tables.add_argument("--out", default="build/tables")
     tables.add_argument("--work", default="build/runs/tables")

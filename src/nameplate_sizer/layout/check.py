@@ -129,6 +129,20 @@ class Extraction:
         return found
 
 
+    def wells(self):
+        """Closed n-tap rings by net: each net's ring holes, in database units."""
+        found = {}
+        taps = (self.layers["tap"] & self.layers["nsdm"]).merged()
+        for polygon in taps.each():
+            if polygon.holes() != 1:
+                continue
+            point = _inner_point(polygon)
+            net = self.net("tap", point.x * self.dbu, point.y * self.dbu)
+            if net:
+                found.setdefault(net, []).append(db.Polygon(list(polygon.each_point_hole(0))))
+        return found
+
+
 def _inner_point(polygon):
     """A point inside a polygon: the centre of its first trapezoid."""
     # keep the region alive while it is iterated; KLayout frees it under a bare iterator
@@ -193,10 +207,17 @@ def devices(all_fingers, rails):
     return found
 
 
-def matched_groups(all_fingers, rails):
+def matched_groups(all_fingers, rails, wells=None, dbu=0.001):
     """Pairs: devices of equal units and different gates that share a source net that is not a
-    rail. Mirrors: devices of equal units on one gate net that share a source net, with
-    different drains. Each device is named by its gate and drain."""
+    rail, or that is the tap net of a closed n-tap ring around every one of their fingers (a PMOS
+    pair with its body on its source). Mirrors: devices of equal units on one gate net that share
+    a source net, with different drains. Each device is named by its gate and drain."""
+    wells = wells or {}
+
+    def tied(source, entries):
+        points = [db.Point(round(f.x / dbu), round(f.y / dbu)) for entry in entries for f in entry["fingers"]]
+        return any(all(hole.inside(point) for point in points) for hole in wells.get(source, []))
+
     groups = []
     by_device = devices(all_fingers, rails)
     nets = {net for key in by_device for net in key[4]}
@@ -210,7 +231,7 @@ def matched_groups(all_fingers, rails):
             members.setdefault(unit, []).append({"gate": gate, "drain": drain, "fingers": members_fingers})
         for unit, entries in sorted(members.items()):
             gates = {entry["gate"] for entry in entries}
-            if source not in rails and len(gates) >= 2:
+            if len(gates) >= 2 and (source not in rails or tied(source, entries)):
                 groups.append({"kind": "pair", "source": source, "unit": unit, "devices": entries})
             for gate in sorted(gates):
                 copies = [entry for entry in entries if entry["gate"] == gate]
@@ -345,7 +366,7 @@ def check(gds, kit_name="sky130A"):
     if not all_fingers:
         raise LayoutCheckError(f"{gds}: cell {top.name} has no MOS gate")
     rails = extraction.rails()
-    groups = matched_groups(all_fingers, rails)
+    groups = matched_groups(all_fingers, rails, extraction.wells(), extraction.dbu)
     check_groups(report, groups)
     check_rows(report, all_fingers, groups, rails)
     check_rings(report, extraction, all_fingers)

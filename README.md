@@ -2,7 +2,7 @@
 
 nameplate-sizer turns an analog block's specification rows into a sized SKY130 cell with its layout, views and datasheet. It sizes from gm/ID tables and mismatch fits that it measures itself in ngspice, draws every device with its own gdstk primitives, and hands the result to `signoff`, which runs the kit's DRC, Magic extraction, netgen LVS and our benches on the extracted netlist.
 
-Block 1 is the adaptive-biased fully differential OTA (1.2 V, 3 uA). Its central cell, `adaptive_ota_pair` (the input pair as a common-centroid array with its tail), is drawn and passes DRC, LVS and extraction, and the gm/ID tables and mismatch fits that the sizer uses are built from our own ngspice runs (see `doc/device_tables.md`). The sizer's model predicts every binding row of a candidate design at all 15 corner points from those tables and fits (see `doc/adaptive_ota_prediction.md`), and its design targets stand in `blocks/adaptive_ota/spec.yaml`. The sizer sizes both pair polarities against those targets, with each NMOS mirror judged in its LVT and its standard-threshold flavour, draws both in full (bias core, start-up and common-mode sense included), confirms each by simulation on the schematic (dc at every corner point and on 200 samples at its worst point, ac and loop at every point, slew at every corner at -40 C) in up to three rounds that correct its predictions by the measurements, and chooses the polarity on the measured margins (see adaptive_ota: sizing both pair polarities); it chose the PMOS pair, while `adaptive_ota_pair` is still drawn with the NMOS pair of the hand calculation. The design stands in `blocks/adaptive_ota/sized.yaml`, and its schematic, `blocks/adaptive_ota/adaptive_ota.spice`, is rendered from it. `signoff run` judges every binding row on that schematic with the benches dc, ac, loop, slew and startup, each of which is tested on a behavioural stand-in; the supply current on the worst mismatch sample, the phase margin, both slew rates and the start-up time miss there (see `doc/adaptive_ota.md`). Everything that is not built or not met stands in `signoff/pending`.
+Block 1 is the adaptive-biased fully differential OTA (1.2 V, 3 uA). Its central cell, `adaptive_ota_pair` (the PMOS input pair of the sized design as a common-centroid array in its own n-well, with its PMOS tail), is drawn and passes DRC, LVS and extraction, and the gm/ID tables and mismatch fits that the sizer uses are built from our own ngspice runs (see `doc/device_tables.md`). The sizer's model predicts every binding row of a candidate design at all 15 corner points from those tables and fits (see `doc/adaptive_ota_prediction.md`), and its design targets stand in `blocks/adaptive_ota/spec.yaml`. The sizer sizes both pair polarities against those targets, with each NMOS mirror judged in its LVT and its standard-threshold flavour, draws both in full (bias core, start-up and common-mode sense included), confirms each by simulation on the schematic (dc at every corner point and on 200 samples at its worst point, ac and loop at every point, slew at every corner at -40 C) in up to three rounds that correct its predictions by the measurements, and chooses the polarity on the measured margins (see adaptive_ota: sizing both pair polarities); it chose the PMOS pair, and `adaptive_ota_pair` is drawn with that pair and tail. The design stands in `blocks/adaptive_ota/sized.yaml`, and its schematic, `blocks/adaptive_ota/adaptive_ota.spice`, is rendered from it. `signoff run` judges every binding row on that schematic with the benches dc, ac, loop, slew and startup, each of which is tested on a behavioural stand-in; the supply current on the worst mismatch sample, the phase margin, both slew rates and the start-up time miss there (see `doc/adaptive_ota.md`). Everything that is not built or not met stands in `signoff/pending`.
 
 ## Commands
 
