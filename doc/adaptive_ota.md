@@ -118,13 +118,16 @@ Five rows miss on the schematic:
 * **slew_rise and slew_fall** at fs, 85 C only, 3.40 V/us (3.40 to 8.94 V/us over the points). There the pair sits 39 mV short of saturation by the prediction (VSD 0.096 V, share 0.69), which the sizing page names. The confirmation measures slew at -40 C only, where this design meets the row (4.36 V/us at sf, -40 C), so it did not see this point.
 * **startup** at sf, -40 C: on the 10 ms ramp every start settles 304 us after the supply passes 95 %, when the ramp nears its end, so the block settles only once the supply passes about 1.18 V there. The other cases there settle within 39 us, and the 14 other points within 37 us. The cause is not analysed yet.
 
-The offset sigma of 40 samples (the locked row's count) is judged at every point; the confirmation ran 200 samples at the point of the largest predicted sigma, which is also the point where the 40 samples read largest:
+The offset sigma of 40 samples (the locked row's count) is judged at every point. The confirmation ran 200 samples at the point of the largest predicted sigma, which is also the point where the 40 samples read largest, and `signoff sim signoff/adaptive_ota.toml dc --schematic --corner C --at temp=T --samples 200` on 2026-12-23 (15:53 UTC) ran three more points on the committed schematic:
 
-| point | 40 samples (signoff run) | 200 samples (confirmation) | predicted, kit's law |
+| point | 40 samples (signoff run) | 200 samples | predicted, kit's law |
 |---|---|---|---|
-| fs, 85 C | 2.768 mV | 2.959 mV | 2.738 mV |
+| fs, 85 C | 2.768 mV | 2.959 mV (confirmation) | 2.738 mV |
+| sf, -40 C | 2.674 mV | 2.881 mV | 2.493 mV |
+| ss, -40 C | 2.633 mV | 2.845 mV | 2.510 mV |
+| tt, 27 C | 2.389 mV | 2.600 mV | 2.385 mV |
 
-The 200 samples read 6.9 % above the 40, inside the 11 % by which a sigma from 40 samples errs, and 1.4 % short of the limit of 3 mV; the design target of 2.5 mV (on 200 samples) is missed by 18.3 %.
+At all four points the 200 samples read 7 to 9 % above the 40, which lies inside the 11 % by which a sigma from 40 samples errs. Every 200-sample figure misses the design target of 2.5 mV and stays below the limit of 3 mV. The prediction reads 7 to 14 % low.
 
 We compared the predictions with the simulator's resistor law (`nameplate-sizer predict blocks/adaptive_ota/sized.yaml --resistor-law ngspice`) against these measurements point by point. They differ by more than the gates will allow (gm and UGF 20 %, offset sigma 35 %, idd and slew 20 %, gain 3 dB, phase margin 10 degrees) for both slew rows at 7 of 15 points (+31 % at fs, -40 C, -28 % at tt, 85 C) and for idd_mc at 2 points on the worst of 40 samples (sf, -40 C at 1.48 uA predicted against 1.98 uA measured). Each stands in `signoff/pending` under `gates:` with both figures. No gate bounds the start-up row, whose prediction counts only the charging of the outputs and not their approach to vcm through the common-mode loop.
 
