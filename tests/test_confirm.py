@@ -168,3 +168,15 @@ def test_a_run_without_its_figure_counts_as_the_worst_value(tmp_path):
     (tmp_path / "ff_temp_85" / "run.log").write_text("vos_mv = 0.1\n")
     rows = confirm._from_logs(tmp_path, ["offset_systematic", "idd"], root=ROOT)
     assert ("idd", "ff", 85, None, float("inf")) in rows
+
+
+def test_sample_runs_keep_their_number_and_an_unreadable_folder_fails(tmp_path):
+    (tmp_path / "tt_temp_27").mkdir()
+    (tmp_path / "tt_temp_27" / "run.log").write_text("pm_deg = 55.5\n")
+    (tmp_path / "tt_temp_27_sample_4").mkdir()
+    (tmp_path / "tt_temp_27_sample_4" / "run.log").write_text("pm_deg = 54.0\n")
+    rows = confirm._from_logs(tmp_path, ["phase_margin"], root=ROOT)
+    assert ("phase_margin", "tt", 27, 4, 54.0) in rows and ("phase_margin", "tt", 27, None, 55.5) in rows
+    (tmp_path / "tt_temp_warm").mkdir()
+    with pytest.raises(confirm.ConfirmError, match="tt_temp_warm"):
+        confirm._from_logs(tmp_path, ["phase_margin"], root=ROOT)

@@ -120,13 +120,14 @@ def _from_logs(folder, names, root="."):
     worst = {entry["name"]: math.inf if "max" in entry else NO_VALUE for entry in entries}
     rows = []
     for run in sorted(folder.glob("*_temp_*")):
-        found = re.fullmatch(r"(\w+)_temp_(-?[0-9.]+)", run.name)
+        found = re.fullmatch(r"([a-z]+)_temp_(-?[0-9.]+)(?:_sample_(\d+))?", run.name)
         if not found:
-            continue
+            raise ConfirmError(f"{run}: cannot read the corner point of this run's folder")
         text = (run / "run.log").read_text(errors="replace") if (run / "run.log").is_file() else ""
         for row, figure in figures.items():
             value = re.findall(rf"^{figure} = ([-+0-9.eE]+)\s*$", text, re.M)
-            rows.append((row, found.group(1), round(float(found.group(2))), None,
+            sample = int(found.group(3)) if found.group(3) else None
+            rows.append((row, found.group(1), round(float(found.group(2))), sample,
                          float(value[0]) if len(value) == 1 else worst[row]))
     return rows
 
