@@ -15,8 +15,9 @@ from . import decks, kit, lookup, pelgrom
 from .bias import Point, PredictionError, _bias, _lead, _own_copies
 from .design import IdealCm, SenseCm, stack
 from .mismatch import _load_current_sigma, _mismatch_samples, offset_sigma_mv, side_error_variance
-from .slew import _slew, _vcm_window
+from .slew import _slew
 from .smallsignal import crossover, phase_margin
+from .window import _vcm_window
 
 # the rest of the model's names, so that callers and tests keep reaching them as predict.NAME
 from .bias import BIAS_PASSES, BOLTZMANN_OVER_Q, DAMPED_AFTER, RESISTOR_LAWS, Device, rows_mask, thermal_voltage
