@@ -18,7 +18,7 @@ SIZING := $(BUILD)/adaptive_ota/feasibility.json
 NETLIST := blocks/adaptive_ota/adaptive_ota.spice
 BENCHES := $(wildcard benches/adaptive_ota/*.spice)
 
-.PHONY: all gds tables pelgrom predict size sized netlist check-layout subtractor-check subtractor-doc plots test unit signoff check clean
+.PHONY: all gds tables pelgrom predict size sized netlist check-layout subtractor-check subtractor-doc kit-law plots test unit signoff check clean
 
 all: gds tables pelgrom predict size netlist
 
@@ -84,6 +84,12 @@ $(NETLIST): blocks/adaptive_ota/sized.yaml src/nameplate_sizer/netlist.py src/na
 subtractor-check: $(TABLES) $(PELGROM) $(NETLIST)
 	$(PYTHON) -m nameplate_sizer.cli subtractor-check $(if $(RECORD),--record $(RECORD))
 
+# idd at every corner point and the UGF at -40 C under the kit's xhrpoly law, with the drawn pair
+# as Magic extracts it in place of the schematic's pair and tail
+kit-law: $(GDS) $(NETLIST)
+	$(SIGNOFF) extract signoff/adaptive_ota.toml adaptive_ota_pair
+	$(PYTHON) -m nameplate_sizer.cli kit-law --pair $(BUILD)/extracted/adaptive_ota_pair.spice
+
 # the committed derivation in doc/subtractor.md; a unit test compares it with the code
 subtractor-doc: $(DEPS)
 	$(PYTHON) -m nameplate_sizer.cli subtractor --doc
@@ -97,8 +103,8 @@ plots: $(TABLES)
 unit: $(DEPS)
 	$(PYTHON) -m pytest -q tests --ignore=tests/flow
 
-# unit tests and the flow tests, which read the tables and the fit and run ngspice
-test: $(DEPS) $(TABLES) $(PELGROM) $(PREDICTIONS) $(SIZING)
+# unit tests and the flow tests, which read the tables, the fit and the drawn pair and run ngspice
+test: $(DEPS) $(TABLES) $(PELGROM) $(PREDICTIONS) $(SIZING) $(GDS)
 	$(PYTHON) -m pytest -q tests
 
 signoff: gds $(NETLIST)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the design review of the first plan (1 to 15) and the cases of the second review of the plan (S1 to S5). All of them were found by reading the plan and the kit's files before any design work, and nothing was simulated for them. The reviews of the polarity change (P1 to P5), of the current bleed (BL1, BL2) and of the phase-margin change (PM1 to PM5) follow, and the last table holds the changes that runs showed while building (B1 to B21).
+The first table holds the findings of the design review of the first plan (1 to 15) and the cases of the second review of the plan (S1 to S5). All of them were found by reading the plan and the kit's files before any design work, and nothing was simulated for them. The reviews of the polarity change (P1 to P5), of the current bleed (BL1, BL2) and of the phase-margin change (PM1 to PM5) follow, and the last table holds the changes that runs showed while building (B1 to B22).
 
 .. list-table::
    :header-rows: 1
@@ -415,4 +415,10 @@ These cases came up while the tables and the mismatch fit were built, each shown
      - serious
      - The netlist writes such a device 0.1 nm wider in all, which keeps every finger inside its bin and stays far inside LVS's 1 %.
      - ``tests/test_netlist.py::test_the_smallest_finger_width_is_written_just_inside_its_bin``.
+     - exists and has run
+   * - B22
+     - Under xhrpoly's kit law with the drawn pair, idd reached 3.16 uA (fs, 85 C) and the UGF 0.89 MHz (-40 C).
+     - serious
+     - Core resistor in p+ poly (+0.51e-3 /K).
+     - ``tests/flow/test_kit_law.py``.
      - exists and has run

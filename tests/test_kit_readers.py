@@ -72,6 +72,19 @@ def test_nwell_law():
     assert kit.resistor("nwell", "low").sheet_ohm < well.sheet_ohm < kit.resistor("nwell", "high").sheet_ohm
 
 
+def test_high_po_law_by_hand():
+    poly = kit.resistor("high_po")
+    # parameters_res_nom: sw_sky130_fd_pr__res_high_po_rs = 325; rbody_model: tc1 = 0.514e-3,
+    # tc2 = 0.122e-5 about tnom = 30. At 85 C: 1 + 0.514e-3 * 55 + 1.22e-6 * 55**2 = 1.0319605.
+    assert (poly.sheet_ohm, poly.tc1, poly.tc2, poly.tnom_c, poly.reference) == (325.0, 0.514e-3, 1.22e-6, 30.0,
+                                                                                   "tnom")
+    assert poly.ohms_factor(85) == pytest.approx(1.0319605, abs=1e-9)
+    assert kit.resistor("high_po", "low").sheet_ohm == pytest.approx(277.0)
+    assert kit.resistor("high_po", "high").sheet_ohm == pytest.approx(370.0)
+    # the n-well model gives tref, which ngspice ignores
+    assert kit.resistor("nwell").reference == "tref"
+
+
 def test_series_with_nwell_cancels_the_poly_slope():
     poly, well = kit.resistor("xhrpoly"), kit.resistor("nwell")
     alone = series_tc([(poly, 1.0)], 27)

@@ -75,11 +75,13 @@ def test_the_drawn_design_carries_every_part():
 
 
 def fake_point(tail_of_ohm, side_m=50e-9, side_r=50e-9):
-    """An operating point whose tail follows the drawn core resistor, with xhrpoly of 7 kohm/um."""
+    """An operating point whose tail follows the drawn core resistor, with the core's p+ poly at
+    1 kohm/um and the averaging xhrpoly at 7 kohm/um, so a law taken for the other kind shows."""
     def point(mapping, folder, seed=1):
-        ohm = 2000 + 7000 * mapping["resistors"]["core_resistor"]["l"]
+        ohm = 300 + 1000 * mapping["resistors"]["core_resistor"]["l"]
         return {"tail": tail_of_ohm(ohm), "side_m": side_m, "side_r": side_r,
-                "short_ohm": 2000 + 7000 * 100, "long_ohm": 2000 + 7000 * 200}
+                "core_short": 300 + 1000 * 100, "core_long": 300 + 1000 * 200,
+                "cm_short": 2000 + 7000 * 100, "cm_long": 2000 + 7000 * 200}
     return point
 
 
@@ -95,6 +97,11 @@ def test_calibration_sets_the_core_resistor_for_ip(monkeypatch, tmp_path):
     done, record = parts.complete(mapping, 0.3, tmp_path)
     assert record[-1]["tail_ua"] == pytest.approx(mapping["ip_ua"], rel=parts.CURRENT_TOLERANCE)
     assert done["resistors"]["core_resistor"]["ohm"] == pytest.approx(7e5, rel=1e-3)
+    assert done["resistors"]["core_resistor"]["l"] == pytest.approx((7e5 - 300) / 1000, rel=1e-3)
+    assert done["resistors"]["core_resistor"]["kind"] == parts.CORE_RESISTOR["kind"] == "high_po"
+    cm = done["resistors"]["cm_resistor"]
+    assert cm["kind"] == "xhrpoly"
+    assert cm["ohm"] == pytest.approx(2000 + 7000 * cm["l"], rel=1e-6)
 
 
 def test_calibration_that_never_settles_fails(monkeypatch, tmp_path):

@@ -215,6 +215,11 @@ def test_resistor_laws_by_hand():
     well = kit.resistor("nwell")
     point = predict.Point(candidate, "tt", 85, {}, "build/tables", resistor_law="ngspice")
     assert point.ohms_factor(well) == pytest.approx(1 + well.tc1 * 58 + well.tc2 * 58 ** 2)
+    # ngspice keeps the p+ poly model's tnom of 30 C, so both laws agree there
+    high = kit.resistor("high_po")
+    for law in ("kit", "ngspice"):
+        point = predict.Point(candidate, "tt", 85, {}, "build/tables", resistor_law=law)
+        assert point.ohms_factor(high) == pytest.approx(1 + 0.514e-3 * 55 + 1.22e-6 * 55 ** 2)
 
 
 def test_sigma_of_a_group_by_hand():

@@ -328,9 +328,12 @@ class Point:
         if self.resistor_law == "kit":
             return resistor.ohms_factor(temp)
         # ngspice drops the temperature law of a resistor whose value is an expression of node
-        # voltages (the xhrpoly body), and it ignores the n-well model's tref and refers it to 27 C
+        # voltages (the xhrpoly body), and it ignores the n-well model's tref and refers it to 27 C;
+        # a model's tnom it keeps (res_high_po)
         if resistor.kind == "xhrpoly":
             return 1.0
+        if resistor.reference == "tnom":
+            return resistor.ohms_factor(temp)
         delta = temp - 27
         return 1 + resistor.tc1 * delta + resistor.tc2 * delta ** 2
 

@@ -159,6 +159,17 @@ def cmd_subtractor_check(args):
     return subtractor_check.main(["--record", args.record] if args.record else [])
 
 
+def cmd_kit_law(args):
+    from . import kitlaw
+
+    figures = kitlaw.measure(args.netlist, args.work, extracted=args.pair, fingers=args.fingers, law=not args.flat,
+                             workers=args.workers, passives=args.passives)
+    view = ("the drawn pair" if args.pair else "the schematic's pair") + (", single fingers" if args.fingers else "")
+    print(f"adaptive_ota, {view}, xhrpoly {'flat' if args.flat else 'under the kit law'}, "
+          f"resistors and capacitors {args.passives}")
+    return 0 if kitlaw.report(figures) else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="nameplate-sizer")
     steps = parser.add_subparsers(dest="step", required=True)
@@ -207,8 +218,17 @@ def main(argv=None):
     net = steps.add_parser("netlist", help="the adaptive_ota subcircuit from a sized design")
     net.add_argument("sized", nargs="?", default="blocks/adaptive_ota/sized.yaml")
     net.add_argument("--out", default="blocks/adaptive_ota/adaptive_ota.spice")
+    law = steps.add_parser("kit-law", help="idd at every corner point and the UGF at -40 C with the kit's xhrpoly law")
+    law.add_argument("--netlist", default="blocks/adaptive_ota/adaptive_ota.spice")
+    law.add_argument("--pair", default=None, help="extracted adaptive_ota_pair that takes the block's pair and tail")
+    law.add_argument("--fingers", action="store_true", help="every other multi-finger device as its single fingers")
+    law.add_argument("--flat", action="store_true", help="xhrpoly flat, as ngspice simulates the kit's card")
+    law.add_argument("--passives", default="nom", choices=("nom", "low", "high"),
+                     help="corner of the resistors and capacitors (low or high together)")
+    law.add_argument("--work", default="build/runs/kit_law")
+    law.add_argument("--workers", type=int, default=None, help="parallel runs (default: cores)")
     args = parser.parse_args(argv)
-    handlers = {"check-layout": cmd_check_layout, "netlist": cmd_netlist, "subtractor-check": cmd_subtractor_check, "pair-calc": cmd_pair_calc, "gds": cmd_gds, "tables": cmd_tables, "pelgrom": cmd_pelgrom,
+    handlers = {"kit-law": cmd_kit_law, "check-layout": cmd_check_layout, "netlist": cmd_netlist, "subtractor-check": cmd_subtractor_check, "pair-calc": cmd_pair_calc, "gds": cmd_gds, "tables": cmd_tables, "pelgrom": cmd_pelgrom,
                 "plots": cmd_plots, "subtractor": cmd_subtractor, "predict": cmd_predict,
                 "size": cmd_size}
     try:

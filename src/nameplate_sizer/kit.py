@@ -11,7 +11,8 @@ import numpy as np
 
 KITS = {"sky130": "sky130A", "sky130A": "sky130A"}
 DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8", "nfet_03v3_nvt")
-RESISTORS = {"xhrpoly": ("sky130_fd_pr__res_xhigh_po", "resbody"), "nwell": (None, "rnwell")}
+RESISTORS = {"xhrpoly": ("sky130_fd_pr__res_xhigh_po", "resbody"), "high_po": ("sky130_fd_pr__res_high_po", "rbody_model"),
+             "nwell": (None, "rnwell")}
 RESISTOR_CORNERS = ("nom", "low", "high")
 FET_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 JUNCTION_NAMES = {"cj": "cjs", "cjsw": "cjsws", "cjswg": "cjswgs", "mj": "mjs", "mjsw": "mjsws",
@@ -433,6 +434,7 @@ class Resistor:
     tc1: float
     tc2: float
     tnom_c: float
+    reference: str = "tnom"   # the model's keyword for tnom_c: ngspice keeps tnom and ignores tref
 
     def ohms_factor(self, temp_c):
         """Resistance at temp_c over the sheet value."""
@@ -446,7 +448,8 @@ def resistor(kind, corner="nom", kit="sky130A"):
 
     Note that ngspice simulates neither law as written: it drops a model's tc1 and tc2 when
     the resistance is an expression of node voltages, as the xhrpoly body is, so a simulated
-    xhrpoly stays flat with temperature, and it ignores tref, so it refers the n-well law to 27 C.
+    xhrpoly stays flat with temperature, and it ignores tref, so it refers the n-well law to 27 C,
+    while it keeps a model's tnom, so res_high_po follows its law as written.
     """
     if kind not in RESISTORS:
         raise KitError(f"unknown resistor kind '{kind}': expected one of {', '.join(RESISTORS)}")
@@ -459,22 +462,25 @@ def resistor(kind, corner="nom", kit="sky130A"):
     model = _model(models, name, subckt)
     where = f"model {name} in {models}"
 
-    if "rsh" in model:
-        sheet = _evaluate(model["rsh"], scope, where)
-    else:
-        sheet_name = f"sw_{subckt}_rs".lower()
-        if sheet_name not in scope:
-            raise KitError(f"{kind}: no {sheet_name} in {parameters}")
+    # the corner's sheet parameter where the kit has one, because a model's own rsh may carry the
+    # mismatch draw around it (res_high_po)
+    sheet_name = f"sw_{subckt}_rs".lower() if subckt else None
+    if sheet_name in scope:
         value, source = scope[sheet_name]
         sheet = _evaluate(value, scope, source, (sheet_name,))
+    elif "rsh" in model:
+        sheet = _evaluate(model["rsh"], scope, where)
+    else:
+        raise KitError(f"{kind}: no {sheet_name} in {parameters} and no rsh in {where}")
 
     values = {}
     for key in ("tc1", "tc2"):
         values[key] = _evaluate(model.get(key, "0"), scope, where)
-    reference = model.get("tnom", model.get("tref"))
-    if reference is None:
+    keyword = "tnom" if "tnom" in model else "tref"
+    if keyword not in model:
         raise KitError(f"{kind}: no tnom or tref in {where}")
-    return Resistor(kind, corner, sheet, values["tc1"], values["tc2"], _evaluate(reference, scope, where))
+    return Resistor(kind, corner, sheet, values["tc1"], values["tc2"], _evaluate(model[keyword], scope, where),
+                    keyword)
 
 
 def series_factor(parts, temp_c):

@@ -136,7 +136,7 @@ RESISTORS = (
     ("common-mode sense and feedback", ("cm_resistor", "1", "fp", "mid")),
     ("common-mode sense and feedback", ("cm_resistor", "2", "mid", "fn")),
 )
-RESISTOR_MODELS = {"xhrpoly": "sky130_fd_pr__res_xhigh_po"}
+RESISTOR_MODELS = {"xhrpoly": "sky130_fd_pr__res_xhigh_po", "high_po": "sky130_fd_pr__res_high_po"}
 SMALLEST_FINGER = 0.42
 
 

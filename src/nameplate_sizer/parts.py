@@ -44,6 +44,15 @@ CM_MIRROR_UNIT = {"nmos_pair": {"device": "pfet_01v8_lvt", "w": 1.0, "l": 2.0},
 CM_REF_MOST = 8            # fingers of the reference diode at most, which sets how finely r is chosen
 CM_COPY_MOST = 6
 RESISTOR = {"kind": "xhrpoly", "w": 0.35}
+# The drawn core's resistor is p+ poly (325 ohm/sq, +0.51e-3 /K) rather than xhrpoly (-2.47e-3 /K),
+# so Ip follows UT over a nearly flat R and the pair's gm hardly moves with temperature: the UGF at
+# -40 C is no longer bought with supply current at 85 C. ngspice applies this card's law as written.
+CORE_RESISTOR = {"kind": "high_po", "w": 0.35}
+# The search still predicts the core under the xhrpoly law, which gives less current at -40 C and
+# more at 85 C than the drawn core. Searched under the p+ poly law, the sizing moved to designs
+# whose slew the confirmation measured far below its prediction (the slew model's miss), so the
+# search keeps the harsher law and the drawn design is predicted and confirmed with its own core.
+SEARCH_CORE = "xhrpoly"
 # each follower carries at least twice the averaging current at a full 0.3 V swing of each output
 FOLLOWER_HEADROOM = 2.0
 SWING = 0.3
@@ -85,9 +94,9 @@ def _unit(spec, fingers):
 
 
 def cold_ip(ip_ua, kit_name="sky130A"):
-    """Ip at -40 C under the kit's xhrpoly law, UT over R, for the averaging resistors in the search,
+    """Ip at -40 C under the search's core law, UT over R, for the averaging resistors in the search,
     where the corner figures are not known yet."""
-    resistor = kit.resistor(RESISTOR["kind"], kit=kit_name)
+    resistor = kit.resistor(SEARCH_CORE, kit=kit_name)
     return np.asarray(ip_ua) * (233.15 / 300.15) * resistor.ohms_factor(27) / resistor.ohms_factor(-40)
 
 
@@ -165,13 +174,14 @@ def draw(mapping, ip_min_ua):
     result = dict(mapping)
     result["groups"] = {**groups, **added}
     result["startup_ua"] = round(float(share["startup_ua"]), 6)
-    result["core"] = {**mapping["core"], "current_per_ip": round(float(share["core_per_ip"]), 6),
+    result["core"] = {**mapping["core"], "resistors": [[CORE_RESISTOR["kind"], 1.0]],
+                      "current_per_ip": round(float(share["core_per_ip"]), 6),
                       "device": _unit(CORE_UNIT, CORE_FINGERS)}
     result["cm"] = {"kind": "sense", "tail_per_ip": round(float(share["tail_per_ip"]), 6),
                     "followers_per_ip": round(float(share["followers_per_ip"]), 6)}
     follower_ua = ip_min_ua * share["followers_per_ip"] / 3
     average_ohm = float(FOLLOWER_HEADROOM * SWING / (follower_ua * 1e-6))
-    result["resistors"] = {"core_resistor": {**RESISTOR, "l": 100.0},
+    result["resistors"] = {"core_resistor": {**CORE_RESISTOR, "l": 100.0},
                            "cm_resistor": {**RESISTOR, "l": 100.0}}
     result["_average_ohm"] = average_ohm
     return result
@@ -185,20 +195,28 @@ Vcm vcm 0 {vcm}
 Xdut vdd 0 inp inn outp outn vcm outp outn adaptive_ota
 Vfeedp inp outn 0
 Vfeedn inn outp 0
-Vshort ra 0 0
-XRshort ra rb 0 sky130_fd_pr__res_xhigh_po w={w} l=100
-Vlong la 0 0
-XRlong la lb 0 sky130_fd_pr__res_xhigh_po w={w} l=200
-Vra rb 0 0.1
-Vla lb 0 0.1
+Vcore_short ca 0 0
+XRcore_short ca cb 0 {core_model} w={core_w} l=100
+Vcore_long cc 0 0
+XRcore_long cc cd 0 {core_model} w={core_w} l=200
+Vcb cb 0 0.1
+Vcd cd 0 0.1
+Vcm_short ma 0 0
+XRcm_short ma mb 0 {cm_model} w={cm_w} l=100
+Vcm_long mc 0 0
+XRcm_long mc md 0 {cm_model} w={cm_w} l=200
+Vmb mb 0 0.1
+Vmd md 0 0.1
 .control
 op
 let tail = abs(@m.xdut.xmtail.msky130_fd_pr__{tail}[id])
 let side_m = abs(@m.xdut.xmcm_sense1.msky130_fd_pr__{sense}[id])
 let side_r = abs(@m.xdut.xmcm_sense2.msky130_fd_pr__{sense}[id])
-let short_ohm = 0.1 / abs(i(vshort))
-let long_ohm = 0.1 / abs(i(vlong))
-print tail side_m side_r short_ohm long_ohm
+let core_short = 0.1 / abs(i(vcore_short))
+let core_long = 0.1 / abs(i(vcore_long))
+let cm_short = 0.1 / abs(i(vcm_short))
+let cm_long = 0.1 / abs(i(vcm_long))
+print tail side_m side_r core_short core_long cm_short cm_long
 .endc
 .end
 """
@@ -220,11 +238,12 @@ def _operating_point(mapping, folder, seed=1):
     text = netlist.render(candidate)
     groups = mapping["groups"]
     deck = CALIBRATION.format(header=decks.kit_header("tt", 27), netlist=text, vdd=mapping["vdd"],
-                              vcm=mapping["vcm"], w=RESISTOR["w"], tail=groups["tail"]["device"],
-                              sense=groups["cm_sense"]["device"])
+                              vcm=mapping["vcm"], tail=groups["tail"]["device"], sense=groups["cm_sense"]["device"],
+                              core_model=netlist.RESISTOR_MODELS[CORE_RESISTOR["kind"]], core_w=CORE_RESISTOR["w"],
+                              cm_model=netlist.RESISTOR_MODELS[RESISTOR["kind"]], cm_w=RESISTOR["w"])
     run = decks.execute(decks.Run(name="calibration", deck=deck, folder=folder, seed=seed,
                                   about="adaptive_ota calibration at tt, 27 C"))
-    return _read(run.log, ("tail", "side_m", "side_r", "short_ohm", "long_ohm"))
+    return _read(run.log, ("tail", "side_m", "side_r", "core_short", "core_long", "cm_short", "cm_long"))
 
 
 def _clean(mapping):
@@ -241,11 +260,14 @@ def complete(mapping, ip_min_ua, work):
     work = Path(work)
     resistors = result["resistors"]
     record = []
-    core_ohm = None
     for index in range(CALIBRATION_PASSES):
         values = _operating_point(result, work / f"pass{index}")
-        per_um = (values["long_ohm"] - values["short_ohm"]) / 100.0
-        head = values["short_ohm"] - 100.0 * per_um
+        # each kind's resistance per um and its heads, from 100 and 200 um of it
+        laws = {}
+        for name, kind in (("core_resistor", "core"), ("cm_resistor", "cm")):
+            per_um = (values[f"{kind}_long"] - values[f"{kind}_short"]) / 100.0
+            laws[name] = (values[f"{kind}_short"] - 100.0 * per_um, per_um)
+        head, per_um = laws["core_resistor"]
         drawn_ohm = head + per_um * resistors["core_resistor"]["l"]
         error = values["tail"] / target - 1
         ratio = _ratio(result)
@@ -269,8 +291,9 @@ def complete(mapping, ip_min_ua, work):
             break
         # Ip follows 1 / R closely enough for a few passes
         core_ohm = drawn_ohm * values["tail"] / target
+        cm_head, cm_per_um = laws["cm_resistor"]
         resistors["core_resistor"]["l"] = round(float(max(1.0, (core_ohm - head) / per_um)), 3)
-        resistors["cm_resistor"]["l"] = round(float(max(1.0, (average_ohm - head) / per_um)), 3)
+        resistors["cm_resistor"]["l"] = round(float(max(1.0, (average_ohm - cm_head) / cm_per_um)), 3)
         result["groups"]["cm_ref_diode"]["fingers"] = b
         result["groups"]["cm_ref_copy"]["fingers"] = a
         result["groups"]["cm_copy"]["fingers"] = cm_copy
@@ -279,6 +302,7 @@ def complete(mapping, ip_min_ua, work):
                          f"{mapping['ip_ua']} uA, or the reference ratio still moves, after "
                          f"{CALIBRATION_PASSES} passes")
     for name in DRAWN_RESISTORS:
+        head, per_um = laws[name]
         resistors[name]["ohm"] = round(float(head + per_um * resistors[name]["l"]), 1)
     # The cm diode's standing current flows into both feed diodes through the cm copies, and each
     # subtractor's feed copy carries k / f of it: a dead zone of that current over f, in pair current

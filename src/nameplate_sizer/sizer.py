@@ -195,7 +195,7 @@ def candidates(start, population, name="population"):
     for group_name, (device, group_w, group_l, count) in sense.items():
         batch_groups[group_name] = Group(device, group_w, group_l, count)
     resistors = {**(start.resistors or {}), "cm_resistor": Resistor(kind, w, l, ohm)}
-    core = Core((("xhrpoly", full(1.0)),), _core_device(start), numbers["core_per_ip"].astype(float))
+    core = Core(((parts.SEARCH_CORE, full(1.0)),), _core_device(start), numbers["core_per_ip"].astype(float))
     cm = SenseCm(numbers["tail_per_ip"].astype(float), numbers["followers_per_ip"].astype(float))
     batch = replace(start, name=name, ip_ua=numbers["ip_ua"], vcm=numbers["vcm"], beta=numbers["beta"],
                     b=numbers["b"], f=numbers["f"], k=numbers["k"], a=full(2.0), vdd=full(start.vdd),
@@ -222,7 +222,7 @@ def to_dict(start, vector, name):
               "startup_ua": round(pick(numbers["startup_ua"]), 6), "diffusion_um": start.diffusion_um,
               "load_gates": pick(numbers["load_gates"])}
     device = _core_device(start)
-    result["core"] = {"resistors": [["xhrpoly", 1.0]], "current_per_ip": round(pick(numbers["core_per_ip"]), 6),
+    result["core"] = {"resistors": [[parts.SEARCH_CORE, 1.0]], "current_per_ip": round(pick(numbers["core_per_ip"]), 6),
                       "device": {"device": device.device, "w": device.w, "l": device.l, "fingers": device.fingers}}
     result["cm"] = {"kind": "sense", "tail_per_ip": round(pick(numbers["tail_per_ip"]), 6),
                     "followers_per_ip": round(pick(numbers["followers_per_ip"]), 6)}
@@ -876,9 +876,13 @@ def sizing_doc(report, seconds_note="the closing note of the sizing issue"):
     lines += [
         "",
         f"The vcm range is {VCM['nmos_pair'][0]:g} to {VCM['nmos_pair'][1]:g} V for the NMOS pair and "
-        f"{VCM['pmos_pair'][0]:g} to {VCM['pmos_pair'][1]:g} V for the PMOS pair. The core's resistor is xhrpoly "
-        "alone, because Magic extracts no device from an n-well resistor, so a core with one could not be "
-        "matched in LVS. The parts that the search does not size (the bias core, the start-up and the cascode of "
+        f"{VCM['pmos_pair'][0]:g} to {VCM['pmos_pair'][1]:g} V for the PMOS pair. The search predicts the core "
+        "with an xhrpoly resistor (-2.47e-3 /K), while the drawn core's resistor is p+ poly (res_high_po, "
+        "+0.51e-3 /K), whose nearly flat law keeps the pair's gm nearly constant over temperature and which "
+        "ngspice simulates as the kit writes it. The xhrpoly law gives less current at -40 C and more at 85 C, "
+        "and a search under the p+ poly law moved to designs whose slew the confirmation measured far below "
+        "the prediction, so the search keeps the harsher law and each drawn design is predicted and confirmed "
+        "with its own core. The parts that the search does not size (the bias core, the start-up and the cascode of "
         "the bleed's replica) enter it as currents in proportion to the tail's fingers, by the rules that draw "
         "them afterwards. The common-mode sense enters as it will be drawn, its native followers, averaging "
         "resistors and sense pair predicted in real volts, with the reference ratio before calibration. "
@@ -896,7 +900,7 @@ def sizing_doc(report, seconds_note="the closing note of the sizing issue"):
     for polarity in STARTS:
         entry = report[polarity]
         design = entry["design"]
-        resistors = " + ".join(f"{kind}" if kind == "xhrpoly" else f"{share:g} x {kind}"
+        resistors = " + ".join(f"{kind}" if share == 1 else f"{share:g} x {kind}"
                                for kind, share in design["core"]["resistors"])
         window = entry["vcm_window"]
         lines += [

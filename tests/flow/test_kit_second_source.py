@@ -50,3 +50,19 @@ def test_ngspice_holds_xhrpoly_flat_with_temperature(tmp_path):
     assert law.ohms_factor(85) / law.ohms_factor(27) == pytest.approx(0.866, abs=0.005)
     assert ohms[85] / ohms[27] == pytest.approx(1.0, abs=1e-3)
     assert ohms[-40] / ohms[27] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_ngspice_applies_the_p_plus_poly_law_as_the_kit_writes_it(tmp_path):
+    # the core's resistor: the predictor takes the same law under both resistor laws, which holds
+    # only while ngspice keeps this model's tc1, tc2 and tnom
+    ohms = {}
+    for temp in (-40, 27, 85):
+        run = run_deck(tmp_path / str(temp), f"res_high_po at {temp} C", "tt", temp,
+                       "XR1 a 0 0 sky130_fd_pr__res_high_po w=0.35 l=100\nV1 a 0 0.1",
+                       "op\nprint -0.1/i(v1)")
+        ohms[temp] = printed(run, "-0.1/i(v1)")
+    law = kit.resistor("high_po")
+    # the one head of about 0.7 kohm has no law of its own, 0.7 % of the whole
+    for temp in (-40, 85):
+        assert ohms[temp] / ohms[27] == pytest.approx(law.ohms_factor(temp) / law.ohms_factor(27), abs=5e-4)
+    assert ohms[85] / ohms[27] == pytest.approx(1.0335, abs=1e-3)

@@ -22,7 +22,7 @@ The schematic, `blocks/adaptive_ota/adaptive_ota.spice`, is rendered by `make ne
 
 The circuit is the mirror image of the NMOS-pair one, every amplifier device and rail swapped, except for the bias core, the start-up and the common-mode followers, where the mirror image does not work at 1.2 V (next section).
 
-**Bias core.** A beta multiplier makes the reference current: a standard-threshold NMOS diode (core_diode), a mirror four times its width (core_mirror) with the xhrpoly resistor in its source, and an LVT PMOS mirror on top. Its current follows n UT ln 4 / R. A one-finger copy of the NMOS diode (tail_feed) sinks the current of the PMOS reference diode (tail_ref), so the PMOS bank of the tail, the replica and the common-mode tail hangs on its own node. The core draws 0.294 Ip with the reference branch. The core resistor (109.898 um of 0.35 um xhrpoly, 0.810 Mohm) was set by `make size` from operating points of the netlist so that the tail carries Ip = 0.5311 uA at tt and 27 C.
+**Bias core.** A beta multiplier makes the reference current: a standard-threshold NMOS diode (core_diode), a mirror four times its width (core_mirror) with the core resistor in its source, and an LVT PMOS mirror on top. Its current follows n UT ln 4 / R, so every current of the block follows the resistor's temperature law. The resistor is p+ poly (res_high_po, 325 ohm/sq, +0.51e-3 /K), not xhrpoly (2000 ohm/sq, -2.47e-3 /K): R is then nearly flat, Ip follows UT, and the pair's gm in weak inversion, Ip / (n UT), hardly moves with temperature. In the dc bench's operating point at tt (2026-12-24), the tail carries 1.41 times its 27 C current at 85 C and 0.64 of it at -40 C with the earlier xhrpoly under the kit's law, against 1.18 and 0.79 with p+ poly, so the UGF at -40 C is no longer bought with supply current at 85 C. A one-finger copy of the NMOS diode (tail_feed) sinks the current of the PMOS reference diode (tail_ref), so the PMOS bank of the tail, the replica and the common-mode tail hangs on its own node. The core draws 0.294 Ip with the reference branch. The core resistor (812.693 um of 0.35 um p+ poly, 0.810 Mohm) was set by `make size` from operating points of the netlist so that the tail carries Ip = 0.5311 uA at tt and 27 C.
 
 **Start-up.** Until the core runs, the kicker (startup_kick) drives the core's diode from vdd. A copy of the core's PMOS current (startup_sense) then charges the MOS capacitor (startup_cap) to vdd, which turns the kicker off, so nothing flows once the core runs, and the zero-current state is no DC solution.
 
@@ -89,51 +89,64 @@ Currents are those of the prediction at tt and 27 C, for one instance of the gro
 
 | resistor | instances | device | w (um) | l (um) | value at tt, 27 C |
 |---|---|---|---|---|---|
-| core_resistor | 1 | xhrpoly | 0.35 | 109.898 | 0.8103 Mohm |
+| core_resistor | 1 | p+ poly (res_high_po) | 0.35 | 812.693 | 0.8095 Mohm |
 | cm_resistor | 2 | xhrpoly | 0.35 | 1975.69 | 14.57 Mohm |
 
 ## Measured on the schematic
 
-`signoff run signoff/adaptive_ota.toml` on 2026-12-23 (14:58 UTC) judged every binding row on this schematic at all 15 corner points, the mismatch rows on 40 samples each. The block has no layout yet, so no row is judged on an extracted netlist. The predictions are the uncorrected ones of `make size` (seed 20261223) as drawn, with the kit's own resistor law, as `blocks/adaptive_ota/sized.yaml` holds them.
+`signoff run signoff/adaptive_ota.toml` on 2026-12-24 (16:31 UTC) judged every binding row on this schematic at all 15 corner points, the mismatch rows on 40 samples each. The block has no layout yet, so no row is judged on an extracted netlist. The predictions are the uncorrected ones of `make size` (seed 20261223) as drawn, with the kit's own resistor law, as `blocks/adaptive_ota/sized.yaml` holds them.
 
 | row | limit | measured, worst | at | predicted there | predicted, worst |
 |---|---|---|---|---|---|
-| idd | at most 3 uA | 2.537 uA | fs, 85 C | 2.659 uA | 2.659 uA at fs, 85 C |
-| idd_mc | at most 3 uA | 3.070 uA (misses) | fs, 85 C, sample 20 | 2.845 uA (mean plus 3 sigma) | 2.845 uA at fs, 85 C |
-| idd_floor | at least 0.2 uA | 1.396 uA | ss, -40 C | 1.179 uA | 1.151 uA at sf, -40 C |
-| gain | at least 40 dB | 47.33 dB | fs, 85 C | 47.75 dB | 47.75 dB at fs, 85 C |
-| ugf | at least 1 MHz | 1.158 MHz | fs, -40 C | 1.068 MHz | 1.059 MHz at sf, -40 C |
-| phase_margin | at least 60 deg | 58.52 deg (misses) | ss, 85 C | 59.87 deg | 59.87 deg at ss, 85 C |
-| cm_phase_margin | at least 45 deg | 59.72 deg | ff, 85 C | 53.99 deg | 53.65 deg at ss, 85 C |
-| slew_rise | at least 4 V/us | 3.397 V/us (misses) | fs, 85 C | 4.30 V/us | 4.30 V/us at fs, 85 C |
-| slew_fall | at least 4 V/us | 3.403 V/us (misses) | fs, 85 C | 4.30 V/us | 4.30 V/us at fs, 85 C |
-| offset_sigma | at most 3 mV | 2.768 mV (40 samples) | fs, 85 C | 2.738 mV | 2.738 mV at fs, 85 C |
-| offset_systematic | within 1 mV | below 1e-8 mV | every point | 0 | 0 |
-| startup | at most 100 us | 304.4 us (misses) | sf, -40 C | 37.53 us | 37.64 us at fs, -40 C |
+| idd | at most 3 uA | 2.464 uA | fs, 85 C | 2.243 uA | 2.243 uA at fs, 85 C |
+| idd_mc | at most 3 uA | 2.869 uA | fs, 85 C, sample 15 | 2.401 uA (mean plus 3 sigma) | 2.401 uA at fs, 85 C |
+| idd_floor | at least 0.2 uA | 1.462 uA | fs, -40 C | 1.489 uA | 1.392 uA at sf, -40 C |
+| gain | at least 40 dB | 47.31 dB | fs, 85 C | 47.60 dB | 47.60 dB at fs, 85 C |
+| ugf | at least 1 MHz | 1.191 MHz | fs, -40 C | 1.270 MHz | 1.212 MHz at fs, 85 C |
+| phase_margin | at least 60 deg | 58.52 deg (misses) | ss, 85 C | 60.44 deg | 60.44 deg at ss, 85 C |
+| cm_phase_margin | at least 45 deg | 60.78 deg | ff, 85 C | 57.38 deg | 57.02 deg at ss, 85 C |
+| slew_rise | at least 4 V/us | 3.351 V/us (misses) | fs, 85 C | 4.32 V/us | 4.32 V/us at fs, 85 C |
+| slew_fall | at least 4 V/us | 3.355 V/us (misses) | fs, 85 C | 4.32 V/us | 4.32 V/us at fs, 85 C |
+| offset_sigma | at most 3 mV | 2.415 mV (40 samples) | fs, 85 C | 2.755 mV | 2.755 mV at fs, 85 C |
+| offset_systematic | within 1 mV | below 2e-8 mV | every point | 0 | 0 |
+| startup | at most 100 us | 314.7 us (misses) | sf, -40 C | 30.97 us | 31.06 us at fs, -40 C |
 
-Five rows miss on the schematic:
+Four rows miss on the schematic:
 
-* **idd_mc.** The worst of 40 samples reads 3.070 uA at fs, 85 C, and 2 of the 600 samples lie above 3 uA, both there. The sizer holds the samples' mean plus 3 sigma to its target; the confirmation measured that figure at 3.185 uA on 200 samples there, against 2.845 uA predicted. The predicted samples leave out the bias core's own mismatch, which moves Ip and with it every current of the block: the 40 samples spread by 0.18 to 0.22 uA (one sigma) at every point, against 0.05 to 0.06 uA predicted.
-* **phase_margin** at 4 of 15 points, 58.52 to 59.94 deg, at 85 C on tt, ss and sf and at tt, 27 C (58.5 to 67.9 deg over all points). The prediction, with the pair's right-half-plane zero at gm / cdg (94 MHz at tt, 27 C for this pair) and the feed path's pole and zeros, reads 59.9 deg at ss, 85 C; the loop model holds the loop bench within 3 deg at 8 of 9 cases of its test.
-* **slew_rise and slew_fall** at fs, 85 C only, 3.40 V/us (3.40 to 8.94 V/us over the points). There the pair sits 39 mV short of saturation by the prediction (VSD 0.096 V, share 0.69), which the sizing page names. The confirmation measures slew at -40 C only, where this design meets the row (4.36 V/us at sf, -40 C), so it did not see this point.
-* **startup** at sf, -40 C: on the 10 ms ramp every start settles 304 us after the supply passes 95 %, when the ramp nears its end, so the block settles only once the supply passes about 1.18 V there. The other cases there settle within 39 us, and the 14 other points within 37 us. The cause is not analysed yet.
+* **phase_margin** at 4 of 15 points, 58.52 to 59.94 deg, at 85 C on tt, ss and sf and at tt, 27 C (58.5 to 67.9 deg over all points). The prediction, with the pair's right-half-plane zero at gm / cdg (94 MHz at tt, 27 C for this pair) and the feed path's pole and zeros, reads 60.4 deg at ss, 85 C; the loop model holds the loop bench within 3 deg at 8 of 9 cases of its test.
+* **slew_rise and slew_fall** at fs, 85 C only, 3.35 V/us (3.35 to 8.92 V/us over the points). There the pair sits 39 mV short of saturation by the prediction (VSD 0.094 V, share 0.69), which the sizing page names. The confirmation measures slew at -40 C only, where this design meets the row (4.39 V/us at sf, -40 C), so it did not see this point.
+* **startup** at sf, -40 C: on the 10 ms ramp every start settles 315 us after the supply passes 95 %, when the ramp nears its end, so the block settles only once the supply passes about 1.18 V there. The other cases there settle within 38 us, and the 14 other points within 35 us. The cause is not analysed yet.
 
-The offset sigma of 40 samples (the locked row's count) is judged at every point. The confirmation ran 200 samples at the point of the largest predicted sigma, which is also the point where the 40 samples read largest, and `signoff sim signoff/adaptive_ota.toml dc --schematic --corner C --at temp=T --samples 200` on 2026-12-23 (15:53 UTC) ran three more points on the committed schematic:
+The supply current on mismatch samples meets the row on the 40 samples (2.869 uA at worst, at fs, 85 C), but the confirmation measured the samples' mean plus 3 sigma at 3.034 uA on 200 samples there, past the design target of 2.85 uA, so a fresh draw can still read above 3 uA. The predicted samples leave out the bias core's own mismatch, which moves Ip and with it every current of the block; 200 samples spread idd by 0.18 to 0.19 uA (one sigma) at each of the four points below.
+
+The offset sigma of 40 samples (the locked row's count) is judged at every point. The confirmation ran 200 samples at the point of the largest predicted sigma, which is also the point where the 40 samples read largest, and `signoff sim signoff/adaptive_ota.toml dc --schematic --corner C --at temp=T --samples 200` on 2026-12-24 (16:40 UTC) ran it and three more points on the committed schematic:
 
 | point | 40 samples (signoff run) | 200 samples | predicted, kit's law |
 |---|---|---|---|
-| fs, 85 C | 2.768 mV | 2.959 mV (confirmation) | 2.738 mV |
-| sf, -40 C | 2.674 mV | 2.881 mV | 2.493 mV |
-| ss, -40 C | 2.633 mV | 2.845 mV | 2.510 mV |
-| tt, 27 C | 2.389 mV | 2.600 mV | 2.385 mV |
+| fs, 85 C | 2.415 mV | 2.844 mV | 2.755 mV |
+| sf, -40 C | 2.386 mV | 2.79 mV | 2.499 mV |
+| ss, -40 C | 2.363 mV | 2.76 mV | 2.513 mV |
+| tt, 27 C | 2.216 mV | 2.55 mV | 2.385 mV |
 
-At all four points the 200 samples read 7 to 9 % above the 40, which lies inside the 11 % by which a sigma from 40 samples errs. Every 200-sample figure misses the design target of 2.5 mV and stays below the limit of 3 mV. The prediction reads 7 to 14 % low.
+At all four points the 200 samples read 15 to 18 % above the 40, more than the 11 % by which a sigma from 40 samples errs, so these 40 seeds read low on this schematic. Every 200-sample figure misses the design target of 2.5 mV and stays below the limit of 3 mV. The prediction reads 3 to 10 % low.
 
-We compared the predictions with the simulator's resistor law (`nameplate-sizer predict blocks/adaptive_ota/sized.yaml --resistor-law ngspice`) against these measurements point by point. They differ by more than the gates will allow (gm and UGF 20 %, offset sigma 35 %, idd and slew 20 %, gain 3 dB, phase margin 10 degrees) for both slew rows at 7 of 15 points (+31 % at fs, -40 C, -28 % at tt, 85 C) and for idd_mc at 2 points on the worst of 40 samples (sf, -40 C at 1.48 uA predicted against 1.98 uA measured). Each stands in `signoff/pending` under `gates:` with both figures. No gate bounds the start-up row, whose prediction counts only the charging of the outputs and not their approach to vcm through the common-mode loop.
+We compared the predictions with the simulator's resistor law (`nameplate-sizer predict blocks/adaptive_ota/sized.yaml --resistor-law ngspice`) against these measurements point by point. They differ by more than the gates will allow (gm and UGF 20 %, offset sigma 35 %, idd and slew 20 %, gain 3 dB, phase margin 10 degrees) for both slew rows at 7 of 15 points (+30 % at fs, -40 C, -28 % at tt, 85 C), which stand in `signoff/pending` under `gates:` with both figures. The supply current at fs, 85 C reads 9 % above its prediction, because at zero input each subtractor diode conducts a little (13 nA there, mirrored twice into the tail), which the model leaves out: a copy of the netlist with the subtractor mirrors' drains moved from the tail to vdd reads 2.228 uA there (`nameplate-sizer kit-law --flat` on that copy). No gate bounds the start-up row, whose prediction counts only the charging of the outputs and not their approach to vcm through the common-mode loop.
+
+## The kit's resistor law and the drawn pair
+
+ngspice drops tc1 and tc2 of the kit's xhrpoly body, so signoff sees the two averaging resistors flat with temperature; the core's p+ poly it simulates with its law. Our own bench, `nameplate-sizer kit-law` (`make kit-law` with the drawn pair), takes every xhrpoly instance by a copy of the kit's card whose body carries the card's law at the run's temperature, can put the extracted `adaptive_ota_pair` in place of the schematic's pair and tail, and can write every other multi-finger device as its single fingers, as a drawn array extracts. It runs the dc bench at all 15 corner points and the ac bench at every corner at -40 C. `tests/flow/test_kit_law.py` holds idd to at most 3 uA and the UGF to at least 1 MHz in each view, and compares the copied card with the kit's card and the law worked by hand. On 2026-12-24:
+
+| netlist | xhrpoly | largest idd | least UGF |
+|---|---|---|---|
+| schematic | kit's law | 2.464 uA at fs, 85 C | 1.191 MHz at fs, -40 C |
+| drawn pair, the rest as the schematic | kit's law | 2.679 uA at fs, 85 C | 1.072 MHz at sf, -40 C |
+| drawn pair, every other device in single fingers | kit's law | 2.616 uA at fs, 85 C | 1.105 MHz at sf, -40 C |
+
+The drawn pair raises idd at fs, 85 C and lowers the UGF at sf and ss, -40 C, because the kit scales each device's corner shift of threshold by the instance's own W and W L: the drawn tail's 2 um fingers take the shift of a 2 um device, while the schematic's tail is one instance of 68 um and tail_ref one of 4 um, so they copy differently at the corners.
 
 ## Confirmation
 
-`make size` simulated the best design of each polarity in three rounds (adaptive_ota: sizing both pair polarities, section Confirmation by simulation). No round of either polarity met every design target on the schematic. The NMOS-pair designs miss the slew rows by the widest step in every round (0.50 V/us at sf, -40 C in their best round, against 4.91 V/us predicted there). On the first sizing at tt, 27 C the cause was seen: at the start of an edge the subtractor diodes sit in their dead zone with no current, and the adaptive current builds up only once the sub-mirror gates have charged. The PMOS pair's first round came closest (least margin -18.3 %, offset_sigma), and its later rounds, searched with the measured corrections, fell further (-56.3 % and -110.0 %), so the first round is kept and built. Its corrections and measurements stand beside the uncorrected predictions in `blocks/adaptive_ota/sized.yaml`.
+`make size` simulated the best design of each polarity in three rounds (adaptive_ota: sizing both pair polarities, section Confirmation by simulation). No round of either polarity met every design target on the schematic. The NMOS-pair designs miss the slew rows by the widest step in every round they were confirmed (0.52 V/us at sf, -40 C in their best round, against 4.85 V/us predicted there), and their third round could not be calibrated (its cm copies would carry no standing current). On the first sizing at tt, 27 C the cause was seen: at the start of an edge the subtractor diodes sit in their dead zone with no current, and the adaptive current builds up only once the sub-mirror gates have charged. The PMOS pair's first round came closest (least margin -13.8 %, offset_sigma), and its later rounds, searched with the measured corrections, fell further (-101.1 % and -110.0 %), so the first round is kept and built. Its corrections and measurements stand beside the uncorrected predictions in `blocks/adaptive_ota/sized.yaml`.
 
 ## Benches
 

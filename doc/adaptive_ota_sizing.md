@@ -38,7 +38,7 @@ Sizes keep to the rules of the predictor's tables: finger widths are the tables'
 | sub_l | 0.5 to 8 (log) | subtractor diode and mirror length (um) |
 | load_gates | 3 to 4 | gates on each load node: 4 with the subtractor's copy on it, 3 with it taken from the far feed node |
 
-The vcm range is 0.45 to 0.85 V for the NMOS pair and 0.3 to 0.7 V for the PMOS pair. The core's resistor is xhrpoly alone, because Magic extracts no device from an n-well resistor, so a core with one could not be matched in LVS. The parts that the search does not size (the bias core, the start-up and the cascode of the bleed's replica) enter it as currents in proportion to the tail's fingers, by the rules that draw them afterwards. The common-mode sense enters as it will be drawn, its native followers, averaging resistors and sense pair predicted in real volts, with the reference ratio before calibration. After the search each NMOS mirror unit is judged in its other flavour (LVT against standard threshold) at the sizing found, and keeps the one with the larger least margin.
+The vcm range is 0.45 to 0.85 V for the NMOS pair and 0.3 to 0.7 V for the PMOS pair. The search predicts the core with an xhrpoly resistor (-2.47e-3 /K), while the drawn core's resistor is p+ poly (res_high_po, +0.51e-3 /K), whose nearly flat law keeps the pair's gm nearly constant over temperature and which ngspice simulates as the kit writes it. The xhrpoly law gives less current at -40 C and more at 85 C, and a search under the p+ poly law moved to designs whose slew the confirmation measured far below the prediction, so the search keeps the harsher law and each drawn design is predicted and confirmed with its own core. The parts that the search does not size (the bias core, the start-up and the cascode of the bleed's replica) enter it as currents in proportion to the tail's fingers, by the rules that draw them afterwards. The common-mode sense enters as it will be drawn, its native followers, averaging resistors and sense pair predicted in real volts, with the reference ratio before calibration. After the search each NMOS mirror unit is judged in its other flavour (LVT against standard threshold) at the sizing found, and keeps the one with the larger least margin.
 
 ## Both polarities
 
@@ -73,39 +73,39 @@ Rows that no point of the search meets, at the best compromise: idd_mc 3.039 aga
 
 Each polarity's design is then drawn in full and predicted again as drawn. The core resistor and the common-mode reference ratio are set from operating points of the rendered netlist at tt and 27 C.
 
-**nmos_pair** (3 passes): the tail carries 0.4287 uA against Ip = 0.4288 uA with a core resistor 99.425 um long, and the sense pair's sides differ by 0.2% with r = 2/5. Worst value of each row as drawn:
+**nmos_pair** (3 passes): the tail carries 0.4306 uA against Ip = 0.4288 uA with a core resistor 732.754 um long, and the sense pair's sides differ by 0.2% with r = 2/5. Worst value of each row as drawn:
 
 | row | limit | worst | at | margin | to target |
 |---|---|---|---|---|---|
-| idd | max 3 | 2.377 | fs 85 C | +20.8% | +10.8% |
-| idd_mc | max 3 | 2.444 | sf 85 C | +18.6% | +13.6% |
-| idd_floor | min 0.2 | 1.096 | fs -40 C | +448.0% | +398.0% |
-| gain | min 40 | 43.86 | fs 85 C | +9.7% | +4.7% |
-| ugf | min 1 | 1.234 | fs -40 C | +23.4% | +8.4% |
-| phase_margin | min 60 | 61.34 | ss 85 C | +2.2% | -2.8% |
-| cm_phase_margin | min 45 | 39.22 | fs 85 C | -12.8% | -22.8% |
-| slew_rise | min 4 | 4.907 | ss -40 C | +22.7% | +7.7% |
-| slew_fall | min 4 | 4.907 | ss -40 C | +22.7% | +7.7% |
-| offset_sigma | max 3 | 2.459 | fs 85 C | +18.0% | +1.6% |
+| idd | max 3 | 1.995 | fs 85 C | +33.5% | +23.5% |
+| idd_mc | max 3 | 2.05 | sf 85 C | +31.6% | +26.7% |
+| idd_floor | min 0.2 | 1.327 | fs -40 C | +563.7% | +513.7% |
+| gain | min 40 | 43.57 | fs 85 C | +8.9% | +3.9% |
+| ugf | min 1 | 1.329 | fs 85 C | +32.9% | +17.9% |
+| phase_margin | min 60 | 61.11 | fs -40 C | +1.8% | -3.1% |
+| cm_phase_margin | min 45 | 40.95 | fs -40 C | -9.0% | -19.0% |
+| slew_rise | min 4 | 4.851 | sf -40 C | +21.3% | +6.3% |
+| slew_fall | min 4 | 4.851 | sf -40 C | +21.3% | +6.3% |
+| offset_sigma | max 3 | 2.537 | fs 85 C | +15.4% | -1.5% |
 | offset_systematic | min -1 and max 1 | 0 | tt -40 C | +100.0% | +100.0% |
-| startup | max 100 | 52.57 | ss -40 C | +47.4% | -2.6% |
+| startup | max 100 | 43.9 | ss -40 C | +56.1% | +6.1% |
 
-**pmos_pair** (2 passes): the tail carries 0.5313 uA against Ip = 0.5311 uA with a core resistor 109.898 um long, and the sense pair's sides differ by 0.8% with r = 5/8. Worst value of each row as drawn:
+**pmos_pair** (3 passes): the tail carries 0.5318 uA against Ip = 0.5311 uA with a core resistor 812.693 um long, and the sense pair's sides differ by 0.8% with r = 5/8. Worst value of each row as drawn:
 
 | row | limit | worst | at | margin | to target |
 |---|---|---|---|---|---|
-| idd | max 3 | 2.659 | fs 85 C | +11.4% | +1.4% |
-| idd_mc | max 3 | 2.845 | fs 85 C | +5.2% | +0.2% |
-| idd_floor | min 0.2 | 1.151 | sf -40 C | +475.7% | +425.7% |
-| gain | min 40 | 47.75 | fs 85 C | +19.4% | +14.4% |
-| ugf | min 1 | 1.059 | sf -40 C | +5.9% | -9.1% |
-| phase_margin | min 60 | 59.87 | ss 85 C | -0.2% | -5.2% |
-| cm_phase_margin | min 45 | 53.65 | ss 85 C | +19.2% | +9.2% |
-| slew_rise | min 4 | 4.3 | fs 85 C | +7.5% | -7.5% |
-| slew_fall | min 4 | 4.3 | fs 85 C | +7.5% | -7.5% |
-| offset_sigma | max 3 | 2.738 | fs 85 C | +8.7% | -9.5% |
+| idd | max 3 | 2.243 | fs 85 C | +25.2% | +15.2% |
+| idd_mc | max 3 | 2.401 | fs 85 C | +20.0% | +15.0% |
+| idd_floor | min 0.2 | 1.392 | sf -40 C | +595.9% | +545.9% |
+| gain | min 40 | 47.6 | fs 85 C | +19.0% | +14.0% |
+| ugf | min 1 | 1.212 | fs 85 C | +21.2% | +6.2% |
+| phase_margin | min 60 | 60.44 | ss 85 C | +0.7% | -4.3% |
+| cm_phase_margin | min 45 | 57.02 | ss 85 C | +26.7% | +16.7% |
+| slew_rise | min 4 | 4.315 | fs 85 C | +7.9% | -7.1% |
+| slew_fall | min 4 | 4.315 | fs 85 C | +7.9% | -7.1% |
+| offset_sigma | max 3 | 2.755 | fs 85 C | +8.2% | -10.2% |
 | offset_systematic | min -1 and max 1 | 0 | tt -40 C | +100.0% | +100.0% |
-| startup | max 100 | 37.64 | fs -40 C | +62.4% | +12.4% |
+| startup | max 100 | 31.06 | fs -40 C | +68.9% | +18.9% |
 
 ## Confirmation by simulation
 
@@ -113,36 +113,36 @@ Each round renders the drawn design of its polarity with the project's benches a
 
 | polarity | round | least margin in the search | confirmed least margin | worst measured row | met |
 |---|---|---|---|---|---|
-| nmos_pair | 1 | -2.8% | -102.5% | slew_rise | no |
-| nmos_pair | 2 | -35.6% | -115.0% | slew_rise | no |
-| nmos_pair | 3 | -115.0% | -107.8% | slew_rise | no |
-| pmos_pair | 1 | -9.7% | -18.3% | offset_sigma | no |
-| pmos_pair | 2 | -21.9% | -56.3% | slew_fall | no |
-| pmos_pair | 3 | -29.4% | -110.0% | cm_phase_margin | no |
+| nmos_pair | 1 | -2.8% | -102.1% | slew_rise | no |
+| nmos_pair | 2 | -35.4% | -110.0% | cm_phase_margin | no |
+| nmos_pair | 3 | -82.7% | - | calibration: the cm copies would carry -0.781 nA; the loop needs a standing current to steer | no |
+| pmos_pair | 1 | -9.7% | -13.8% | offset_sigma | no |
+| pmos_pair | 2 | -11.9% | -101.1% | slew_rise | no |
+| pmos_pair | 3 | -68.0% | -110.0% | cm_phase_margin | no |
 
 Measured on the schematic in the kept round of each polarity, each row at its worst point against its design target, beside the uncorrected prediction of the drawn design there (kit's law):
 
 | row | target | nmos_pair: measured | at | predicted there | to target | pmos_pair: measured | at | predicted there | to target |
 |---|---|---|---|---|---|---|---|---|---|
-| idd | max 3 | 2.428 | fs 85 C | 2.378 | +9.1% | 2.537 | fs 85 C | 2.659 | +5.4% |
-| idd_mc | max 3 | 2.814 | fs 85 C | 2.438 | +1.2% | 3.185 | fs 85 C | 2.845 | -11.2% |
-| idd_floor | min 0.2 | 1.205 | sf -40 C | 1.11 | +452.3% | 1.396 | ss -40 C | 1.179 | +547.9% |
-| gain | min 40 | 45.18 | fs 85 C | 43.86 | +7.9% | 47.33 | fs 85 C | 47.75 | +13.3% |
-| ugf | min 1 | 1.328 | sf -40 C | 1.344 | +17.8% | 1.158 | fs -40 C | 1.068 | +0.8% |
-| phase_margin | min 60 | 58.39 | fs 27 C | 61.68 | -7.7% | 58.52 | ss 85 C | 59.87 | -7.5% |
-| cm_phase_margin | min 45 | 55.6 | ss 85 C | 39.28 | +13.6% | 59.72 | ff 85 C | 53.99 | +22.7% |
-| slew_rise | min 4 | 0.4998 | sf -40 C | 4.912 | -102.5% | 4.362 | sf -40 C | 4.328 | -6.0% |
-| slew_fall | min 4 | 0.5095 | sf -40 C | 4.912 | -102.3% | 4.506 | sf -40 C | 4.328 | -2.4% |
-| offset_sigma | max 2.5 | 2.17 | sf 85 C | 2.254 | +13.2% | 2.959 | fs 85 C | 2.738 | -18.3% |
-| offset_systematic | min -0.5 and max 0.5 | 1.374e-07 | sf 27 C | 0 | +100.0% | 8.551e-09 | ss -40 C | 0 | +100.0% |
+| idd | max 3 | 2.361 | fs 85 C | 1.995 | +11.3% | 2.464 | fs 85 C | 2.243 | +7.9% |
+| idd_mc | max 3 | 2.735 | fs 85 C | 2.046 | +3.8% | 3.034 | fs 85 C | 2.401 | -6.2% |
+| idd_floor | min 0.2 | 1.247 | sf -40 C | 1.344 | +473.5% | 1.462 | fs -40 C | 1.489 | +580.8% |
+| gain | min 40 | 45.15 | fs 85 C | 43.57 | +7.9% | 47.31 | fs 85 C | 47.6 | +13.3% |
+| ugf | min 1 | 1.374 | sf -40 C | 1.634 | +22.4% | 1.191 | fs -40 C | 1.27 | +4.1% |
+| phase_margin | min 60 | 58.38 | fs 27 C | 61.68 | -7.7% | 58.52 | ss 85 C | 60.44 | -7.5% |
+| cm_phase_margin | min 45 | 55.52 | ss 85 C | 42.19 | +13.4% | 60.78 | ff 85 C | 57.38 | +25.1% |
+| slew_rise | min 4 | 0.5164 | sf -40 C | 4.851 | -102.1% | 4.39 | sf -40 C | 4.336 | -5.2% |
+| slew_fall | min 4 | 0.5262 | sf -40 C | 4.851 | -101.8% | 4.536 | sf -40 C | 4.336 | -1.6% |
+| offset_sigma | max 2.5 | 2.259 | sf 85 C | 2.283 | +9.6% | 2.844 | fs 85 C | 2.755 | -13.8% |
+| offset_systematic | min -0.5 and max 0.5 | -3.621e-08 | fs 85 C | 0 | +100.0% | 1.064e-08 | fs 85 C | 0 | +100.0% |
 
-**nmos_pair**, rows short of their targets on the schematic: phase_margin (-7.7%, 58.39 at fs 27 C), slew_rise (-102.5%, 0.4998 at sf -40 C), slew_fall (-102.3%, 0.5095 at sf -40 C).
+**nmos_pair**, rows short of their targets on the schematic: phase_margin (-7.7%, 58.38 at fs 27 C), slew_rise (-102.1%, 0.5164 at sf -40 C), slew_fall (-101.8%, 0.5262 at sf -40 C).
 
-**pmos_pair**, rows short of their targets on the schematic: phase_margin (-7.5%, 58.52 at ss 85 C), slew_rise (-6.0%, 4.362 at sf -40 C), slew_fall (-2.4%, 4.506 at sf -40 C), offset_sigma (-18.3%, 2.959 at fs 85 C), idd_mc (-11.2%, 3.185 at fs 85 C).
+**pmos_pair**, rows short of their targets on the schematic: phase_margin (-7.5%, 58.52 at ss 85 C), slew_rise (-5.2%, 4.39 at sf -40 C), slew_fall (-1.6%, 4.536 at sf -40 C), offset_sigma (-13.8%, 2.844 at fs 85 C), idd_mc (-6.2%, 3.034 at fs 85 C).
 
 ## Choice
 
-The block is built with the **pmos_pair**, whose confirmed least margin to the targets on the schematic, -18.34% (offset_sigma), is larger than the nmos_pair's -102.51% (slew_rise).
+The block is built with the **pmos_pair**, whose confirmed least margin to the targets on the schematic, -13.78% (offset_sigma), is larger than the nmos_pair's -102.09% (slew_rise).
 
 By the search's uncorrected predictions, the pmos_pair's smallest margin is -6.70% (vcm_window at fs 85 C) against the nmos_pair's +2.24% (phase_margin at ss 85 C). Its vcm window, the range that holds at every corner point, is closed (its bounds cross by 32 mV) against 273 mV wide, and vcm sits -6.7% inside it against +12.3%.
 
