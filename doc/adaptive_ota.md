@@ -14,7 +14,7 @@ The schematic, `blocks/adaptive_ota/adaptive_ota.spice`, is rendered by `make ne
 | inn | input | negative input |
 | outp | output | positive output, 1 pF load |
 | outn | output | negative output, 1 pF load |
-| vcm | input | output common-mode reference, 0.546 V for this sizing; it drives gates only |
+| vcm | input | output common-mode reference, 0.546 V for this sizing; the outputs' common mode follows it while the cm diode conducts; it drives gates only |
 | cmsp | input | common-mode sense, wired to outp outside the cell |
 | cmsn | input | common-mode sense, wired to outn outside the cell |
 
@@ -34,7 +34,7 @@ The circuit is the mirror image of the NMOS-pair one, every amplifier device and
 
 **Subtractors.** Each subtractor node takes its own side's copy from sub_copy and the other side's from the far feed diode (sub_feed_copy, k / f of it). The remainder that the sink draws beyond the source flows from sub_diode, whose mirror of ratio A / k = 2 sources into the tail node, so the tail carries Ip + A |IL1 - IL2|. Because the feed diodes also carry the common-mode correction, the subtractors see a dead zone of that correction over f (23.7 nA of pair current at tt, 27 C), which keeps small copy errors from adding tail current. The DC-sweep check compares the drawn subtractors with the derived law at three temperatures (Subtractor law of the adaptive OTA, section DC sweep of the drawn circuit); at -40 C it is a listed miss.
 
-**Common-mode sense and feedback.** Native NMOS followers (nfet_03v3_nvt, whose threshold is near zero) copy cmsp, cmsn and vcm with the same level shift; their sinks (follower_sink) are copies of the core's NMOS diode. Two xhrpoly resistors (14.57 Mohm each) between the cmsp and cmsn followers make their average, and one LVT PMOS pair (cm_sense, in an n-well tied to its common source, tail cm_tail at 0.235 Ip) compares it with the vcm follower. The average is linear in the outputs over the full 0.6 V differential swing, which a sense pair on the outputs themselves is not (design review S3 and P4). The sense pair's average-side drain feeds the NMOS cm diode, and a copy of its reference side (cm_ref_copy, ratio 5/8 of cm_ref_diode) is subtracted there, so the pair stays balanced while the cm diode carries the standing correction. The cm copies pull the correction out of the two PMOS feed diodes only. The followers draw 0.353 Ip beside the sense tail.
+**Common-mode sense and feedback.** Native NMOS followers (nfet_03v3_nvt, whose threshold is near zero) copy cmsp, cmsn and vcm with the same level shift; their sinks (follower_sink) are copies of the core's NMOS diode. Two xhrpoly resistors (14.57 Mohm each) between the cmsp and cmsn followers make their average, and one LVT PMOS pair (cm_sense, in an n-well tied to its common source, tail cm_tail at 0.235 Ip) compares it with the vcm follower. The average is linear in the outputs over the full 0.6 V differential swing, which a sense pair on the outputs themselves is not (design review S3 and P4). The sense pair's average-side drain feeds the NMOS cm diode, and a copy of its reference side (cm_ref_copy, ratio 5/8 of cm_ref_diode) is subtracted there, so the pair stays balanced while the cm diode carries the standing correction. The loop can pull the outputs down only by this standing current, so on a mismatch sample that needs more, the cm diode is cut off and the output common mode sits above vcm. The cm copies pull the correction out of the two PMOS feed diodes only. The followers draw 0.353 Ip beside the sense tail.
 
 ## Where the mirror image stops
 
@@ -113,8 +113,8 @@ Currents are those of the prediction at tt and 27 C, for one instance of the gro
 
 Four rows miss on the schematic:
 
-* **phase_margin** at 4 of 15 points, 58.52 to 59.94 deg, at 85 C on tt, ss and sf and at tt, 27 C (58.5 to 67.9 deg over all points). The prediction, with the pair's right-half-plane zero at gm / cdg (94 MHz at tt, 27 C for this pair) and the feed path's pole and zeros, reads 60.4 deg at ss, 85 C; the loop model holds the loop bench within 3 deg at 8 of 9 cases of its test.
-* **slew_rise and slew_fall** at fs, 85 C only, 3.35 V/us (3.35 to 8.92 V/us over the points). There the pair sits 39 mV short of saturation by the prediction (VSD 0.094 V, share 0.69), which the sizing page names. The confirmation measures slew at -40 C only, where this design meets the row (4.39 V/us at sf, -40 C), so it did not see this point.
+* **phase_margin** at 4 of 15 points, 58.52 to 59.94 deg, at 85 C on tt, ss and sf and at tt, 27 C (58.5 to 67.9 deg over all points). The prediction, with the pair's right-half-plane zero at gm / cdg (94 MHz at tt, 27 C for this pair) and the feed path's pole and zeros, reads 60.4 deg at ss, 85 C; the loop model holds the loop bench within 3 deg at 8 of 9 cases of its test. With the drawn adaptive_ota_pair in place of the schematic pair, its wiring capacitance on d1 and d2 takes the margin several degrees lower, and the row misses at nearly every corner point.
+* **slew_rise and slew_fall** at fs, 85 C only, 3.35 V/us (3.35 to 8.92 V/us over the points). There the pair sits 39 mV short of saturation by the prediction (VSD 0.094 V, share 0.69), which the sizing page names. The confirmation measures slew at -40 C only, so it did not see this point. With the drawn adaptive_ota_pair in place of the schematic pair, the row misses at sf, -40 C as well.
 * **startup** at sf, -40 C: on the 10 ms ramp every start settles 315 us after the supply passes 95 %, when the ramp nears its end, so the block settles only once the supply passes about 1.18 V there. The other cases there settle within 38 us, and the 14 other points within 35 us. The cause is not analysed yet.
 
 The supply current on mismatch samples meets the row on the 40 samples (2.869 uA at worst, at fs, 85 C), but the confirmation measured the samples' mean plus 3 sigma at 3.034 uA on 200 samples there, past the design target of 2.85 uA, so a fresh draw can still read above 3 uA. The predicted samples leave out the bias core's own mismatch, which moves Ip and with it every current of the block; 200 samples spread idd by 0.18 to 0.19 uA (one sigma) at each of the four points below.
