@@ -2,7 +2,7 @@ import pytest
 import yaml
 from pathlib import Path
 
-from nameplate_sizer import parts
+from nameplate_sizer import kit, parts
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -64,6 +64,18 @@ def test_the_pmos_pair_draws_its_own_parts():
     assert drawn["tail_ref"]["device"] == mapping["groups"]["tail"]["device"] == "pfet_01v8_lvt"
     assert drawn["cm_sense"]["device"] == "pfet_01v8_lvt"
     assert {drawn[name]["device"] for name in ("cm_diode", "cm_copy", "cm_ref_diode", "cm_ref_copy")} == {"nfet_01v8"}
+
+
+def test_the_drawn_core_is_p_plus_poly_while_the_search_keeps_the_xhrpoly_law():
+    mapping = yaml.safe_load((ROOT / "tests/cases/sized_pmos_pair.yaml").read_text())["design"]
+    searched = {**mapping, "core": {**mapping["core"], "resistors": [[parts.SEARCH_CORE, 1.0]]}}
+    drawn = parts.draw(searched, 0.3)
+    assert drawn["core"]["resistors"] == [["high_po", 1.0]]
+    assert drawn["resistors"]["core_resistor"]["kind"] == "high_po"
+    assert drawn["resistors"]["cm_resistor"]["kind"] == "xhrpoly"
+    # the averaging resistors in the search follow Ip at -40 C under the search's own law
+    poly = kit.resistor("xhrpoly")
+    assert parts.cold_ip(0.5) == pytest.approx(0.5 * 233.15 / 300.15 * poly.ohms_factor(27) / poly.ohms_factor(-40))
 
 
 def test_the_drawn_design_carries_every_part():

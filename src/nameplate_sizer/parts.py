@@ -49,9 +49,10 @@ RESISTOR = {"kind": "xhrpoly", "w": 0.35}
 # -40 C is no longer bought with supply current at 85 C. ngspice applies this card's law as written.
 CORE_RESISTOR = {"kind": "high_po", "w": 0.35}
 # The search still predicts the core under the xhrpoly law, which gives less current at -40 C and
-# more at 85 C than the drawn core. Searched under the p+ poly law, the sizing moved to designs
-# whose slew the confirmation measured far below its prediction (the slew model's miss), so the
-# search keeps the harsher law and the drawn design is predicted and confirmed with its own core.
+# more at 85 C than the drawn core: harder on the UGF cold and the supply current hot, kinder to
+# the slew hot. Searched under the p+ poly law, the sizing moved to designs whose slew the
+# confirmation measured far below its prediction (the slew model's miss), so the search keeps the
+# xhrpoly law and the drawn design is predicted and confirmed with its own core.
 SEARCH_CORE = "xhrpoly"
 # each follower carries at least twice the averaging current at a full 0.3 V swing of each output
 FOLLOWER_HEADROOM = 2.0

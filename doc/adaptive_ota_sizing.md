@@ -38,7 +38,7 @@ Sizes keep to the rules of the predictor's tables: finger widths are the tables'
 | sub_l | 0.5 to 8 (log) | subtractor diode and mirror length (um) |
 | load_gates | 3 to 4 | gates on each load node: 4 with the subtractor's copy on it, 3 with it taken from the far feed node |
 
-The vcm range is 0.45 to 0.85 V for the NMOS pair and 0.3 to 0.7 V for the PMOS pair. The search predicts the core with an xhrpoly resistor (-2.47e-3 /K), while the drawn core's resistor is p+ poly (res_high_po, +0.51e-3 /K), whose nearly flat law keeps the pair's gm nearly constant over temperature and which ngspice simulates as the kit writes it. The xhrpoly law gives less current at -40 C and more at 85 C, and a search under the p+ poly law moved to designs whose slew the confirmation measured far below the prediction, so the search keeps the harsher law and each drawn design is predicted and confirmed with its own core. The parts that the search does not size (the bias core, the start-up and the cascode of the bleed's replica) enter it as currents in proportion to the tail's fingers, by the rules that draw them afterwards. The common-mode sense enters as it will be drawn, its native followers, averaging resistors and sense pair predicted in real volts, with the reference ratio before calibration. After the search each NMOS mirror unit is judged in its other flavour (LVT against standard threshold) at the sizing found, and keeps the one with the larger least margin.
+The vcm range is 0.45 to 0.85 V for the NMOS pair and 0.3 to 0.7 V for the PMOS pair. The search predicts the core with an xhrpoly resistor (-2.47e-3 /K), while the drawn core's resistor is p+ poly (res_high_po, +0.51e-3 /K), whose nearly flat law keeps the pair's gm nearly constant over temperature and which ngspice simulates as the kit writes it. The xhrpoly law gives less current at -40 C and more at 85 C, which is harder on the UGF cold and the supply current hot and kinder to the slew hot. A search under the p+ poly law moved to designs whose slew the confirmation measured far below the prediction, so the search keeps the xhrpoly law and each drawn design is predicted and confirmed with its own core. The parts that the search does not size (the bias core, the start-up and the cascode of the bleed's replica) enter it as currents in proportion to the tail's fingers, by the rules that draw them afterwards. The common-mode sense enters as it will be drawn, its native followers, averaging resistors and sense pair predicted in real volts, with the reference ratio before calibration. After the search each NMOS mirror unit is judged in its other flavour (LVT against standard threshold) at the sizing found, and keeps the one with the larger least margin.
 
 ## Both polarities
 
