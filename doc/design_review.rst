@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the design review of the first plan (1 to 15) and the cases of the second review of the plan (S1 to S5). All of them were found by reading the plan and the kit's files before any design work, and nothing was simulated for them. The reviews of the polarity change (P1 to P5), of the current bleed (BL1, BL2) and of the phase-margin change (PM1 to PM5) follow, and the last table holds the changes that runs showed while building (B1 to B23).
+The first table holds the findings of the design review of the first plan (1 to 15) and the cases of the second review of the plan (S1 to S5). All of them were found by reading the plan and the kit's files before any design work, and nothing was simulated for them. The reviews of the polarity change (P1 to P5), of the current bleed (BL1, BL2) and of the phase-margin change (PM1 to PM5) follow, and the last table holds the changes that runs showed while building (B1 to B24).
 
 .. list-table::
    :header-rows: 1
@@ -426,5 +426,11 @@ These cases came up while the tables and the mismatch fit were built, each shown
      - The block notes held the outputs at vcm on every sample, and placed the phase-margin and slew misses on the schematic's pair alone.
      - minor
      - Words added where each is read.
+     - none needed (documents only)
+     - done
+   * - B24
+     - The notes and the listing held idd_mc met, while with the drawn pair it reached 3.228 uA at fs, 85 C.
+     - minor
+     - Words added to both.
      - none needed (documents only)
      - done

@@ -117,7 +117,7 @@ Four rows miss on the schematic:
 * **slew_rise and slew_fall** at fs, 85 C only, 3.35 V/us (3.35 to 8.92 V/us over the points). There the pair sits 39 mV short of saturation by the prediction (VSD 0.094 V, share 0.69), which the sizing page names. The confirmation measures slew at -40 C only, so it did not see this point. With the drawn adaptive_ota_pair in place of the schematic pair, the row misses at sf, -40 C as well.
 * **startup** at sf, -40 C: on the 10 ms ramp every start settles 315 us after the supply passes 95 %, when the ramp nears its end, so the block settles only once the supply passes about 1.18 V there. The other cases there settle within 38 us, and the 14 other points within 35 us. The cause is not analysed yet.
 
-The supply current on mismatch samples meets the row on the 40 samples (2.869 uA at worst, at fs, 85 C), but the confirmation measured the samples' mean plus 3 sigma at 3.034 uA on 200 samples there, past the design target of 2.85 uA, so a fresh draw can still read above 3 uA. The predicted samples leave out the bias core's own mismatch, which moves Ip and with it every current of the block; 200 samples spread idd by 0.18 to 0.19 uA (one sigma) at each of the four points below.
+The supply current on mismatch samples meets the row on the 40 samples (2.869 uA at worst, at fs, 85 C), but the confirmation measured the samples' mean plus 3 sigma at 3.034 uA on 200 samples there, past the design target of 2.85 uA, so a fresh draw can still read above 3 uA. With the drawn adaptive_ota_pair in place of the schematic pair, the row misses at fs, 85 C (3.228 uA on the worst of the 40 samples). The predicted samples leave out the bias core's own mismatch, which moves Ip and with it every current of the block; 200 samples spread idd by 0.18 to 0.19 uA (one sigma) at each of the four points below.
 
 The offset sigma of 40 samples (the locked row's count) is judged at every point. The confirmation ran 200 samples at the point of the largest predicted sigma, which is also the point where the 40 samples read largest, and `signoff sim signoff/adaptive_ota.toml dc --schematic --corner C --at temp=T --samples 200` on 2026-12-24 (16:40 UTC) ran it and three more points on the committed schematic:
 
