@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the design review of the first plan (1 to 15) and the cases of the second review of the plan (S1 to S5). All of them were found by reading the plan and the kit's files before any design work, and nothing was simulated for them. The reviews of the polarity change (P1 to P5), of the current bleed (BL1, BL2) and of the phase-margin change (PM1 to PM5) follow, and the last table holds the changes that runs showed while building (B1 to B24).
+The first table holds the findings of the design review of the first plan (1 to 15) and the cases of the second review of the plan (S1 to S5). All of them were found by reading the plan and the kit's files before any design work, and nothing was simulated for them. The reviews of the polarity change (P1 to P5), of the current bleed (BL1, BL2) and of the phase-margin change (PM1 to PM5) follow, and the last table holds the changes that runs showed while building (B1 to B25).
 
 .. list-table::
    :header-rows: 1
@@ -77,9 +77,9 @@ The first table holds the findings of the design review of the first plan (1 to 
    * - 10
      - Faults run side by side with max(1, cores / faults) cores each. At the plan's 3.5 s a run, the two mismatch faults and the gates' own 600 mismatch runs brought CI to about 45 minutes on 8 cores and 109 on 2, against a limit of 60. The 3.5 s turned out to be the cost of loading the kit through ``.lib``, and including the section files costs 0.23 s of CPU a run.
      - serious in the plan as written
-     - The two circuit faults use the nominal idd and offset_systematic rows (15 runs each), and the offset gate reads the per-point values that signoff writes. The layout faults run one check each: ring_gap the layout check (``make check-layout``, which must say "ring open") and centroid_spacing the kit's DRC. Our own decks include the section files as signoff does, and CI prints its own wall time.
-     - CI wall time printed on every run, and ``tests/test_decks.py::test_header_includes_the_section_files_and_no_lib_line``. ``signoff run signoff/adaptive_ota.toml --only faults``: ring_gap and centroid_spacing caught in 8 s together on 8 cores.
-     - * exists and has run (CI time, deck loader, the two layout faults)
+     - The two circuit faults use the nominal idd and offset_systematic rows (15 runs each), and the offset gate reads the per-point values that signoff writes. The layout faults run one check each: ring_gap the layout check (``make check-layout``, which must say "ring open"), implant_flush the layout check too (which must say "nsd.5a", see B25) and centroid_spacing the kit's DRC. Our own decks include the section files as signoff does, and CI prints its own wall time.
+     - CI wall time printed on every run, and ``tests/test_decks.py::test_header_includes_the_section_files_and_no_lib_line``. ``signoff run signoff/adaptive_ota.toml --only faults``: ring_gap and centroid_spacing caught in 8 s together on 8 cores; with implant_flush, the three caught in 11 s (the run for B25).
+     - * exists and has run (CI time, deck loader, the three layout faults)
        * not built yet (the circuit faults)
    * - 11
      - Half width on one input device shifts the mean offset by n UT ln 2 (20 to 25 mV) but raises sigma only 1.22 times, so the offset_sigma row may well pass.
@@ -434,3 +434,9 @@ These cases came up while the tables and the mismatch fit were built, each shown
      - Words added to both.
      - none needed (documents only)
      - done
+   * - B25
+     - A DRC run outside this project's flow flagged nsd.5a and psd.5a on both drawn cells: each tap ring's implant stopped flush with the tap's inner edge, 0 um against 0.125 um. Neither deck that signoff runs checks this enclosure.
+     - serious
+     - Each ring side's implant encloses its tap by 0.125 um on every edge. The layout check measures every diffusion's and tap's enclosure by its implant, and the planted fault implant_flush must make it say "nsd.5a".
+     - ``tests/test_layout_check.py`` (0.125 um passes, 0.120 and 0.060 um fail, the least of two in both orders, a tap under no implant), ``tests/test_primitives.py::test_tap_ring_implant_encloses_its_tap_on_every_edge``, fault implant_flush.
+     - exists and has run

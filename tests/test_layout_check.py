@@ -231,6 +231,97 @@ def test_an_open_n_tap_ring_fails(tmp_path):
     assert any("n-tap ring open" in text for text in texts(report)), texts(report)
 
 
+# the implant's enclosure of diffusion and tap (nsd.5a, psd.5a)
+
+def ring_side(shapes, implant, side):
+    """The tap and the implant of the left or right side of primitive_samples' n-tap or p-tap ring."""
+    kind_taps = [r for r in shapes.rects if r.layer == "tap" and r.y1 - r.y0 > 3.0
+                 and any(i.layer == implant and i.x0 < r.x0 and r.x1 < i.x1 for i in shapes.rects)]
+    if implant == "nsdm":
+        # the n-tap ring's sides are the two tall taps inside the n-well
+        well = [r for r in shapes.rects if r.layer == "nwell"]
+        kind_taps = [r for r in kind_taps if any(w.x0 < r.x0 and r.x1 < w.x1 for w in well)]
+    tap = min(kind_taps, key=lambda r: r.x0) if side == "left" else max(kind_taps, key=lambda r: r.x1)
+    grow = 0.125
+    implants = [r for r in shapes.rects if r.layer == implant and r.x0 == round(tap.x0 - grow, 6)
+                and r.x1 == round(tap.x1 + grow, 6) and r.y0 == round(tap.y0 - grow, 6)]
+    assert len(implants) == 1, (implant, side)
+    return tap, implants[0]
+
+
+def pull_implant(shapes, implant, side, enclosure):
+    """Draw the ring side's implant back so that it encloses the tap's inner edge by enclosure."""
+    tap, rect = ring_side(shapes, implant, side)
+    shapes.rects.remove(rect)
+    if side == "left":
+        shapes.rects.append(replace(rect, x1=round(tap.x1 + enclosure, 6)))
+    else:
+        shapes.rects.append(replace(rect, x0=round(tap.x0 - enclosure, 6)))
+    return tap
+
+
+def implant_entry(report, implant):
+    return next(entry for entry in report.implants if entry["implant"] == implant)
+
+
+@pytest.mark.parametrize("implant, name", [("nsdm", "nsd.5a"), ("psdm", "psd.5a")])
+@pytest.mark.parametrize("enclosure, passes", [(0.125, True), (0.120, False), (0.060, False)])
+def test_implant_enclosure_at_the_rule_passes_and_below_it_fails(tmp_path, implant, name, enclosure, passes):
+    shapes = samples.build()
+    tap = pull_implant(shapes, implant, "left", enclosure)
+    report = run(shapes, tmp_path, "primitive_samples")
+    assert report.passed == passes, texts(report)
+    entry = implant_entry(report, implant)
+    if passes:
+        assert entry["edges_below"] == 0 and entry["least_um"] is None
+        return
+    # the hand figure: the implant's inner edge stands enclosure past the tap's inner edge
+    assert entry["edges_below"] == 1 and entry["least_um"] == pytest.approx(enclosure, abs=1e-4)
+    finding = [text for text in texts(report) if f"{name}:" in text]
+    assert len(finding) == 1 and f"the least {enclosure:.3f} um at ({tap.x1:.3f}," in finding[0]
+
+
+@pytest.mark.parametrize("left, right", [(0.10, 0.05), (0.05, 0.10)])
+def test_the_least_enclosure_of_two_is_reported(tmp_path, left, right):
+    shapes = samples.build()
+    taps = {side: pull_implant(shapes, "psdm", side, value) for side, value in (("left", left), ("right", right))}
+    report = run(shapes, tmp_path, "primitive_samples")
+    entry = implant_entry(report, "psdm")
+    assert entry["edges_below"] == 2 and entry["least_um"] == pytest.approx(0.05, abs=1e-4)
+    worst = taps["left"].x1 if left < right else taps["right"].x0
+    assert f"the least 0.050 um at ({worst:.3f}," in texts(report)[0]
+
+
+@pytest.mark.parametrize("n_enclosure, p_enclosure", [(0.10, 0.05), (0.05, 0.10)])
+def test_the_implant_with_the_least_enclosure_is_reported_first(tmp_path, n_enclosure, p_enclosure):
+    shapes = samples.build()
+    pull_implant(shapes, "nsdm", "left", n_enclosure)
+    pull_implant(shapes, "psdm", "left", p_enclosure)
+    report = run(shapes, tmp_path, "primitive_samples")
+    first, second = ("nsd.5a", "psd.5a") if n_enclosure < p_enclosure else ("psd.5a", "nsd.5a")
+    assert f"{first}:" in texts(report)[0] and f"{second}:" in texts(report)[1]
+
+
+def test_a_tap_under_no_implant_fails(tmp_path):
+    shapes = samples.build()
+    _, rect = ring_side(shapes, "psdm", "left")
+    shapes.rects.remove(rect)
+    report = run(shapes, tmp_path, "primitive_samples")
+    assert any("under neither nsdm nor psdm" in text for text in texts(report)), texts(report)
+    assert implant_entry(report, "psdm")["least_um"] == 0.0
+
+
+def test_the_old_ring_with_its_inner_implant_edge_on_the_tap_fails(tmp_path):
+    # every side's implant flush with the tap's inner edge, as the ring was once drawn
+    shapes = samples.build()
+    for implant in ("nsdm", "psdm"):
+        for side in ("left", "right"):
+            pull_implant(shapes, implant, side, 0.0)
+    report = run(shapes, tmp_path, "primitive_samples")
+    assert [entry["edges_below"] for entry in report.implants] == [2, 2]
+    assert not report.passed
+
+
 # inputs that can't be judged
 
 def test_a_missing_file_fails(tmp_path):

@@ -167,6 +167,21 @@ def test_tap_ring_is_one_loop_with_one_hole():
     assert outer == pytest.approx((10 + 2 * width) * (6 + 2 * width) - 60, rel=1e-6)
 
 
+@pytest.mark.parametrize("kind, implant", [("p", "psdm"), ("n", "nsdm")])
+def test_tap_ring_implant_encloses_its_tap_on_every_edge(kind, implant):
+    shapes, _ = primitives.tap_ring(0, 0, 10, 6, kind=kind)
+    grow = RULES["nsd.5a" if implant == "nsdm" else "psd.5a"][0]
+    implants = [gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1)) for r in shapes.rects if r.layer == implant]
+    # each side of the tap grown by the rule lies inside the implant; grown by one grid step more it does not
+    for more, covers in ((0.0, True), (0.005, False)):
+        outside = 0.0
+        for r in (r for r in shapes.rects if r.layer == "tap"):
+            g = grow + more
+            grown = gdstk.rectangle((r.x0 - g, r.y0 - g), (r.x1 + g, r.y1 + g))
+            outside += sum(p.area() for p in gdstk.boolean(grown, implants, "not"))
+        assert (outside < 1e-9) == covers, more
+
+
 def test_cut_positions_stay_inside_and_on_grid():
     centres = primitives.cut_positions(0.06, 1.24, 0.17, 0.17)
     assert centres[0] - 0.085 >= 0.06 - 1e-9 and centres[-1] + 0.085 <= 1.24 + 1e-9

@@ -148,7 +148,8 @@ def cmd_check_layout(args):
         dummies = sum(row[end].startswith("dummy") for row in report.rows for end in row if end in check.ENDS)
         print(f"check-layout: {report.cell}: {'pass' if report.passed else 'FAIL'}; matched groups {groups}; "
               f"{len(report.rows)} rows of matched arrays with {dummies} dummies; {len(report.rings)} tap rings; "
-              f"wrote {path}")
+              f"{sum(entry['edges_below'] for entry in report.implants)} edges of diffusion or tap short of "
+              f"their implant's enclosure; wrote {path}")
         failed += not report.passed
     return 1 if failed else 0
 

@@ -1,5 +1,6 @@
 """Layout check of a drawn cell, read from its GDS alone: common centroid of every matched group,
-a dummy at both ends of every row of a matched array, and closed tap rings around the devices.
+a dummy at both ends of every row of a matched array, closed tap rings around the devices, and
+the enclosure of every diffusion and tap by its implant.
 
 Runs on KLayout's Python module. Nets are traced through poly, licon, li, mcon, met1, via and
 met2 and named from the labels in the top cell; a tap's net is a rail.
@@ -12,7 +13,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import kit
-from .rules import GRID, LAYERS
+from .rules import GRID, LAYERS, rule
 
 CONDUCTORS = ("poly", "li", "met1", "met2")
 LABELS = {"li": "li.label", "met1": "met1.label", "met2": "met2.label"}
@@ -21,6 +22,8 @@ STACK = (("poly", "licon"), ("sd", "licon"), ("tap", "licon"), ("licon", "li"), 
 # a probe this far outside a gate lands on its source or drain
 PROBE = 0.01
 ENDS = ("left", "right", "bottom", "top")
+# the kit's rule on each implant's enclosure of diffusion and tap
+IMPLANT_RULES = (("nsdm", "nsd.5a"), ("psdm", "psd.5a"))
 
 
 class LayoutCheckError(RuntimeError):
@@ -52,6 +55,7 @@ class Report:
     groups: list = field(default_factory=list)
     rows: list = field(default_factory=list)
     rings: list = field(default_factory=list)
+    implants: list = field(default_factory=list)
     findings: list = field(default_factory=list)
 
     @property
@@ -60,7 +64,7 @@ class Report:
 
     def as_dict(self):
         return {"cell": self.cell, "gds": self.gds, "groups": self.groups, "rows": self.rows,
-                "rings": self.rings, "findings": [text for _, text in self.findings],
+                "rings": self.rings, "implants": self.implants, "findings": [text for _, text in self.findings],
                 "verdict": "pass" if self.passed else "fail"}
 
 
@@ -353,6 +357,41 @@ def check_rings(report, extraction, all_fingers):
                                        f"({first.x:.3f}, {first.y:.3f}) um"))
 
 
+def check_implants(report, extraction):
+    """nsd.5a and psd.5a: every diffusion and tap lies under an implant, which encloses it by at
+    least 0.125 um on every edge. The kit's KLayout deck has neither rule, and Magic's tech file
+    checks them only across a butted junction. No butted junction is drawn here, so the check
+    makes no exception for one: a butting edge would be reported too."""
+    dbu, layout, top = extraction.dbu, extraction.layout, extraction.top
+    # flat, merged copies of the layers, so that each straight edge is one edge
+    layers = {name: db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
+              for name in ("diff", "tap", "nsdm", "psdm")}
+    active = (layers["diff"] + layers["tap"]).merged()
+    bare = (active - layers["nsdm"] - layers["psdm"]).merged()
+    if not bare.is_empty():
+        first = _box(bare.bbox(), dbu)
+        report.findings.append((0, f"{report.cell}: {bare.area() * dbu * dbu:.4f} um2 of diffusion or tap lie "
+                                   f"under neither nsdm nor psdm, within {_where(first)}"))
+    below = []
+    for implant, name in IMPLANT_RULES:
+        limit = rule(name)
+        region = layers[implant]
+        inner = (active & region).merged()
+        pairs = inner.enclosed_check(region, round(limit / dbu), False, db.Metrics.Euclidian)
+        found = sorted(((pair.distance() * dbu, pair.first.bbox().center()) for pair in pairs.each()),
+                       key=lambda item: (item[0], item[1].x, item[1].y))
+        entry = {"implant": implant, "rule": name, "limit_um": limit, "edges_below": len(found),
+                 "least_um": round(found[0][0], 4) if found else None}
+        report.implants.append(entry)
+        if found:
+            least, centre = found[0]
+            below.append((limit - least, f"{report.cell}: {name}: {len(found)} edge(s) of diffusion or tap lie "
+                                         f"less than {limit} um inside {implant}, the least {least:.3f} um at "
+                                         f"({centre.x * dbu:.3f}, {centre.y * dbu:.3f}) um"))
+    # the implant with the least enclosure first
+    report.findings.extend(sorted(below, key=lambda item: -item[0]))
+
+
 def check(gds, kit_name="sky130A"):
     """Check one GDS; returns the report. A file that can't be read raises LayoutCheckError."""
     if kit_name not in kit.KITS or kit.KITS[kit_name] != "sky130A":
@@ -370,6 +409,7 @@ def check(gds, kit_name="sky130A"):
     check_groups(report, groups)
     check_rows(report, all_fingers, groups, rails)
     check_rings(report, extraction, all_fingers)
+    check_implants(report, extraction)
     return report
 
 

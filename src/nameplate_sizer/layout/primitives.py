@@ -286,10 +286,15 @@ def mos_row(device, w, l, gates, sd, implants=True, head_nets=None):
     return Row(shapes, sd_out, heads, gate_rects, diff, w, l)
 
 
+def implant_enclosure(implant):
+    """The kit's least enclosure of diffusion or tap by an implant (nsd.5a, psd.5a)."""
+    return rule({"nsdm": "nsd.5a", "psdm": "psd.5a"}[implant])
+
+
 def draw_implants(shapes, device, diff):
     """Source/drain implant, threshold implant and well around a diffusion box."""
     spec = MOS_DEVICES[device]
-    grow = rule("nsd.5a")
+    grow = implant_enclosure(spec["implant"])
     shapes.add(spec["implant"], diff.x0 - grow, diff.y0 - grow, diff.x1 + grow, diff.y1 + grow)
     if spec["lvt"]:
         grow = rule("lvtn.grow")
@@ -321,12 +326,12 @@ def tap_ring(x0, y0, x1, y1, kind="p", width=None):
         (ox0, y0, x0, y1), (x1, y0, ox1, y1),      # left, right
     ]
     implant = "psdm" if kind == "p" else "nsdm"
-    grow = rule("nsd.5a")
+    grow = implant_enclosure(implant)
     metal_sides = []
     for index, (a, b, c, d) in enumerate(sides):
         shapes.add("tap", a, b, c, d)
-        shapes.add(implant, a - grow if index != 3 else a, b - grow if index != 1 else b,
-                   c + grow if index != 2 else c, d + grow if index != 0 else d)
+        # the implant encloses the tap on every edge, the ring's inner edge included
+        shapes.add(implant, a - grow, b - grow, c + grow, d + grow)
         shapes.add("li", a, b, c, d)
         metal_sides.append(shapes.add("met1", a, b, c, d))
         # contacts along the side, clear of the corners where the sides overlap

@@ -88,7 +88,10 @@ RULES = {
     "nsdm.2": (0.38, "klayout"),
     "psdm.1": (0.38, "klayout"),
     "psdm.2": (0.38, "klayout"),
-    "nsd.5a": (0.125, "magic"),          # implant past a butted junction, used as the implant enclosure
+    # enclosure of diffusion or tap by its implant, nsdm and psdm; Magic names these rules only
+    # across a butted junction, and the KLayout deck has neither
+    "nsd.5a": (0.125, "magic"),
+    "psd.5a": (0.125, "magic"),
     "nsd.10b": (0.07011, "magic"),       # tap area
     "lvtn.1a": (0.38, "klayout"),
     "lvtn.2": (0.38, "klayout"),

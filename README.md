@@ -11,7 +11,7 @@ Block 1 is the adaptive-biased fully differential OTA (1.2 V, 3 uA). Its central
 | `make` | builds the default block as far as it exists: the GDS of `adaptive_ota_pair` and of the test structure `primitive_samples` in `build/gds/`, the gm/ID tables in `build/tables/`, the mismatch fits in `build/pelgrom/`, the predictions of the starting designs and the study circuit in `build/adaptive_ota/predictions.txt`, the sizing of both polarities (the feasibility report `build/adaptive_ota/feasibility.json`, its text `sizing.txt`, the chosen design drawn in full `sized.yaml`, each polarity's drawn design `sized_nmos_pair.yaml` and `sized_pmos_pair.yaml` with its netlist, benches and signoff configuration in `nmos_pair/` and `pmos_pair/`, and the sizing page, all in `build/adaptive_ota/`), and the schematic `blocks/adaptive_ota/adaptive_ota.spice` rendered from the committed design |
 | `make check` | builds the same, runs the unit and flow tests, the layout check and `signoff run signoff/adaptive_ota.toml` on what was just built |
 
-`make tables`, `make pelgrom`, `make predict`, `make size`, `make netlist`, `make gds`, `make check-layout` (common centroid, dummies and closed tap rings of every drawn cell, read from its GDS into `build/CELL/layout_check.json`), `make kit-law` (the kit-law bench with the drawn pair) and `make unit` (the unit tests alone, in seconds) run single steps, `make plots` redraws the committed plots in `doc/plots/`, `make subtractor-doc` rewrites the derivation in `doc/subtractor.md`, `make sized` copies the chosen design and the sizing page from the build to their committed places (a flow test fails while the committed copies differ from the build), and `make netlist` renders the schematic from the committed design (a unit test fails while the committed schematic differs from its render). `nameplate-sizer predict DESIGN.yaml` prints every binding row of one design, or of the sized design in `blocks/adaptive_ota/sized.yaml`, at every corner point, with the kit's resistor law or, given `--resistor-law ngspice`, the flat one that ngspice simulates. A failing test that is listed under `tests:` in `signoff/pending` is printed as a listed miss and does not fail the run; any other failure does.
+`make tables`, `make pelgrom`, `make predict`, `make size`, `make netlist`, `make gds`, `make check-layout` (common centroid, dummies, closed tap rings and the implants' enclosure of diffusion and tap in every drawn cell, read from its GDS into `build/CELL/layout_check.json`), `make kit-law` (the kit-law bench with the drawn pair) and `make unit` (the unit tests alone, in seconds) run single steps, `make plots` redraws the committed plots in `doc/plots/`, `make subtractor-doc` rewrites the derivation in `doc/subtractor.md`, `make sized` copies the chosen design and the sizing page from the build to their committed places (a flow test fails while the committed copies differ from the build), and `make netlist` renders the schematic from the committed design (a unit test fails while the committed schematic differs from its render). `nameplate-sizer predict DESIGN.yaml` prints every binding row of one design, or of the sized design in `blocks/adaptive_ota/sized.yaml`, at every corner point, with the kit's resistor law or, given `--resistor-law ngspice`, the flat one that ngspice simulates. A failing test that is listed under `tests:` in `signoff/pending` is printed as a listed miss and does not fail the run; any other failure does.
 
 On a fresh machine each command first installs the Python packages from `pyproject.toml`, so nothing else has to be typed first. `.ci/run` does the same, calls `make check`, and prints `signoff/pending` and its own wall time.
 

@@ -43,15 +43,16 @@ Rule values come from the table in `src/nameplate_sizer/layout/rules.py`, each w
 
 ## Layout check
 
-RC extraction cannot see a missing ring or a lopsided array, so `make check-layout` (`nameplate-sizer check-layout`, on KLayout's Python module) reads each drawn cell's GDS and nothing else. It finds every gate as poly over diffusion, takes its type from the implants and the n-well and its W and L from the gate's shape, and traces the gate, source and drain nets through poly, licon, li, mcon, met1, via and met2, naming them from the labels in the top cell. A net that reaches a tap is a rail. Devices of equal units that share a source net form a pair when that net is not a rail, or when it is the net of a closed n-tap ring around all their fingers, as for a PMOS pair with its body on its source. Devices on one gate net that share a source form a mirror. The check then asks three things:
+RC extraction cannot see a missing ring or a lopsided array, so `make check-layout` (`nameplate-sizer check-layout`, on KLayout's Python module) reads each drawn cell's GDS and nothing else. It finds every gate as poly over diffusion, takes its type from the implants and the n-well and its W and L from the gate's shape, and traces the gate, source and drain nets through poly, licon, li, mcon, met1, via and met2, naming them from the labels in the top cell. A net that reaches a tap is a rail. Devices of equal units that share a source net form a pair when that net is not a rail, or when it is the net of a closed n-tap ring around all their fingers, as for a PMOS pair with its body on its source. Devices on one gate net that share a source form a mirror. The check then asks four things:
 
 * The centroids of every device in a matched group agree within one grid step (5 nm) in x and in y.
 * Each row of a matched array ends in a dummy at both ends, and every dummy's gate sits on a rail.
 * Every tap that bends is one closed loop (a merged tap polygon with exactly one hole), every gate lies inside a closed p-tap ring, and every PMOS gate inside a closed n-tap ring as well. An open ring is reported with the words "ring open".
+* Every diffusion and tap lies under nsdm or psdm, and that implant encloses it by at least 0.125 um on every edge (nsd.5a for nsdm, psd.5a for psdm). Neither the kit's KLayout deck nor Magic's tech file checks this enclosure except across a butted junction, so the layout check does. No butted junction is drawn, and the check makes no exception for one. It counts the edges that fall short and reports the least enclosure with its place.
 
-It writes `build/CELL/layout_check.json` (groups with their centroids, rows with their end fingers, rings, the findings and the verdict) and prints one line for each finding, the worst centroid first. On this cell it finds one pair on the tail, whose devices inp/d1 and inn/d2 each have 37 fingers in 19 units with their centroids at (31.540, -2.081) um, 0.6 nm apart. It finds three rows with a dummy on the tail at each end, an n-tap ring with the 80 gates of the array inside, an n-tap ring with the 34 gates of the tail, and one p-tap ring with all 114 gates inside. It passes `primitive_samples` too, with its p-tap ring and the n-tap ring around the PMOS devices. The tests in `tests/test_layout_check.py` draw this cell at run time and change one thing in each (an upper island moved by 20 and by 40 nm, which parts the centroids by 2.7 and 5.4 nm, a pair unit swapped between the rows, a dummy taken away at either end, a dummy gate cut off its rail, the p-tap ring or the pair's n-tap ring split by one grid step, a device outside the ring).
+It writes `build/CELL/layout_check.json` (groups with their centroids, rows with their end fingers, rings, each implant's edges short of its enclosure, the findings and the verdict) and prints one line for each finding, the worst centroid first. On this cell it finds one pair on the tail, whose devices inp/d1 and inn/d2 each have 37 fingers in 19 units with their centroids at (31.540, -2.081) um, 0.6 nm apart. It finds three rows with a dummy on the tail at each end, an n-tap ring with the 80 gates of the array inside, an n-tap ring with the 34 gates of the tail, and one p-tap ring with all 114 gates inside. No edge of diffusion or tap lies less than 0.125 um inside its implant. It passes `primitive_samples` too, with its p-tap ring and the n-tap ring around the PMOS devices. The tests in `tests/test_layout_check.py` draw this cell at run time and change one thing in each (an upper island moved by 20 and by 40 nm, which parts the centroids by 2.7 and 5.4 nm, a pair unit swapped between the rows, a dummy taken away at either end, a dummy gate cut off its rail, the p-tap ring or the pair's n-tap ring split by one grid step, a device outside the ring). On `primitive_samples` they draw one ring side's implant back to 0.125, 0.120 and 0.060 um past the tap's inner edge, two sides to 0.10 and 0.05 um in both orders, and one side's implant away.
 
-Two planted faults guard it in `signoff run`. ring_gap leaves out the tap of the p-tap ring's right side, and the layout check must say "ring open". centroid_spacing draws the second unit of the left upper island 40 nm closer to the first, and the kit's DRC must fail (Magic reports licon.11, diffusion contact to gate, and both decks licon.2 between the moved gate contact and its neighbour).
+Three planted faults guard it in `signoff run`. ring_gap leaves out the tap of the p-tap ring's right side, and the layout check must say "ring open". implant_flush draws each ring side's implant flush with the tap's inner edge, and the layout check must say "nsd.5a". centroid_spacing draws the second unit of the left upper island 40 nm closer to the first, and the kit's DRC must fail (Magic reports licon.11, diffusion contact to gate, and both decks licon.2 between the moved gate contact and its neighbour).
 
 ## Sign-off
 
